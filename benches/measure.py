@@ -1,0 +1,249 @@
+"""Figures of the rf, tune and whole benches, from the files their decks write."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+PORT_OHMS = 50.0
+CENTRE_HZ = 1.6e9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# touchstone
+
+def read_touchstone(path):
+    """Two-port S-parameters as ngspice's wrs2p writes them, checked line by line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    option = None
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("!", 1)[0].strip()
+            if not text:
+                continue
+            if text.startswith("#"):
+                option = text[1:].split()
+                continue
+            fields = text.split()
+            if len(fields) != 9:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, not 9")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if option is None or [word.upper() for word in option] != ["HZ", "S", "RI", "R", "50"]:
+        raise MeasureError(f"{path}: option line is {option}, not 'Hz S RI R 50'")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} frequencies")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise")
+
+    # file order is S11 S21 S12 S22
+    pairs = data[:, 1::2] + 1j * data[:, 2::2]
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = pairs[:, 0]
+    s[:, 1, 0] = pairs[:, 1]
+    s[:, 0, 1] = pairs[:, 2]
+    s[:, 1, 1] = pairs[:, 3]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_OHMS)
+
+
+def mu_factor(network):
+    """Edwards-Sinsky mu, with port 1 as the input."""
+    s = network.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def value_at(frequency, values, target):
+    index = np.flatnonzero(np.isclose(frequency, target, rtol=0, atol=1.0))
+    if len(index) != 1:
+        raise MeasureError(f"no point at {target:g} Hz")
+    return values[index[0]]
+
+
+def peak_frequency(frequency, magnitude):
+    """Frequency of the largest value, refined by a parabola through three points."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if len(frequency) < 3 or len(frequency) != len(magnitude):
+        raise MeasureError("too few points for a peak")
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("values that are not finite")
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == len(frequency) - 1:
+        raise MeasureError(f"peak at the sweep's end, {frequency[top]:g} Hz")
+    low, mid, high = magnitude[top - 1], magnitude[top], magnitude[top + 1]
+    step = frequency[top + 1] - frequency[top]
+    if not np.isclose(frequency[top] - frequency[top - 1], step, rtol=1e-6):
+        raise MeasureError("the peak needs an even sweep")
+    bend = low - 2 * mid + high
+    shift = 0.0 if bend == 0 else 0.5 * (low - high) / bend
+    return frequency[top] + shift * step
+
+
+def decibels(values):
+    return 20 * np.log10(np.abs(values))
+
+
+# noise
+
+def noise_figure_db(input_noise, ohms=PORT_OHMS):
+    """NF from input-referred noise (V/rtHz) against a noiseless port of the given resistance."""
+    if not math.isfinite(input_noise) or input_noise < 0:
+        raise MeasureError(f"input noise {input_noise}")
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * ohms
+    return 10 * math.log10(1 + input_noise ** 2 / source)
+
+
+# ngspice wrdata
+
+def read_columns(path, vectors, least=3):
+    """wrdata output: a scale column before each vector; all scales must agree."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * vectors or data.shape[0] < least:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    scale = data[:, 0]
+    for column in range(2, 2 * vectors, 2):
+        if not np.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: scales differ")
+    return scale, [data[:, column] for column in range(1, 2 * vectors, 2)]
+
+
+def complex_columns(path, vectors):
+    """wrdata of complex AC vectors: real and imaginary columns after each scale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 3 * vectors or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, {data.shape[0]} rows")
+    scale = data[:, 0]
+    for column in range(3, 3 * vectors, 3):
+        if not np.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: scales differ")
+    return scale, [data[:, c + 1] + 1j * data[:, c + 2] for c in range(0, 3 * vectors, 3)]
+
+
+def window(time, start, stop):
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"window {start:g} to {stop:g} holds too few points")
+    return inside
+
+
+def window_mean(time, values, start, stop):
+    inside = window(time, start, stop)
+    t = time[inside]
+    return np.trapezoid(values[inside], t) / (t[-1] - t[0])
+
+
+def tone_amplitude(time, values, hertz, stop, cycles):
+    """Amplitude at one frequency over whole cycles that end at stop."""
+    inside = window(time, stop - cycles / hertz, stop)
+    t, v = time[inside], values[inside]
+    phase = 2 * math.pi * hertz * t
+    span = t[-1] - t[0]
+    cosine = 2 * np.trapezoid(v * np.cos(phase), t) / span
+    sine = 2 * np.trapezoid(v * np.sin(phase), t) / span
+    return math.hypot(cosine, sine)
+
+
+# benches
+
+def rf_figures(folder):
+    wide = read_touchstone(os.path.join(folder, "rf_wide.s2p"))
+    band = read_touchstone(os.path.join(folder, "rf_band.s2p"))
+    if wide.f[0] > 1.0e8 + 1 or wide.f[-1] < 1.0e10 - 1:
+        raise MeasureError("wide sweep misses 0.1 to 10 GHz")
+    f = band.f
+    inband = (f >= 1.5e9 - 1) & (f <= 1.7e9 + 1)
+    if np.count_nonzero(inband) < 3:
+        raise MeasureError("band sweep misses 1.5 to 1.7 GHz")
+    s21 = decibels(band.s[:, 1, 0])
+    figures = {
+        "s21_db": value_at(f, s21, CENTRE_HZ),
+        "s11_max_db": float(np.max(decibels(band.s[inband, 0, 0]))),
+        "mu_min": float(np.min(mu_factor(wide))),
+        "peak_error_pct": 100 * (peak_frequency(f, s21) / CENTRE_HZ - 1),
+    }
+    for name, path in (("nf_db", "rf_noise.dat"), ("nf_lowest_bias_db", "rf_noise_lowest.dat")):
+        frequency, (noise,) = read_columns(os.path.join(folder, path), 1, least=1)
+        figures[name] = noise_figure_db(value_at(frequency, noise, CENTRE_HZ))
+    return figures
+
+
+def tune_figures(folder):
+    figures = {}
+    for name, path in (("f_high_ghz", "tune_lowest.dat"), ("f_low_ghz", "tune_highest.dat")):
+        frequency, (tank, gate, source) = complex_columns(os.path.join(folder, path), 3)
+        # tank voltage per volt across M1's gate and source, so the input match drops out
+        transfer = np.abs(tank) / np.abs(gate - source)
+        figures[name] = peak_frequency(frequency, transfer) / 1e9
+    return figures
+
+
+def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
+    time, (port, detector, supply, current) = read_columns(os.path.join(folder, "whole.dat"), 4)
+    quiet = (tone_on - 20e-9, tone_on)
+    detector_off = window_mean(time, detector, *quiet)
+    detector_on = window_mean(time, detector, stop - 20e-9, stop)
+    supply_volts = window_mean(time, supply, *quiet)
+    return {
+        # port-2 fundamental against the source's open-circuit amplitude, as S21 counts it
+        "gain_db": 20 * math.log10(2 * tone_amplitude(time, port, CENTRE_HZ, stop, cycles) / source_volts),
+        "idd_ma": -1e3 * window_mean(time, current, tone_on - 50e-9, tone_on),
+        "det_ratio": (detector_off - detector_on) / (supply_volts - detector_off),
+    }
+
+
+def main(arguments):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    bench = arguments[0] if arguments else ""
+    if bench == "rf":
+        figures = rf_figures(folder)
+    elif bench == "tune":
+        figures = tune_figures(folder)
+    elif bench == "whole" and len(arguments) == 4:
+        figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
+    else:
+        raise MeasureError("usage: measure.py rf | tune | whole SOURCE_VOLTS TONE_ON STOP")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,32 @@
+GNSS LNA S-parameters and noise at fixed codes
+* The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
+.include benches/board.inc
+.param cap_code=7 bias_code=0
+.option method=gear reltol=1e-4
+
+VSUPPLY SUPPLY 0 {vdd}
+VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
+XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
+
+.control
+set num_threads=1
+
+* wrs2p refuses to write without an Rbase vector in the plot
+sp dec 40 1e8 1e10
+let Rbase = 50
+wrs2p rf_wide.s2p
+sp lin 161 1.2e9 2e9
+let Rbase = 50
+wrs2p rf_band.s2p
+
+* port impedances are noiseless, so the input noise is the macro's and the board's alone
+noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9
+wrdata rf_noise.dat inoise_spectrum
+
+alterparam bias_code=0
+reset
+noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9
+wrdata rf_noise_lowest.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,22 @@
+GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
+* The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
+.include benches/board.inc
+.param cap_code=7 bias_code=0
+* -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude
+.param tone=11.247m tone_on=100n stop=600n
+.option method=gear reltol=1e-4
+
+VSUPPLY SUPPLY 0 {vdd}
+VSOURCE SOURCE 0 dc 0 sin(0 {tone} 1.6g {tone_on})
+RSOURCE SOURCE PORT1 50
+RLOAD PORT2 0 50
+XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
+
+.control
+set num_threads=1
+save v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+tran 15p 600n 0 15p
+linearize v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+wrdata whole.dat v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+.endc
+.end

@@ -1,0 +1,21 @@
+* Source-follower output buffer into 50 ohm
+
+.subckt out_buffer IN RFOUT NB VDD VSS
+* junction areas from the kit's finger formula, z1 0.34 um outer, z2 0.38 um inner
+
+* follower, 60 x 4 um: gm near 35 mS at 3 mA
+XMF VDD IN SRC VSS sg13_lv_nmos w=240u l=0.13u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
+
+* tail, 64 x 4 um: 3 mA from NB at 10 uA/um (DIBL adds a few percent)
+XMT SRC NB VSS VSS sg13_lv_nmos w=256u l=0.13u ng=64 ad=48.64p as=49.84p pd=280.3u ps=288.9u
+
+* DC block, 4 x 2.4 pF: 10 ohm at 1.6 GHz
+XC1 RFOUT SRC cap_cmim w=40u l=40u
+XC2 RFOUT SRC cap_cmim w=40u l=40u
+XC3 RFOUT SRC cap_cmim w=40u l=40u
+XC4 RFOUT SRC cap_cmim w=40u l=40u
+* bottom plate on the follower side, estimate
+CBOTTOM SRC VSS 80f
+* source wiring, estimate
+CWIRE SRC VSS 20f
+.ends out_buffer

@@ -1,0 +1,224 @@
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+
+# S-parameter set-up against a hand-computed series RLC
+
+@pytest.mark.parametrize("resistance", [28.0, 50.0, 80.0])
+def test_series_rlc_impedance(tmp_path, resistance):
+    deck = (CASES / "series_rlc.sp").read_text()
+    deck = deck.replace(".param resistance=50", f".param resistance={resistance}")
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    network = measure.read_touchstone(str(tmp_path / "series_rlc.s2p"))
+    omega = 2 * np.pi * network.f
+    expected = resistance + 1j * omega * 8e-9 + 1 / (1j * omega * 1.2e-12)
+    assert np.allclose(network.z[:, 0, 0], expected, rtol=1e-3)
+    # port 2 carries its own 100 ohm, so exchanged ports show here
+    assert np.allclose(network.s[:, 1, 1], 1 / 3, atol=1e-4)
+    assert np.allclose(network.s[:, 1, 0], 0, atol=1e-6)
+
+
+def test_series_rlc_at_resonance(tmp_path):
+    deck = (CASES / "series_rlc.sp").read_text().replace("sp lin 21 1.0e9 2.0e9", "sp lin 3 1.6e9 1.64862e9")
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, check=True)
+    network = measure.read_touchstone(str(tmp_path / "series_rlc.s2p"))
+    # 8 nH with 1.2 pF resonates at 1.6243 GHz, where 50 ohm is matched
+    assert abs(network.s[1, 0, 0]) < abs(network.s[0, 0, 0])
+    assert abs(network.s[1, 0, 0]) < 0.01
+
+
+# mu
+
+def test_mu_known_network():
+    network = measure.read_touchstone(str(CASES / "known_mu.s2p"))
+    assert np.allclose(measure.mu_factor(network), 2.5)
+
+
+def test_mu_ports_exchanged():
+    network = measure.read_touchstone(str(CASES / "known_mu_flipped.s2p"))
+    assert np.allclose(measure.mu_factor(network), 1 / 0.7)
+
+
+def test_mu_unstable_below_one():
+    network = measure.read_touchstone(str(CASES / "known_mu.s2p"))
+    network.s[:, 1, 0] = 20.0
+    assert np.all(measure.mu_factor(network) < 1)
+
+
+# broken files
+
+@pytest.mark.parametrize("name", ["short_row.s2p", "not_a_number.s2p", "magnitude_angle.s2p", "missing.s2p"])
+def test_touchstone_refused(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_touchstone(str(CASES / name))
+
+
+def test_touchstone_cut_short(tmp_path):
+    lines = (CASES / "known_mu.s2p").read_text().splitlines()
+    (tmp_path / "cut.s2p").write_text("\n".join(lines[:3]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_touchstone(str(tmp_path / "cut.s2p"))
+
+
+# peak
+
+def resonance(frequency, centre, quality):
+    detune = frequency / centre - centre / frequency
+    return 20 * np.log10(1 / np.abs(1 + 1j * quality * detune))
+
+
+def test_peak_between_points():
+    frequency = np.arange(1.2e9, 2.0e9 + 1, 5e6)
+    found = measure.peak_frequency(frequency, resonance(frequency, 1.6137e9, 5))
+    assert abs(found - 1.6137e9) < 0.2e6
+
+
+def test_peak_both_orders():
+    frequency = np.arange(1.2e9, 2.0e9 + 1, 5e6)
+    gain = resonance(frequency, 1.4321e9, 5)
+    forward = measure.peak_frequency(frequency, gain)
+    backward = measure.peak_frequency(frequency[::-1], gain[::-1])
+    assert forward == pytest.approx(backward, abs=1.0)
+    assert abs(forward - 1.4321e9) < 0.5e6
+
+
+def test_peak_at_sweep_end_refused():
+    frequency = np.arange(1.2e9, 2.0e9 + 1, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_frequency(frequency, resonance(frequency, 2.2e9, 5))
+
+
+def test_peak_with_nan_refused():
+    frequency = np.arange(1.2e9, 2.0e9 + 1, 5e6)
+    gain = resonance(frequency, 1.6e9, 5)
+    gain[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.peak_frequency(frequency, gain)
+
+
+# noise figure
+
+def test_noise_figure_equal_noise_is_3db():
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    assert measure.noise_figure_db(source) == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert measure.noise_figure_db(source * math.sqrt(2)) == pytest.approx(10 * math.log10(3), abs=1e-6)
+    assert measure.noise_figure_db(0.0) == 0.0
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1e-9])
+def test_noise_figure_refused(value):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(value)
+
+
+# transient figures
+
+def write_whole(folder, amplitude, before, after, supply=1.2, current=8e-3, tone_on=100e-9, stop=600e-9):
+    time = np.arange(0, stop + 1e-15, 10e-12)
+    tone = np.where(time >= tone_on, amplitude * np.sin(2 * np.pi * 1.6e9 * (time - tone_on) + 0.3), 0.0)
+    port = tone + 0.2 * amplitude * np.sin(2 * np.pi * 3.2e9 * time) + 0.01
+    detector = np.where(time >= tone_on, after + (before - after) * np.exp(-(time - tone_on) / 20e-9), before)
+    columns = [time, port, time, detector, time, np.full_like(time, supply), time, np.full_like(time, -current)]
+    np.savetxt(folder / "whole.dat", np.column_stack(columns))
+
+
+def test_whole_known_signal(tmp_path):
+    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87)
+    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 25e-3 / 11.247e-3), abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["det_ratio"] == pytest.approx(0.03 / 0.3, rel=1e-3)
+
+
+def test_whole_half_amplitude(tmp_path):
+    write_whole(tmp_path, amplitude=12.5e-3, before=0.9, after=0.87)
+    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 12.5e-3 / 11.247e-3), abs=0.01)
+
+
+def test_whole_reading_that_rises(tmp_path):
+    write_whole(tmp_path, amplitude=25e-3, before=0.87, after=0.9)
+    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+    assert figures["det_ratio"] == pytest.approx(-0.03 / 0.33, rel=1e-3)
+
+
+def test_whole_window_outside_run(tmp_path):
+    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87, stop=300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+
+
+def test_whole_missing_column(tmp_path):
+    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87)
+    data = np.loadtxt(tmp_path / "whole.dat")
+    np.savetxt(tmp_path / "whole.dat", data[:, :6])
+    with pytest.raises(measure.MeasureError):
+        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+
+
+def test_whole_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+
+
+# tune
+
+def write_tune(path, centre):
+    frequency = np.linspace(1.0e9, 2.6e9, 321)
+    tank = 1 / (1 + 1j * 6 * (frequency / centre - centre / frequency))
+    gate = np.full_like(frequency, 0.8 + 0.1j, dtype=complex)
+    source = np.full_like(frequency, 0.1 - 0.1j, dtype=complex)
+    columns = []
+    for vector in (tank, gate, source):
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_tune_known_tanks(tmp_path):
+    write_tune(tmp_path / "tune_lowest.dat", 1.97e9)
+    write_tune(tmp_path / "tune_highest.dat", 1.31e9)
+    figures = measure.tune_figures(str(tmp_path))
+    assert figures["f_high_ghz"] == pytest.approx(1.97, abs=1e-3)
+    assert figures["f_low_ghz"] == pytest.approx(1.31, abs=1e-3)
+
+
+def test_tune_missing_run(tmp_path):
+    write_tune(tmp_path / "tune_lowest.dat", 1.97e9)
+    with pytest.raises(measure.MeasureError):
+        measure.tune_figures(str(tmp_path))
+
+
+# rf bench files
+
+def test_rf_missing_noise(tmp_path):
+    for name in ("rf_wide.s2p", "rf_band.s2p"):
+        shutil.copy(CASES / "known_mu.s2p", tmp_path / name)
+    with pytest.raises(measure.MeasureError):
+        measure.rf_figures(str(tmp_path))
+
+
+def test_command_fails_on_missing_files(tmp_path):
+    run = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "measure.py"), "rf"],
+        env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+    assert run.returncode != 0
+    assert " = " not in run.stdout
