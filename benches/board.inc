@@ -1,4 +1,5 @@
 * Application board around the macro, shared by the benches
+.include cells/gnss_lna.sp
 
 .subckt board PORT1 PORT2 VDET SUPPLY cap=7 bias=0 enable=1 lg=11.6n
 * off-chip input network

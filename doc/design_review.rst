@@ -58,7 +58,8 @@ listed in ``signoff/pending``.
      - medium
      - Mref has a replica cascode matched to M2, so its drain sits at M1's drain voltage. VCAS
        tracks two gate-source voltages rather than VDD, because with VCAS on VDD the replica
-       cannot saturate (REF sits only one Vgs above VSS).
+       cannot saturate (REF sits only one Vgs above VSS). An rppd of about 40 ohm in Mref's
+       source copies the DC drop of Ls's loss on M1's source.
      - nf_lowest_bias at slow_hot. Planned: a DC bench of I(M1)/I(REF) at 1.08 and 1.32 V.
    * - 7
      - A trim that found no BIAS code reaching 14 dB fell back to code 7 with a warning, and a CAP
