@@ -112,40 +112,26 @@ def noise_figure_db(input_noise, ohms=PORT_OHMS):
 
 # ngspice wrdata
 
-def read_columns(path, vectors, least=3):
-    """wrdata output: a scale column before each vector; all scales must agree."""
+def read_wrdata(path, vectors, complex_values=False, least=3):
+    """wrdata output: a scale column before each vector (real, or real and imaginary); scales must agree."""
+    width = 3 if complex_values else 2
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * vectors or data.shape[0] < least:
+    if data.shape[1] != width * vectors or data.shape[0] < least:
         raise MeasureError(f"{path}: {data.shape[1]} columns, {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
     scale = data[:, 0]
-    for column in range(2, 2 * vectors, 2):
-        if not np.array_equal(data[:, column], scale):
-            raise MeasureError(f"{path}: scales differ")
-    return scale, [data[:, column] for column in range(1, 2 * vectors, 2)]
-
-
-def complex_columns(path, vectors):
-    """wrdata of complex AC vectors: real and imaginary columns after each scale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 3 * vectors or data.shape[0] < 3 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, {data.shape[0]} rows")
-    scale = data[:, 0]
-    for column in range(3, 3 * vectors, 3):
-        if not np.array_equal(data[:, column], scale):
-            raise MeasureError(f"{path}: scales differ")
-    return scale, [data[:, c + 1] + 1j * data[:, c + 2] for c in range(0, 3 * vectors, 3)]
+    starts = range(0, width * vectors, width)
+    if any(not np.array_equal(data[:, start], scale) for start in starts):
+        raise MeasureError(f"{path}: scales differ")
+    if complex_values:
+        return scale, [data[:, start + 1] + 1j * data[:, start + 2] for start in starts]
+    return scale, [data[:, start + 1] for start in starts]
 
 
 def window(time, start, stop):
@@ -195,7 +181,7 @@ def rf_figures(folder):
         "peak_error_pct": 100 * (peak_frequency(f, s21) / CENTRE_HZ - 1),
     }
     for name, path in (("nf_db", "rf_noise.dat"), ("nf_lowest_bias_db", "rf_noise_lowest.dat")):
-        frequency, (noise,) = read_columns(os.path.join(folder, path), 1, least=1)
+        frequency, (noise,) = read_wrdata(os.path.join(folder, path), 1, least=1)
         figures[name] = noise_figure_db(value_at(frequency, noise, CENTRE_HZ))
     return figures
 
@@ -203,7 +189,7 @@ def rf_figures(folder):
 def tune_figures(folder):
     figures = {}
     for name, path in (("f_high_ghz", "tune_lowest.dat"), ("f_low_ghz", "tune_highest.dat")):
-        frequency, (tank, gate, source) = complex_columns(os.path.join(folder, path), 3)
+        frequency, (tank, gate, source) = read_wrdata(os.path.join(folder, path), 3, complex_values=True)
         # tank voltage per volt across M1's gate and source, so the input match drops out
         transfer = np.abs(tank) / np.abs(gate - source)
         figures[name] = peak_frequency(frequency, transfer) / 1e9
@@ -211,7 +197,7 @@ def tune_figures(folder):
 
 
 def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
-    time, (port, detector, supply, current) = read_columns(os.path.join(folder, "whole.dat"), 4)
+    time, (port, detector, supply, current) = read_wrdata(os.path.join(folder, "whole.dat"), 4)
     quiet = (tone_on - 20e-9, tone_on)
     detector_off = window_mean(time, detector, *quiet)
     detector_on = window_mean(time, detector, stop - 20e-9, stop)
