@@ -1,7 +1,7 @@
 GNSS LNA S-parameters and noise at fixed codes
 * The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
 .include benches/board.inc
-.param cap_code=4 bias_code=0
+.param cap_code=6 bias_code=7
 .option method=gear reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}

@@ -23,7 +23,8 @@ XMinput_high4 IREF IREF input_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.
 XMinput_low5 input_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMinput_high5 IREF IREF input_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* base leg, 7 units, switches always on
+* base leg, 10 units, switches always on
+* Ten base units keep the first code step under 0.5 dB of gain.
 XMbase_low1 base_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMbase_high1 base_drain IREF base_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMbase_switch1 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -45,6 +46,15 @@ XMbase_switch6 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p a
 XMbase_low7 base_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMbase_high7 base_drain IREF base_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMbase_switch7 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_low8 base_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_high8 base_drain IREF base_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMbase_switch8 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_low9 base_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_high9 base_drain IREF base_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMbase_switch9 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_low10 base_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbase_high10 base_drain IREF base_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMbase_switch10 turn VDD base_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * bit 0, 1 unit
 XMbit0_low1 bit0_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -73,7 +83,7 @@ XMbit2_low4 bit2_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p 
 XMbit2_high4 bit2_drain IREF bit2_mid VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XMbit2_switch4 turn BIAS2 bit2_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* turnaround diode, 7 units of 8u/3u
+* turnaround diode, 10 units of 8u/3u
 * W/L 2.7 holds Vsg under 0.67 V at slow, legs above 0.4 V
 XMturn_diode1 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_diode2 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -82,23 +92,16 @@ XMturn_diode4 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd
 XMturn_diode5 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_diode6 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_diode7 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMturn_diode8 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMturn_diode9 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMturn_diode10 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* turnaround output, 15 units: 15/7 x IREF/5 = 8.9 uA per code unit
+* turnaround output, 4 units: REF = 4/10 x (10 + code) x IREF/5
+* REF 16 to 27 uA, M1 0.64 to 1.09 mA; the noise figure at BIAS 0 sets the floor.
 XMturn_out1 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out2 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out3 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out4 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out5 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out6 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out7 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out8 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out9 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out10 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out11 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out12 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out13 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out14 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMturn_out15 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * NB copy, 2 units, 8.3 uA
 XMcopy_low1 copy_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

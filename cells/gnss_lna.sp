@@ -1,18 +1,20 @@
 * GNSS L1 LNA macro: leaf blocks, lumped inductors and wiring estimates
 
-.subckt gnss_lna RFIN RFOUT IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN VDET VDD VSS
-XCORE RFIN SRC OUT REF VCAS VDD VSS lna_core
-XBANK OUT CAP0 CAP1 CAP2 CAP3 VDD VSS trim_bank
-XBIAS IREF BIAS0 BIAS1 BIAS2 REF RFIN VCAS NB VDD VSS bias_dac
-XBUFFER OUT RFOUT NB VDD VSS out_buffer
-XDETECTOR RFOUT VDET NB DET_EN VDD VSS env_detector
+.subckt gnss_lna RFIN RFOUT IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN VDET VDD VSS VSSIN
+XCORE RFIN SRC OUT REF VCAS RAIL VDD VSS lna_core
+XBANK OUT CAP0 CAP1 CAP2 CAP3 RAIL VSS trim_bank
+XBIAS IREF BIAS0 BIAS1 BIAS2 REF RFIN VCAS NB RAIL VSS bias_dac
+XBUFFER OUT RFOUT NB RAIL VSS out_buffer
+XDETECTOR RFOUT VDET NB DET_EN RAIL VSS env_detector
 
 * lumped inductors beside the core
-XLS SRC VSS inductor l=1.6n q=10
-XLTANK OUT VDD inductor l=5n q=10
+XLS SRC VSSIN inductor l=2.2n q=10
+XLTANK OUT RAIL inductor l=2.8n q=10
 
 * pad with the SoC's ESD, estimate
 CPAD RFIN VSS 150f
+* pad to M1's gate, estimate
+CWIREGATE RFIN VSS 50f
 * tank node across core, bank and buffer, estimate
 CWIRETANK OUT VSS 40f
 * RFOUT route to its pad, estimate

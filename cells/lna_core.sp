@@ -1,6 +1,6 @@
 * LNA core: degenerated cascode with its bias mirror
 
-.subckt lna_core GATE SRC OUT REF VCAS VDD VSS
+.subckt lna_core GATE SRC OUT REF VCAS RAIL VDD VSS
 
 * Junction geometry, finger width wf, end strip z1 = 0.34 um, shared strip z2 = 0.38 um.
 * Even ng, source strips at both ends:
@@ -12,7 +12,7 @@
 * input device
 XM1 CASCODE GATE SRC VSS sg13_lv_nmos w=480u l=0.13u ng=120
 + as=92.4p ad=91.2p ps=534.2u pd=525.6u
-* 120 x 4 um: Re(Zin) 41 to 53 ohm with Ls 1.6 nH
+* 120 x 4 um: Cgs near 1 pF with the pad, input Q about 2
 
 * cascode
 XM2 OUT VCAS CASCODE VSS sg13_lv_nmos w=480u l=0.13u ng=120
@@ -22,12 +22,12 @@ XM2 OUT VCAS CASCODE VSS sg13_lv_nmos w=480u l=0.13u ng=120
 * mirror reference
 XMREF X REF DEGENERATION VSS sg13_lv_nmos w=12u l=0.13u ng=3
 + as=2.88p ad=2.88p ps=17.44u pd=17.44u
-* 40:1 to M1, REF 62.5 to 125 uA
+* 40:1 to M1, REF 16 to 27 uA
 
-* Mref source, about 40 ohm
-* Ls's series loss also drops 4 to 7.5 mV of DC on M1's source; this copies
-* the drop at 1/40 of the current and holds the mirror within 3%.
-XRDEGENERATION DEGENERATION VSS VSS rppd w=10u l=1.25u
+* Mref source, about 88 ohm
+* Ls's series loss also drops 1.4 to 2.4 mV of DC on M1's source; this copies
+* the drop at 1/40 of the current.
+XRDEGENERATION DEGENERATION VSS VSS rppd w=5u l=1.4u
 
 * replica cascode
 XMREP REF VCAS X VSS sg13_lv_nmos w=12u l=0.13u ng=3
@@ -41,12 +41,30 @@ XCVCAS1 VCAS VSS cap_cmim w=52u l=52u
 XCVCAS2 VCAS VSS cap_cmim w=52u l=52u
 XCVCAS3 VCAS VSS cap_cmim w=52u l=52u
 XCVCAS4 VCAS VSS cap_cmim w=52u l=52u
-* Bottom plates sit on VSS, so their plate parasitic needs no estimate here.
 
-* wire estimates
-CWGATE GATE VSS 50f
-* estimate: pad to M1 gate
-CWOUT OUT VSS 50f
-* estimate: M2 drain to tank
+* supply decoupling, 16 x 6.14 pF
+* The tank's RF current returns through this bank, so the supply bond wire is
+* no part of the tank. ESR 3.4 mohm in the tank's loop.
+XCRAIL1 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL2 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL3 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL4 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL5 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL6 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL7 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL8 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL9 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL10 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL11 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL12 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL13 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL14 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL15 RAIL VSS cap_cmim w=64u l=64u
+XCRAIL16 RAIL VSS cap_cmim w=64u l=64u
+* supply feed, 2 ohm
+* Damps the decap's resonance with the bond wire (0.5 GHz, Q 1.5) from
+* outside the tank's loop; 10 mV of DC drop at 5 mA.
+XRFEED VDD RAIL VSS rppd w=100u l=0.5u
+
 
 .ends lna_core
