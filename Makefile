@@ -1,15 +1,34 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := lna_core trim_bank bias_dac
 
-.PHONY: test unit signoff
+# the posts and tests import skrf, so every target runs with the venv first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: test unit signoff layout venv
 
 test: unit signoff
 
-unit:
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scikit-rf==2.3.0 pytest==9.2.0
+	touch $@
+
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl cells/%.sp
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
+
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: venv layout
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
