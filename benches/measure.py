@@ -181,9 +181,14 @@ def rf_figures(folder):
         "peak_error_pct": 100 * (peak_frequency(f, s21) / CENTRE_HZ - 1),
     }
     for name, path in (("nf_db", "rf_noise.dat"), ("nf_lowest_bias_db", "rf_noise_lowest.dat")):
-        frequency, (noise,) = read_wrdata(os.path.join(folder, path), 1, least=1)
-        figures[name] = noise_figure_db(value_at(frequency, noise, CENTRE_HZ))
+        figures[name] = noise_file_figure(os.path.join(folder, path))
     return figures
+
+
+def noise_file_figure(path):
+    """NF at the centre from a wrdata file of .noise's input-referred spectrum."""
+    frequency, (noise,) = read_wrdata(path, 1, least=1)
+    return noise_figure_db(value_at(frequency, noise, CENTRE_HZ))
 
 
 def tune_figures(folder):

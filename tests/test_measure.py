@@ -222,3 +222,36 @@ def test_command_fails_on_missing_files(tmp_path):
     )
     assert run.returncode != 0
     assert " = " not in run.stdout
+
+
+# noise figure through ngspice, on the rf bench's own noise lines
+
+def rf_noise_lines():
+    lines = (ROOT / "benches" / "rf.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("noise "))
+    assert lines[start + 1].startswith("wrdata rf_noise.dat ")
+    return lines[start : start + 2]
+
+
+@pytest.mark.parametrize("loss_db", [3.0, 6.0])
+def test_noise_figure_of_matched_pad(tmp_path, loss_db):
+    ratio = 10 ** (loss_db / 20)
+    series = 50 * (ratio - 1) / (ratio + 1)
+    shunt = 2 * 50 * ratio / (ratio**2 - 1)
+    deck = (CASES / "matched_pad.sp").read_text()
+    deck = deck.replace(".param series=8.55 shunt=141.9", f".param series={series:.6g} shunt={shunt:.6g}")
+    deck = deck.replace("* the rf bench's noise lines follow", "\n".join(rf_noise_lines()))
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figure = measure.noise_file_figure(str(tmp_path / "rf_noise.dat"))
+    assert figure == pytest.approx(loss_db, abs=0.05)
+
+
+def test_noise_figure_pad_at_wrong_temperature(tmp_path):
+    deck = (CASES / "matched_pad.sp").read_text().replace(".temp 16.85", ".temp 316.85")
+    deck = deck.replace("* the rf bench's noise lines follow", "\n".join(rf_noise_lines()))
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, check=True)
+    # twice the temperature: F = 1 + 2(L - 1), 4.77 dB for a 3 dB pad
+    assert measure.noise_file_figure(str(tmp_path / "rf_noise.dat")) > 4.5
