@@ -35,3 +35,8 @@ signoff: venv layout
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
+
+# records outside CI
+.PHONY: package
+package: venv
+	tclsh scripts/package.tcl

@@ -191,6 +191,20 @@ def noise_file_figure(path):
     return noise_figure_db(value_at(frequency, noise, CENTRE_HZ))
 
 
+def codes_figures(folder, caps=16, biases=8):
+    """Least mu over every CAP and BIAS code, and the code where it falls."""
+    least, where = math.inf, None
+    for cap in range(caps):
+        for bias in range(biases):
+            network = read_touchstone(os.path.join(folder, f"codes_{cap}_{bias}.s2p"))
+            if network.f[0] > 1.0e8 + 1 or network.f[-1] < 1.0e10 - 1:
+                raise MeasureError(f"code {cap}, {bias}: sweep misses 0.1 to 10 GHz")
+            mu = float(np.min(mu_factor(network)))
+            if mu < least:
+                least, where = mu, (cap, bias)
+    return {"mu_all_min": least, "mu_all_cap": where[0], "mu_all_bias": where[1]}
+
+
 def tune_figures(folder):
     figures = {}
     for name, path in (("f_high_ghz", "tune_lowest.dat"), ("f_low_ghz", "tune_highest.dat")):
@@ -215,17 +229,38 @@ def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
     }
 
 
+def switch_figures(folder, tone_on):
+    """Largest terminal voltage across a trim switch, and the lowest drain junction bias, with the tone on."""
+    time, columns = read_wrdata(os.path.join(folder, "whole_switch.dat"), 9)
+    inside = time >= tone_on
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("no points with the tone on")
+    plates, gates, source = columns[:4], columns[4:8], columns[8]
+    largest = 0.0
+    lowest = math.inf
+    for plate, gate in zip(plates, gates):
+        drain, gate = plate[inside], gate[inside]
+        ground = source[inside]
+        for across in (gate - ground, gate - drain, drain - ground):
+            largest = max(largest, float(np.max(np.abs(across))))
+        lowest = min(lowest, float(np.min(drain - ground)))
+    return {"switch_max_v": largest, "plate_min_v": lowest}
+
+
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     bench = arguments[0] if arguments else ""
     if bench == "rf":
         figures = rf_figures(folder)
+    elif bench == "codes":
+        figures = codes_figures(folder)
     elif bench == "tune":
         figures = tune_figures(folder)
     elif bench == "whole" and len(arguments) == 4:
         figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
+        figures.update(switch_figures(folder, float(arguments[2])))
     else:
-        raise MeasureError("usage: measure.py rf | tune | whole SOURCE_VOLTS TONE_ON STOP")
+        raise MeasureError("usage: measure.py rf | tune | codes | whole SOURCE_VOLTS TONE_ON STOP")
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")

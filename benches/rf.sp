@@ -1,16 +1,20 @@
 GNSS LNA S-parameters and noise at fixed codes
 * The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
 .include benches/board.inc
-.param cap_code=6 bias_code=7
+.param cap_code=6 bias_code=7 bond=1n ground=0.3n
 .option method=gear reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}
 VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
-XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
+XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code} bond={bond} ground={ground}
 
 .control
 set num_threads=1
+
+op
+let idd_ma = -1e3 * i(vsupply)
+echo "idd_ma = $&idd_ma"
 
 * wrs2p refuses to write without an Rbase vector in the plot
 sp dec 40 1e8 1e10

@@ -15,8 +15,12 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 .control
 set num_threads=1
 save v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+* trim switches: plates are the drains, code pins the gates, VSS the sources
+save v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3)
+save v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
 tran 15p 600n 0 15p
-linearize v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+linearize v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY) v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
 wrdata whole.dat v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
+wrdata whole_switch.dat v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
 .endc
 .end

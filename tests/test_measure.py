@@ -255,3 +255,92 @@ def test_noise_figure_pad_at_wrong_temperature(tmp_path):
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, check=True)
     # twice the temperature: F = 1 + 2(L - 1), 4.77 dB for a 3 dB pad
     assert measure.noise_file_figure(str(tmp_path / "rf_noise.dat")) > 4.5
+
+
+# trim switch voltages
+
+def write_switch(folder, swing, hold, vdd=1.32, tone_on=100e-9, codes=(0, 1, 1, 0)):
+    time = np.arange(0, 300e-9, 10e-12)
+    wave = np.where(time >= tone_on, swing * np.sin(2 * np.pi * 1.6e9 * time), 0.0)
+    plates = [np.full_like(time, 0.002) if code else hold + wave for code in codes]
+    gates = [np.full_like(time, vdd * code) for code in codes]
+    columns = []
+    for vector in plates + gates + [np.zeros_like(time)]:
+        columns += [time, vector]
+    np.savetxt(folder / "whole_switch.dat", np.column_stack(columns))
+
+
+def test_switch_off_plate_held_high(tmp_path):
+    write_switch(tmp_path, swing=0.16, hold=1.32)
+    figures = measure.switch_figures(str(tmp_path), 100e-9)
+    assert figures["switch_max_v"] == pytest.approx(1.48, abs=2e-3)
+    assert figures["plate_min_v"] == pytest.approx(0.002, abs=1e-6)
+
+
+def test_switch_off_plate_held_low(tmp_path):
+    write_switch(tmp_path, swing=0.16, hold=0.05)
+    figures = measure.switch_figures(str(tmp_path), 100e-9)
+    # the on switches' gates set the largest voltage here
+    assert figures["switch_max_v"] == pytest.approx(1.32, abs=2e-3)
+    assert figures["plate_min_v"] == pytest.approx(-0.11, abs=2e-3)
+
+
+def test_switch_before_tone_ignored(tmp_path):
+    write_switch(tmp_path, swing=0.16, hold=0.5, tone_on=250e-9)
+    figures = measure.switch_figures(str(tmp_path), 100e-9)
+    assert figures["plate_min_v"] == pytest.approx(0.002, abs=1e-6)
+    write_switch(tmp_path, swing=0.16, hold=0.5, tone_on=250e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_figures(str(tmp_path), 400e-9)
+
+
+def test_switch_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.switch_figures(str(tmp_path), 100e-9)
+
+
+# stability at every code
+
+def fill_codes(folder, caps=2, biases=2):
+    for cap in range(caps):
+        for bias in range(biases):
+            shutil.copy(CASES / "codes_wide.s2p", folder / f"codes_{cap}_{bias}.s2p")
+
+
+def test_codes_least_mu_and_its_code(tmp_path):
+    fill_codes(tmp_path)
+    text = (CASES / "codes_wide.s2p").read_text()
+    # S21 of 20 at every point drives mu below one
+    worse = "\n".join(
+        line if line.startswith(("#", "!")) else " ".join(line.split()[:3] + ["20", "0"] + line.split()[5:])
+        for line in text.splitlines()
+    )
+    (tmp_path / "codes_1_0.s2p").write_text(worse + "\n")
+    figures = measure.codes_figures(str(tmp_path), caps=2, biases=2)
+    assert figures["mu_all_min"] < 1
+    assert (figures["mu_all_cap"], figures["mu_all_bias"]) == (1, 0)
+    (tmp_path / "codes_1_0.s2p").write_text(text)
+    (tmp_path / "codes_0_1.s2p").write_text(worse + "\n")
+    figures = measure.codes_figures(str(tmp_path), caps=2, biases=2)
+    assert (figures["mu_all_cap"], figures["mu_all_bias"]) == (0, 1)
+
+
+def test_codes_all_equal(tmp_path):
+    fill_codes(tmp_path)
+    figures = measure.codes_figures(str(tmp_path), caps=2, biases=2)
+    assert figures["mu_all_min"] == pytest.approx(2.5)
+
+
+def test_codes_missing_code(tmp_path):
+    fill_codes(tmp_path)
+    (tmp_path / "codes_1_1.s2p").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.codes_figures(str(tmp_path), caps=2, biases=2)
+
+
+def test_codes_narrow_sweep(tmp_path):
+    for cap in range(2):
+        for bias in range(2):
+            shutil.copy(CASES / "known_mu.s2p", tmp_path / f"codes_{cap}_{bias}.s2p")
+    with pytest.raises(measure.MeasureError):
+        measure.codes_figures(str(tmp_path), caps=2, biases=2)

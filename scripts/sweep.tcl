@@ -1,0 +1,41 @@
+# Shared by the make targets that sweep a bench through signoff sim.
+
+# runs one bench at one corner with --at lists; returns a list of {at figures} pairs
+proc sweep_bench {config bench corner arguments out} {
+    # signoff sim exits 1 while any row is unmeasured (the model's), so the
+    # figures lines decide: every run must print one that parses
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$arguments]
+    catch {exec {*}$command 2>@1} output
+    set runs {}
+    foreach line [split $output \n] {
+        if {![regexp "^$bench ${corner}(.*?): (.*)\$" $line -> at values]} {
+            continue
+        }
+        set figures [dict create]
+        foreach pair [split $values ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+                error "unparsed figure '$pair' in: $line"
+            }
+            dict set figures $name $value
+        }
+        set where [dict create]
+        foreach item [string trim $at] {
+            if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
+                error "unparsed condition '$item' in: $line"
+            }
+            dict set where $name $value
+        }
+        lappend runs [list $where $figures]
+    }
+    if {[llength $runs] == 0} {
+        error "no figures from: $command\n$output"
+    }
+    return $runs
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name missing"
+    }
+    return [dict get $figures $name]
+}
