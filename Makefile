@@ -40,3 +40,7 @@ signoff: venv layout
 .PHONY: package
 package: venv
 	tclsh scripts/package.tcl
+
+.PHONY: bias-sweep
+bias-sweep: venv
+	tclsh scripts/bias_sweep.tcl

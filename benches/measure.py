@@ -230,20 +230,24 @@ def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
 
 
 def switch_figures(folder, tone_on):
-    """Largest terminal voltage across a trim switch, and the lowest drain junction bias, with the tone on."""
+    """Largest terminal voltage across a trim switch, and the lowest drain voltage of an off switch, with the tone on."""
     time, columns = read_wrdata(os.path.join(folder, "whole_switch.dat"), 9)
     inside = time >= tone_on
     if np.count_nonzero(inside) < 3:
         raise MeasureError("no points with the tone on")
     plates, gates, source = columns[:4], columns[4:8], columns[8]
+    ground = source[inside]
     largest = 0.0
     lowest = math.inf
     for plate, gate in zip(plates, gates):
         drain, gate = plate[inside], gate[inside]
-        ground = source[inside]
         for across in (gate - ground, gate - drain, drain - ground):
             largest = max(largest, float(np.max(np.abs(across))))
-        lowest = min(lowest, float(np.min(drain - ground)))
+        # an on switch holds its drain at its source, so only off drains swing
+        if np.mean(gate - ground) < 0.3:
+            lowest = min(lowest, float(np.min(drain - ground)))
+    if not math.isfinite(lowest):
+        raise MeasureError("no switch is off")
     return {"switch_max_v": largest, "plate_min_v": lowest}
 
 

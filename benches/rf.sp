@@ -1,7 +1,7 @@
 GNSS LNA S-parameters and noise at fixed codes
-* The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
+* Until the trim procedure exists the codes are fixed: CAP 5, the typical part's peak code, and BIAS 7.
 .include benches/board.inc
-.param cap_code=6 bias_code=7 bond=1n ground=0.3n
+.param cap_code=5 bias_code=7 bond=1n ground=0.3n
 .option method=gear reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}

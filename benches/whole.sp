@@ -1,7 +1,7 @@
 GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
-* The codes are fixed parameters chosen for the typical corner until the trim procedure exists.
+* Until the trim procedure exists the codes are fixed: CAP 5, the typical part's peak code, and BIAS 7.
 .include benches/board.inc
-.param cap_code=6 bias_code=7
+.param cap_code=5 bias_code=7
 * -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude
 .param tone=11.247m tone_on=100n stop=600n
 .option method=gear reltol=1e-4

@@ -262,7 +262,7 @@ def test_noise_figure_pad_at_wrong_temperature(tmp_path):
 def write_switch(folder, swing, hold, vdd=1.32, tone_on=100e-9, codes=(0, 1, 1, 0)):
     time = np.arange(0, 300e-9, 10e-12)
     wave = np.where(time >= tone_on, swing * np.sin(2 * np.pi * 1.6e9 * time), 0.0)
-    plates = [np.full_like(time, 0.002) if code else hold + wave for code in codes]
+    plates = [0.02 * wave - 0.001 if code else hold + wave for code in codes]
     gates = [np.full_like(time, vdd * code) for code in codes]
     columns = []
     for vector in plates + gates + [np.zeros_like(time)]:
@@ -274,24 +274,29 @@ def test_switch_off_plate_held_high(tmp_path):
     write_switch(tmp_path, swing=0.16, hold=1.32)
     figures = measure.switch_figures(str(tmp_path), 100e-9)
     assert figures["switch_max_v"] == pytest.approx(1.48, abs=2e-3)
-    assert figures["plate_min_v"] == pytest.approx(0.002, abs=1e-6)
+    assert figures["plate_min_v"] == pytest.approx(1.16, abs=2e-3)
 
 
 def test_switch_off_plate_held_low(tmp_path):
     write_switch(tmp_path, swing=0.16, hold=0.05)
     figures = measure.switch_figures(str(tmp_path), 100e-9)
-    # the on switches' gates set the largest voltage here
-    assert figures["switch_max_v"] == pytest.approx(1.32, abs=2e-3)
+    # the on switches set the largest voltage here, gate to a drain that dips 4.2 mV
+    assert figures["switch_max_v"] == pytest.approx(1.3242, abs=1e-3)
     assert figures["plate_min_v"] == pytest.approx(-0.11, abs=2e-3)
 
 
 def test_switch_before_tone_ignored(tmp_path):
     write_switch(tmp_path, swing=0.16, hold=0.5, tone_on=250e-9)
-    figures = measure.switch_figures(str(tmp_path), 100e-9)
-    assert figures["plate_min_v"] == pytest.approx(0.002, abs=1e-6)
-    write_switch(tmp_path, swing=0.16, hold=0.5, tone_on=250e-9)
+    figures = measure.switch_figures(str(tmp_path), 260e-9)
+    assert figures["plate_min_v"] == pytest.approx(0.34, abs=2e-3)
     with pytest.raises(measure.MeasureError):
         measure.switch_figures(str(tmp_path), 400e-9)
+
+
+def test_switch_all_on_refused(tmp_path):
+    write_switch(tmp_path, swing=0.16, hold=0.5, codes=(1, 1, 1, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.switch_figures(str(tmp_path), 100e-9)
 
 
 def test_switch_missing_file(tmp_path):
