@@ -7,21 +7,25 @@ DRAWN := lna_core trim_bank bias_dac
 # the posts and tests import skrf, so every target runs with the venv first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff layout venv
+.PHONY: test unit signoff layout venv rules
 
-test: unit signoff
+test: unit rules signoff
 
 venv: $(VENV)/ready
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scikit-rf==2.3.0 pytest==9.2.0
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scikit-rf==2.3.0 pytest==9.2.0 klayout==0.30.12
 	touch $@
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# our own measure of LU.b and wide-metal spacing on the drawn blocks
+rules: venv layout
+	$(PYTHON) scripts/rules.py $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl cells/%.sp
 	@mkdir -p build/layout
@@ -44,3 +48,7 @@ package: venv
 .PHONY: bias-sweep
 bias-sweep: venv
 	tclsh scripts/bias_sweep.tcl
+
+.PHONY: crossings
+crossings: venv
+	tclsh scripts/crossings.tcl
