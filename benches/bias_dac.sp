@@ -32,7 +32,7 @@ while index < 8
   alterparam code = $&index
   reset
   op
-  let const.currents[const.index] = op.vsense#branch
+  let const.currents[const.index] = vsense#branch
   let const.index = const.index + 1
 end
 setplot const

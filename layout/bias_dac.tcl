@@ -1,0 +1,432 @@
+# bias_dac layout
+# Run from the repository root (see the Makefile). Units are microns;
+# device origins are their centres.
+
+random seed 1
+drc off
+snap internal
+cellname rename (UNNAMED) bias_dac
+load bias_dac
+
+proc num {v} { return [format %.3f $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
+    paint $layer
+}
+
+# square cut of 0.2 at a centre (via1 to via4)
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# rectangle about a centre
+proc patch {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+# horizontal track, width 0.3
+proc htrack {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+# vertical strap, width 0.3
+proc vtrack {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
+
+# via stack between two metal levels (1 to 6), pads on the levels between
+proc stack {x y from to} {
+    set names {- m1 m2 m3 m4 m5 m6}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            patch m5 $x $y 0.82 0.82
+            patch via5 $x $y 0.62 0.62
+            patch m6 $x $y 1.8 1.8
+        } else {
+            patch [lindex $names $level] $x $y 0.5 0.5
+            cut via$level $x $y
+            patch [lindex $names [expr {$level + 1}]] $x $y 0.5 0.5
+        }
+    }
+}
+
+# substrate or well tap strip: diffusion, contacts and metal1
+proc tap {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# one device definition from a kit generator
+proc device {generator args} {
+    box values 0 0 0 0
+    magic::gencell $generator scratch {*}$args
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $name
+}
+
+proc place {name x y {orient ""}} {
+    box position [num $x]um [num $y]um
+    if {$orient eq ""} {
+        return [getcell $name child 0 0]
+    }
+    return [getcell $name $orient child 0 0]
+}
+
+proc port_label {name layer x y} {
+    patch $layer $x $y 0.3 0.3
+    box values [num [expr {$x - 0.1}]]um [num [expr {$y - 0.1}]]um [num [expr {$x + 0.1}]]um [num [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+
+# devices
+set lower [device sg13g2::sg13_lv_nmos w 2 l 2 nf 1 topc 0 botc 1]
+set upper [device sg13g2::sg13_lv_nmos w 10 l 1 nf 2 topc 1 botc 0]
+set switch [device sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0]
+set pmos [device sg13g2::sg13_lv_pmos w 8 l 3 nf 1 topc 1 botc 0]
+# 0.3 um fingers: the generator's via1 pads break M2.b there, so metal1 only
+set stacktop [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 8 topc 1 botc 0 \
+    conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set stackbottom [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 16 topc 1 botc 0 \
+    conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set rnb [device sg13g2::rppd w 0.5 l 39 bar 0 guard 0]
+set rgate [device sg13g2::rppd w 0.5 l 24 bar 0 guard 0]
+set rstack [device sg13g2::rppd w 0.5 l 150 bar 0 guard 0]
+# the generator stops at 30 um; the kit allows cmim up to 8 pF
+set cap37 [device sg13g2::cap_cmim w 37 l 37 wmax 75 lmax 75]
+set cap62 [device sg13g2::cap_cmim w 62 l 62 wmax 75 lmax 75]
+
+# ---------------------------------------------------------------
+# NMOS unit array
+# ---------------------------------------------------------------
+# Input diode at the centre, legs mirrored about it, dummies at the ends.
+# Column 1 holds bit 0; its mirror, column 25, is a dummy.
+set roles {D b0 B b2 B c B b1 B b2 B I I I I I B b2 B b1 B c B b2 B D D}
+set pitch 4.0
+set ylower 0.0
+set yupper 7.0
+set yswitch 14.5
+
+# tracks over the upper devices: mid (lower drain) and leg drain per leg
+array set midtrack {I 0 B 1 b0 2 b1 3 b2 4 c 5}
+array set draintrack {I 6 B 7 b0 8 b1 9 b2 10 c 11}
+proc track_y {index} { return [expr {2.4 + 0.7 * $index}] }
+set y_lowergate -1.125
+set y_vss 0.5
+set y_uppergate 12.125
+set y_turn 14.95
+array set gatetrack {B 16.4 b0 17.1 b1 17.8 b2 18.5}
+
+# column spans per leg
+foreach role [lsort -unique $roles] {
+    set first($role) 1e9
+    set last($role) -1e9
+}
+for {set k 0} {$k < [llength $roles]} {incr k} {
+    set role [lindex $roles $k]
+    set x [expr {$k * $pitch}]
+    if {$x < $first($role)} { set first($role) $x }
+    if {$x > $last($role)} { set last($role) $x }
+}
+set xfirst [expr {1 * $pitch}]
+set xlast [expr {24 * $pitch}]
+
+for {set k 0} {$k < [llength $roles]} {incr k} {
+    set role [lindex $roles $k]
+    set x [expr {$k * $pitch}]
+    place $lower $x $ylower
+    place $upper $x $yupper
+    # lower drain to upper source, left side
+    rect m2 [expr {$x - 1.48}] 0.9 [expr {$x - 1.09}] 2.1
+    if {$role eq "D"} {
+        # dummy: every terminal on one VSS patch
+        rect m3 [expr {$x - 1.6}] -1.3 [expr {$x + 1.6}] 12.3
+        cut via2 [expr {$x + 1.19}] $y_vss
+        cut via2 [expr {$x - 1.19}] $y_vss
+        cut via2 $x $y_lowergate
+        foreach dx {-1.38 0 1.38} { cut via2 [expr {$x + $dx}] 5.0 }
+        foreach dx {-0.69 0.69} { cut via2 [expr {$x + $dx}] $y_uppergate }
+        continue
+    }
+    # lower source to VSS, gates to IREF
+    cut via2 [expr {$x + 1.19}] $y_vss
+    cut via2 $x $y_lowergate
+    foreach dx {-0.69 0.69} { cut via2 [expr {$x + $dx}] $y_uppergate }
+    # upper sources to the leg's mid track, drain to its drain track
+    set ymid [track_y $midtrack($role)]
+    set ydrain [track_y $draintrack($role)]
+    foreach dx {-1.38 1.38} { cut via2 [expr {$x + $dx}] $ymid }
+    cut via2 $x $ydrain
+    if {$role eq "I"} {
+        # diode: gate tracks and drain track joined on metal4
+        if {$k < 15} {
+            set xs [expr {$x + 1.9}]
+            vtrack m4 $xs -1.275 12.275
+            foreach y [list $y_lowergate $ydrain $y_uppergate] { cut via3 $xs $y }
+        }
+        continue
+    }
+    if {$role eq "c"} { continue }
+    # leg switch: source from the drain track on metal4
+    place $switch $x $yswitch
+    set xs [expr {$x - 0.255}]
+    vtrack m4 $xs [expr {$ydrain - 0.15}] 13.95
+    cut via3 $xs $ydrain
+    rect m3 [expr {$x - 0.6}] 13.45 $x 13.95
+    cut via2 $xs 13.7
+    cut via3 $xs 13.7
+    # switch drain to the turnaround
+    cut via2 [expr {$x + 0.255}] $y_turn
+    # switch gate up to its code track
+    set yg $gatetrack($role)
+    rect m2 [expr {$x - 0.1}] 15.48 [expr {$x + 0.1}] [expr {$yg + 0.15}]
+    cut via2 $x $yg
+}
+
+# tracks
+htrack m3 [expr {$xfirst - 1.6}] [expr {$xlast + 1.6}] $y_lowergate
+htrack m3 [expr {$xfirst - 1.6}] [expr {$xlast + 1.6}] $y_uppergate
+rect m3 -4.5 0.2 107.75 0.8
+foreach role {I B b0 b1 b2 c} {
+    set x1 [expr {$first($role) - 1.6}]
+    set x2 [expr {$last($role) + 1.6}]
+    htrack m3 $x1 $x2 [track_y $midtrack($role)]
+    htrack m3 $x1 $x2 [track_y $draintrack($role)]
+}
+htrack m3 [expr {$xfirst - 1.6}] [expr {$xlast + 1.6}] $y_turn
+htrack m3 -7.3 [expr {$last(B) + 0.3}] $gatetrack(B)
+htrack m3 -6.0 [expr {$last(b0) + 0.3}] $gatetrack(b0)
+htrack m3 -6.0 [expr {$last(b1) + 0.3}] $gatetrack(b1)
+htrack m3 -6.0 [expr {$last(b2) + 0.3}] $gatetrack(b2)
+
+# ---------------------------------------------------------------
+# small NMOS: NB diode and VCAS stack
+# ---------------------------------------------------------------
+# stack bottom: sources (even strips) down to the ring, drains up to the gates
+set xstack 116.5
+set ybottom -1.0
+set ytop 0.8
+place $stackbottom $xstack $ybottom
+place $stacktop $xstack $ytop
+for {set s 0} {$s <= 16} {incr s} {
+    set xs [expr {$xstack + ($s - 8) * 0.51}]
+    if {$s % 2 == 0} {
+        rect m1 [expr {$xs - 0.13}] -2.9 [expr {$xs + 0.13}] [expr {$ybottom - 0.015}]
+    } else {
+        rect m1 [expr {$xs - 0.13}] [expr {$ybottom - 0.1}] [expr {$xs + 0.13}] [expr {$ybottom + 0.25}]
+    }
+}
+# stack_mid: bottom gates, bottom drains, top sources
+rect m1 [expr {$xstack - 4.2}] [expr {$ybottom + 0.195}] [expr {$xstack + 4.2}] [expr {$ytop - 0.55}]
+for {set s 0} {$s <= 8} {incr s} {
+    set xs [expr {$xstack + ($s - 4) * 0.51}]
+    if {$s % 2 == 0} {
+        rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.6}] [expr {$xs + 0.13}] [expr {$ytop - 0.015}]
+    } else {
+        rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.1}] [expr {$xs + 0.13}] [expr {$ytop + 0.25}]
+    }
+}
+# VCAS: top gates and drains
+rect m1 [expr {$xstack - 2.04}] [expr {$ytop + 0.195}] [expr {$xstack + 2.04}] [expr {$ytop + 0.8}]
+set yvcas [expr {$ytop + 0.55}]
+stack $xstack $yvcas 1 6
+
+# NB diode: source down to the ring, drain joined to the gate
+set xnb 110.5
+set ynb 0.5
+place $switch $xnb $ynb
+rect m1 [expr {$xnb - 0.385}] -2.9 [expr {$xnb - 0.125}] [expr {$ynb - 0.9}]
+rect m2 [expr {$xnb - 0.1}] [expr {$ynb + 0.98}] [expr {$xnb + 0.355}] [expr {$ynb + 1.27}]
+rect m2 [expr {$xnb + 0.155}] [expr {$ynb + 0.7}] [expr {$xnb + 0.355}] [expr {$ynb + 1.27}]
+set xnbstrap [expr {$xnb + 0.255}]
+cut via2 $xnbstrap $ynb
+patch m3 $xnbstrap $ynb 0.3 0.5
+cut via3 $xnbstrap $ynb
+
+# ---------------------------------------------------------------
+# substrate ring around the NMOS
+# ---------------------------------------------------------------
+tap psd psc -4.25 -3.25 126.25 -2.75
+tap psd psc -4.25 19.35 126.25 19.85
+tap psd psc -4.25 -3.25 -3.75 19.85
+tap psd psc 125.75 -3.25 126.25 19.85
+tap psd psc 107.25 -3.25 107.75 19.85
+# VSS track onto the ring
+foreach x {-4.0 107.5} {
+    cut via1 $x $y_vss
+    patch m2 $x $y_vss 0.3 0.5
+    cut via2 $x $y_vss
+}
+
+# ---------------------------------------------------------------
+# PMOS row: turnaround (14) and copy (7), dummies at the ends
+# ---------------------------------------------------------------
+# t turnaround diode, o turnaround output, d copy diode, n copy output
+set prow {P t o t t o t t t t o t t o t n d n n n d n P}
+set ppitch 4.6
+set yp 28.0
+set y_pgate 32.125
+set y_pdiode 29.0
+set y_ref 25.0
+set y_nbdiode 26.0
+rect nwell -4.6 21.0 105.8 33.0
+tap nsd nsc -4.0 21.8 105.2 22.6
+rect m1 -7.3 21.8 -4.0 22.6
+
+for {set j 0} {$j < [llength $prow]} {incr j} {
+    set role [lindex $prow $j]
+    set x [expr {$j * $ppitch}]
+    place $pmos $x $yp
+    # source (right strip) down to the VDD rail
+    rect m1 [expr {$x + 1.54}] 22.4 [expr {$x + 1.84}] 24.0
+    set xd [expr {$x - 1.69}]
+    switch $role {
+        P {
+            rect m3 [expr {$x - 1.9}] 29.8 [expr {$x + 1.9}] 32.3
+            cut via2 $xd 30.5
+            cut via2 [expr {$x + 1.69}] 30.5
+            cut via2 $x $y_pgate
+        }
+        t - d {
+            cut via2 $xd $y_pdiode
+            rect m3 [expr {$xd - 0.15}] [expr {$y_pdiode - 0.15}] [expr {$xd + 0.15}] [expr {$y_pgate + 0.15}]
+            cut via2 $x $y_pgate
+        }
+        o {
+            cut via2 $xd $y_ref
+            cut via2 $x $y_pgate
+        }
+        n {
+            cut via2 $xd $y_nbdiode
+            cut via2 $x $y_pgate
+        }
+    }
+}
+# gate tracks, turnaround then copy
+htrack m3 [expr {1 * $ppitch - 1.9}] [expr {14 * $ppitch + 1.9}] $y_pgate
+htrack m3 [expr {15 * $ppitch - 1.9}] [expr {21 * $ppitch + 1.9}] $y_pgate
+# diode drains
+htrack m3 [expr {1 * $ppitch - 2.0}] [expr {14 * $ppitch - 1.4}] $y_pdiode
+htrack m3 [expr {16 * $ppitch - 2.0}] [expr {20 * $ppitch - 1.4}] $y_pdiode
+# outputs: REF to the gate resistor, copy to the NB diode and filter
+set xrgate 130.0
+set xrnb 134.0
+htrack m3 [expr {2 * $ppitch - 1.9}] [expr {$xrgate + 0.25}] $y_ref
+htrack m3 [expr {15 * $ppitch - 1.9}] [expr {$xrnb + 0.25}] $y_nbdiode
+
+# ---------------------------------------------------------------
+# metal4 between the rows
+# ---------------------------------------------------------------
+# turnaround: switch drains to the diode drains
+set xturn [expr {13 * $pitch + 0.5}]
+vtrack m4 $xturn [expr {$y_turn - 0.15}] [expr {$y_pdiode + 0.15}]
+cut via3 $xturn $y_turn
+cut via3 $xturn $y_pdiode
+# copy leg drain to the copy diodes
+set xcopy [expr {21 * $pitch + 0.5}]
+vtrack m4 $xcopy [expr {[track_y $draintrack(c)] - 0.15}] [expr {$y_pdiode + 0.15}]
+cut via3 $xcopy [track_y $draintrack(c)]
+cut via3 $xcopy $y_pdiode
+# NB diode to the copy outputs
+vtrack m4 $xnbstrap [expr {$ynb - 0.15}] [expr {$y_nbdiode + 0.15}]
+cut via3 $xnbstrap $y_nbdiode
+# VDD: code track and PMOS rail on the left edge
+rect m3 -7.3 16.25 -6.7 22.6
+patch m2 -7.0 22.2 0.5 0.5
+cut via2 -7.0 22.2
+cut via1 -7.0 22.2
+
+# ---------------------------------------------------------------
+# resistors
+# ---------------------------------------------------------------
+# vertical, upper ends on the REF and copy tracks
+set yrgate [expr {$y_ref - 12.24}]
+place $rgate $xrgate $yrgate
+set yrnb [expr {$y_nbdiode - 19.74}]
+place $rnb $xrnb $yrnb
+foreach {x y} [list $xrgate $y_ref $xrgate [expr {$y_ref - 24.48}] \
+        $xrnb $y_nbdiode $xrnb [expr {$y_nbdiode - 39.48}]] {
+    patch m2 $x $y 0.5 0.5
+    cut via2 $x $y
+}
+set ygate [expr {$y_ref - 24.48}]
+set ynbend [expr {$y_nbdiode - 39.48}]
+patch m3 $xrgate $ygate 0.5 0.5
+patch m3 $xrnb $ynbend 0.5 0.5
+# VCAS string, horizontal below the capacitors
+set xrstack 70.0
+set yrstack -82.5
+place $rstack $xrstack $yrstack 90
+set xvddend [expr {$xrstack - 75.24}]
+set xvcasend [expr {$xrstack + 75.24}]
+foreach x [list $xvddend $xvcasend] {
+    patch m2 $x $yrstack 0.5 0.5
+    cut via2 $x $yrstack
+    patch m3 $x $yrstack 0.5 0.5
+}
+# VDD down the left edge
+vtrack m4 -7.0 [expr {$yrstack - 0.25}] 17.25
+cut via3 -7.0 17.0
+patch m3 -7.0 $yrstack 0.5 0.5
+cut via3 -7.0 $yrstack
+rect m3 -7.0 [expr {$yrstack - 0.15}] $xvddend [expr {$yrstack + 0.15}]
+
+# ---------------------------------------------------------------
+# capacitors, bottom plates on VSS
+# ---------------------------------------------------------------
+set yc37 -35.1
+set yc62 -47.6
+place $cap37 14.5 $yc37
+place $cap37 55.0 $yc37
+place $cap62 112.0 $yc62
+# bottom plates up to the ring
+foreach x {0.0 29.0 40.0 70.0 85.0 120.0} {
+    rect m5 [expr {$x - 1.0}] -16.5 [expr {$x + 1.0}] -2.5
+    stack $x -3.0 1 5
+}
+# REF top plate from the REF track
+stack 20.0 $y_ref 3 6
+rect m6 19.0 -17.0 21.0 [expr {$y_ref + 0.9}]
+# VCAS top plate from the stack, and from the string's end
+rect m6 [expr {$xstack - 1.0}] -17.0 [expr {$xstack + 1.0}] [expr {$yvcas + 0.9}]
+stack [expr {$xvcasend + 1.5}] $yrstack 2 6
+rect m3 $xvcasend [expr {$yrstack - 0.15}] [expr {$xvcasend + 1.5}] [expr {$yrstack + 0.15}]
+rect m6 [expr {$xvcasend + 0.5}] [expr {$yrstack - 0.9}] [expr {$xvcasend + 2.5}] -70.0
+rect m6 140.0 -72.0 [expr {$xvcasend + 2.5}] -70.0
+# NB: filter resistor end to its capacitor on metal4
+cut via3 $xrnb $ynbend
+htrack m4 60.0 [expr {$xrnb + 0.25}] $ynbend
+stack 60.0 $ynbend 4 6
+rect m6 59.0 -17.0 61.0 [expr {$ynbend + 0.9}]
+
+# ---------------------------------------------------------------
+# ports
+# ---------------------------------------------------------------
+port_label IREF m4 [expr {12 * $pitch + 1.9}] 5.0
+port_label BIAS0 m3 -5.8 $gatetrack(b0)
+port_label BIAS1 m3 -5.8 $gatetrack(b1)
+port_label BIAS2 m3 -5.8 $gatetrack(b2)
+port_label REF m3 104.0 $y_ref
+port_label GATE m3 $xrgate $ygate
+port_label VCAS m3 $xstack $yvcas
+port_label NB m3 $xrnb $ynbend
+port_label VDD m3 -7.0 20.0
+port_label VSS m1 -4.0 10.0
+
+select top cell
+gds write build/layout/bias_dac.gds
+
+# Magic leaves EXTBlock (111/0) out of rppd cells; the kit draws it over
+# the resistor's pSD, so KLayout copies that layer.
+set script [open build/layout/bias_dac_extblock.py w]
+puts $script {import pya
+layout = pya.Layout()
+layout.read(gds)
+psd = layout.layer(14, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(cell.shapes(psd))
+layout.write(gds)}
+close $script
+exec klayout -b -r build/layout/bias_dac_extblock.py -rd gds=build/layout/bias_dac.gds >@ stdout 2>@ stderr
+quit -noprompt
