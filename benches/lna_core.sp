@@ -3,7 +3,7 @@ LNA core mirror ratio, DC
 
 VSUPPLY VDD 0 {vdd}
 VCASCODE VCAS 0 0.85
-* 20 uA into REF; GATE takes REF's voltage as through the bias block's rppd
+* 20 uA into REF; GATE sits on REF, as through the bias block's rppd at DC
 IREF VDD REFIN 20u
 VREFSENSE REFIN REF 0
 * Ls's DC loss
