@@ -128,12 +128,17 @@ XCref REF VSS cap_cmim w=37u l=37u
 * gate isolation, 12k typical, 11k at bcs
 XRgate REF GATE VSS rppd w=0.5u l=24u
 
-* VCAS stack, 76k from VDD
-XRstack VDD VCAS VSS rppd w=0.5u l=150u
+* VCAS stack, 304k from VDD in four pieces
+* VCAS sits 0.74 V at typ, so the replica cascode stays saturated above REF
+* and Mref's drain follows M1's; at 0.89 V the replica ran in triode.
+XRstack1 VDD stack_feed1 VSS rppd w=0.5u l=150u
+XRstack2 stack_feed1 stack_feed2 VSS rppd w=0.5u l=150u
+XRstack3 stack_feed2 stack_feed3 VSS rppd w=0.5u l=150u
+XRstack4 stack_feed3 VCAS VSS rppd w=0.5u l=150u
 * Narrow 0.3u fingers at low density: Vgs rises more at ss than at ff,
 * which keeps the replica in its window from slow_hot to fast_cold.
-XMstack_top VCAS VCAS stack_mid VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
-XMstack_bottom stack_mid stack_mid VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
+XMstack_top VCAS VCAS stack_mid VSS sg13_lv_nmos w=7.2u l=0.13u ng=24 ad=1.368p as=1.458p pd=16.32u ps=17.52u
+XMstack_bottom stack_mid stack_mid VSS VSS sg13_lv_nmos w=14.4u l=0.13u ng=48 ad=2.736p as=2.826p pd=32.64u ps=33.84u
 * cascode gate AC ground, 5.8 pF, 5.2 at bcs
 XCvcas VCAS VSS cap_cmim w=62u l=62u
 

@@ -18,8 +18,10 @@ XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=64.8u l=0.13u ng=24 ad=12.31p as=13.1
 
 * gate feed, 20 kohm: far above the coupling reactance
 XRBIAS DBIAS GATE VSS rppd w=0.5u l=38u
-* coupling, ten times the detector's gate
-XCCOUPLE IN GATE cap_cmim w=46.8u l=46.8u
+* coupling, twenty times the detector's gate
+* Twice the plan's ratio: the divider then passes 95% of RFOUT to the gate,
+* which the lower gain of the final bias range needs for a 0.1 reading.
+XCCOUPLE IN GATE cap_cmim w=66u l=66u
 * gate wiring, estimate
 CGATE GATE VSS 10f
 

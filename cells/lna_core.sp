@@ -10,19 +10,22 @@
 *   as = ad = wf*(z1 + (ng-1)/2*z2)   ps = pd = 2*(wf+z1) + (ng-1)*(wf+z2)
 
 * input device
-XM1 CASCODE GATE SRC VSS sg13_lv_nmos w=480u l=0.13u ng=120
-+ as=92.4p ad=91.2p ps=534.2u pd=525.6u
-* 120 x 4 um: Cgs near 1 pF with the pad, input Q about 2
+XM1 CASCODE GATE SRC VSS sg13_lv_nmos w=448u l=0.13u ng=112
++ as=86.32p ad=85.12p ps=499.16u pd=490.56u
+* 112 x 4 um: Cgs near 1 pF with the pad, input Q about 2
 
 * cascode
-XM2 OUT VCAS CASCODE VSS sg13_lv_nmos w=480u l=0.13u ng=120
-+ as=92.4p ad=91.2p ps=534.2u pd=525.6u
+XM2 OUT VCAS CASCODE VSS sg13_lv_nmos w=448u l=0.13u ng=112
++ as=86.32p ad=85.12p ps=499.16u pd=490.56u
 * same as M1: less Miller on M1, Re(Zin) up 15%
 
 * mirror reference
 XMREF X REF DEGENERATION VSS sg13_lv_nmos w=12u l=0.13u ng=3
 + as=2.88p ad=2.88p ps=17.44u pd=17.44u
-* 40:1 to M1, REF 16 to 27 uA
+* 112:3 to M1, which runs 40 times REF (16 to 27 uA)
+* The replica's drain sits at REF while M2's sits at VDD, so M2's source, and
+* M1's drain, sit about 50 mV higher than Mref's; M1's drain-induced lowering
+* then adds 7%, which the finger ratio of 37.3 takes out.
 
 * Mref source, about 88 ohm
 * Ls's series loss also drops 1.4 to 2.4 mV of DC on M1's source; this copies
@@ -32,7 +35,7 @@ XRDEGENERATION DEGENERATION VSS VSS rppd w=5u l=1.4u
 * replica cascode
 XMREP REF VCAS X VSS sg13_lv_nmos w=12u l=0.13u ng=3
 + as=2.88p ad=2.88p ps=17.44u pd=17.44u
-* 40:1 to M2
+* 112:3 to M2
 
 * cascode gate decoupling, 4 x 4.06 pF
 * With only the bias block's 5 pF on VCAS, S11 reached -9 dB at fast_cold:

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed by hand calculation before design work, and two cases were added from a second
-reading. Each row gives the failing case, its severity, the fix now in the design (or the reason for
-none), and the test or run that covers it. "Planned" means the test or run does not exist yet and is
-listed in ``signoff/pending``.
+reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
+tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
+gave rows 23 to 27. Each row gives the failing case, its severity, the fix now in the design (or the
+reason for none), and the test or run that covers it. "Planned" means the test or run does not exist
+yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +128,72 @@ listed in ``signoff/pending``.
        the detector's finger width and length at a quarter of its width, which feeds the detector
        gate through the rppd.
      - whole.det_ratio, and the detector's own row in ``signoff/gnss_lna.toml``.
+   * - 17
+     - With the whole macro's ground behind 0.3 nH, the output loop's current flows through the
+       inductance that degenerates M1: mu 0.51 at 7.5 GHz and S11 -5.9 dB at typ.
+     - high
+     - Ls returns through its own pin, VSSIN, which no drawn cell touches. The board fixture carries
+       the package (1 nH and 0.2 ohm on VDD, 0.3 nH and 0.1 ohm on each ground pin).
+     - Every row runs with the package model; ``stability_all_codes``; ``make package``
+       (``doc/package.md``).
+   * - 18
+     - The tank returned through the 1 nH supply bond wire, so its centre moved from 1.70 to 1.47 GHz
+       over 0.5 to 2 nH, and VDD carried 44 mV peak-to-peak.
+     - high
+     - 98 pF of MIM from the core's rail to VSS, fed from the VDD pin through a 2 ohm rppd that damps
+       the decap's resonance with the bond wire (0.5 GHz) outside the tank's loop. Tank retuned.
+     - ``make package``: the peak moves by under 0.5% over 0.5 to 2 nH. The tune and peak rows.
+   * - 19
+     - BIAS 0 gave 19.4 to 19.9 dB at the tester condition, so the trim could only pick BIAS 0.
+     - high
+     - M1 runs at 0.64 to 1.09 mA (ten base units and binary legs, REF 16 to 27 uA), Ls 2.2 nH,
+       Lg 12.8 nH, and a 2.8 nH tank with a fixed MIM. The 14 dB crossing lies at BIAS 2 or 3 at
+       ss, tt and ff, with steps of 0.21 to 0.43 dB.
+     - ``make bias-sweep`` (``doc/bias_sweep.md``); ``nf_lowest_bias`` and ``s11`` at every corner.
+   * - 20
+     - Off trim switches, with plates held at VDD, saw 1.48 V from drain to gate at fast_cold.
+     - medium
+     - Plates are held from a divider at a third to a half of VDD.
+     - Own rows ``switch_voltage`` (at most 1.32 V) and ``switch_junction`` (off drains above VSS)
+       from the whole bench's transient.
+   * - 21
+     - The noise figure computation was tested only on typed numbers.
+     - low
+     - None in the circuit.
+     - pytest: matched 3 dB and 6 dB pads at 290 K through the rf bench's own noise lines read
+       within 0.05 dB.
+   * - 22
+     - ``make signoff`` on a clean clone failed with "No module named skrf".
+     - low
+     - The Makefile makes the venv under ``build/`` and puts it first on PATH for every target.
+     - ``.ci/run`` calls ``make test`` alone.
+   * - 23
+     - Lowering M1's current with Ls fixed breaks S11 and raises NF.
+     - high
+     - Ls grew to 2.2 nH (2.5 nH with the pin) and Lg was set for the worst in-band S11. The current
+       stops where NF at BIAS 0 reaches about 2.6 dB at the tester condition; below that the noise
+       row binds (``doc/failures.md``).
+     - ``nf_lowest_bias`` and ``s11`` at every corner; ``make bias-sweep``.
+   * - 24
+     - A small lossy decap in the tank's loop costs Rp and lifts the tank.
+     - high
+     - 98 pF with 3.4 mohm of ESR; the damping sits in the supply feed, outside the loop.
+     - ``make package``, the tune rows, S21.
+   * - 25
+     - The detector near an inversion coefficient of 0.1 reads gain 1.7 dB low through the ideal
+       law.
+     - high
+     - The detector now runs at a third of the former density (about 0.014 uA per square), closer to
+       weak inversion. Planned: the effective nUT characterised on the extracted detector.
+     - ``detector_reading``. Planned: trim_error_db and the tcltests with the constant off.
+   * - 26
+     - The pad and M1's body still return to VSS, closing a loop near 8.8 GHz.
+     - high
+     - Not needed: with two ground pins the least mu over 0.1 to 10 GHz and every code is 1.06, at the
+       low end of the sweep, and 1.06 over the package range. The third pin stays unused.
+     - ``stability_all_codes``; ``make package``.
+   * - 27
+     - A bound between any two terminals fails by construction on OUT.
+     - medium
+     - The bound is gate-source, gate-drain and drain-source of the trim switches, with swing.
+     - ``switch_voltage`` and ``switch_junction``.

@@ -37,3 +37,27 @@ Fix: 8u/3u PMOS units, with Vsg at 0.66 V or less. The leg switches were widened
 ## Trim plates held at VSS forward biased
 Cause: an off plate follows about 80% of the OUT swing, and held at VSS it dipped to -164 mV at slow_hot with 200 mV peak on OUT.
 Fix: each plate is held at VDD through 100 kohm of rppd. The junction stays reverse biased by 0.91 V or more, and the off-state capacitance falls from 0.49 to 0.43 pF. The cost is VDD/100 kohm for each group that is on, and off switches now see up to 1.48 V at fast_cold, which stays open in `signoff/pending`.
+
+## The tank left the band once VDD was decoupled
+Cause: the first tank had tuned with the 1 nH supply bond wire in series with Ltank. With the 98 pF decap on chip the same code peaked 16% higher (2.30 GHz at CAP 0 against 2.04), and at fast_cold the detuned, high-gain stage gave a mu of 0.92 near 2 GHz.
+Fix: the tank was retuned without the bond wire (see the bias range below). With the package model, mu is now lowest at the 0.1 GHz end of the sweep, 1.06 at fast_cold.
+
+## The bias range cannot reach 14 dB through current alone
+Cause: at the tester condition the first core gave 19 dB at M1 currents near 0.8 mA. Lowering the current to about 0.3 mA brought BIAS 0 to 14.9 dB, but NF at BIAS 0 rose to 3.4 dB, over the 3.0 dB row, and S11 fell to -9.1 dB. A larger Ls barely moved the gain, because Re(Zin) sits below 50 ohm at these currents.
+Fix: the current stops where the noise row binds. M1 runs at 0.64 to 1.09 mA (REF 16 to 27 uA), where NF at BIAS 0 is 2.5 to 2.6 dB at the tester condition. The surplus gain is removed by a smaller coil, Ltank 2.8 nH with a fixed 1.35 pF MIM, which lowers Rp without a loss resistor and costs no current. The typical part then picks BIAS 3.
+
+## The first bias step was 0.62 dB
+Cause: with seven base units the first code adds a seventh of the current, and gain follows about 4.6 dB per neper of current here.
+Fix: ten base units and a 4 of 10 turnaround. Steps are 0.21 to 0.43 dB.
+
+## S11 at BIAS 0 reached -9.2 dB
+Cause: at the lower current Re(Zin) is near 30 ohm, and the input resonance sat above the band with Lg of 11.2 nH.
+Fix: Ls 2.2 nH and Lg 12.8 nH, placed by the worst in-band S11 at BIAS 0 and BIAS 7 at the tester condition and fast_cold. Worst S11 is now -12.5 dB (fast_cold, fixed codes).
+
+## The detector reading fell below 0.1
+Cause: the gain at the trim tone fell by 5 dB with the new bias range, and the reading goes with the square of the amplitude: 0.084 at typ.
+Fix: a detector three times wider at half the current (nearer weak inversion) and a coupling MIM of twenty times its gate. A scratch run of the bias block and detector alone, with a 32 mV tone through 25 ohm, read 0.135 against 0.086.
+
+## The mirror ratio sat 7 to 15% high
+Cause: at the new REF currents Mref sits in weak inversion, REF is only 0.42 V, and with VCAS at 0.89 V the replica cascode ran in triode. Mref's drain sat 60 mV below M1's, and the ratio also rose with the supply (42.7 at 1.08 V to 46.1 at 1.32 V, typ).
+Fix: see the mirror entry further down, once the VCAS stack is lowered.
