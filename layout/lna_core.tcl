@@ -91,23 +91,26 @@ set mos {w 4 l 0.13 guard 0 conn_gates 1}
 set dummy {w 4 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 proc width {fingers} { return [expr {0.51 * $fingers + 0.3}] }
 
+set fingers 112   ;# M1 and M2
+set gap 0.21   ;# between neighbours in a row
 set row1 0.0
 set row2 7.5
 set west_dummy 0.0
 set main 1.53
-set middle_dummy 63.24
-set mirror 64.77
-set east_dummy 66.81
-set main_end [expr {$main + [width 120]}]
+set main_end [expr {$main + [width $fingers]}]
+set middle_dummy [expr {$main_end + $gap}]
+set mirror [expr {$middle_dummy + [width 2] + $gap}]
 set mirror_end [expr {$mirror + [width 3]}]
+set east_dummy [expr {$mirror_end + $gap}]
+set ring_east [expr {$east_dummy + [width 2] + 2.27}]
 
 foreach {row suffix} [list $row1 1 $row2 2] {
     place sg13_lv_nmos dummy_west$suffix $west_dummy $row $dummy
     place sg13_lv_nmos dummy_middle$suffix $middle_dummy $row $dummy
     place sg13_lv_nmos dummy_east$suffix $east_dummy $row $dummy
 }
-place sg13_lv_nmos m1 $main $row1 [concat $mos nf 120]
-place sg13_lv_nmos m2 $main $row2 [concat $mos nf 120]
+place sg13_lv_nmos m1 $main $row1 [concat $mos nf $fingers]
+place sg13_lv_nmos m2 $main $row2 [concat $mos nf $fingers]
 place sg13_lv_nmos mref $mirror $row1 [concat $mos nf 3]
 place sg13_lv_nmos mrep $mirror $row2 [concat $mos nf 3]
 
@@ -134,10 +137,10 @@ proc strips {x0 fingers row parity half} {
     }
 }
 
-strips $main 120 $row1 0 lower   ;# SRC
-strips $main 120 $row1 1 upper   ;# CASCODE
-strips $main 120 $row2 0 lower   ;# CASCODE
-strips $main 120 $row2 1 upper   ;# OUT
+strips $main $fingers $row1 0 lower   ;# SRC
+strips $main $fingers $row1 1 upper   ;# CASCODE
+strips $main $fingers $row2 0 lower   ;# CASCODE
+strips $main $fingers $row2 1 upper   ;# OUT
 strips $mirror 3 $row1 0 lower   ;# DEGENERATION
 strips $mirror 3 $row1 1 upper   ;# X
 strips $mirror 3 $row2 0 lower   ;# X
@@ -166,7 +169,8 @@ set bar_west [expr {$main + 0.15}]
 set bar_east [expr {$main_end - 0.15}]
 set small_bar_west [expr {$mirror + 0.15}]
 set small_bar_east [expr {$mirror_end - 0.15}]
-set strap_east 72.5
+set strap_west [expr {$ring_east + 0.6}]
+set strap_east [expr {$strap_west + 1.5}]
 
 # GATE: both buses of M1 and the strap that joins them at the west edge;
 # the lower one fills the room under the SRC sheet, for less gate resistance
@@ -185,14 +189,14 @@ rect via5 [expr {$west + 0.4}] [expr {$row2 - 0.8}] -2.0 [expr {$row2 + 5.54}]
 rect m2 $small_bar_west [expr {$row1 - 1.5}] $strap_east [expr {$row1 + 0.25}]
 rect m2 $small_bar_west [expr {$row1 + 4.49}] $strap_east [expr {$row1 + 5.94}]
 rect m3 $small_west [expr {$row2 + 2.49}] $strap_east [expr {$row2 + 4.5}]
-rect m3 71.0 [expr {$row1 - 1.5}] $strap_east [expr {$row2 + 4.5}]
-rect via2 71.06 [expr {$row1 - 1.44}] 72.44 [expr {$row1 + 0.19}]
-rect via2 71.06 [expr {$row1 + 4.55}] 72.44 [expr {$row1 + 5.88}]
+rect m3 $strap_west [expr {$row1 - 1.5}] $strap_east [expr {$row2 + 4.5}]
+rect via2 [expr {$strap_west + 0.06}] [expr {$row1 - 1.44}] [expr {$strap_east - 0.06}] [expr {$row1 + 0.19}]
+rect via2 [expr {$strap_west + 0.06}] [expr {$row1 + 4.55}] [expr {$strap_east - 0.06}] [expr {$row1 + 5.88}]
 
 # ---------------------------------------------------------------------------
 # Mref's source resistor
 # ---------------------------------------------------------------------------
-set degeneration_x 64.2
+set degeneration_x [expr {$mirror - 0.57}]
 set degeneration_y -5.255
 place rppd rdegeneration $degeneration_x $degeneration_y {w 5 l 1.4 guard 0 bar 0}
 # upper head to the DEGENERATION sheet
@@ -208,7 +212,6 @@ rect m1 [expr {$degeneration_x + 0.02}] -5.8 [expr {$degeneration_x + 4.98}] [ex
 # Substrate ties: a ring round both rows and a strip between them
 # ---------------------------------------------------------------------------
 set ring_west -1.0
-set ring_east 70.4
 set ring_south -6.4
 set ring_north 14.6
 tap $ring_west $ring_south [expr {$ring_west + 0.6}] $ring_north
@@ -275,7 +278,7 @@ rect m6 $feed_x [expr {$feed_y + 1.9}] $feed_east $top
 pin GATE m3 $west 0.0 [expr {$west + 1.0}] 4.0
 pin SRC m4 $west -4.4 [expr {$west + 1.0}] -2.0
 pin OUT m4 30.0 [expr {$top - 1.0}] 34.0 $top
-pin REF m3 71.0 2.0 $strap_east 6.0
+pin REF m3 $strap_west 2.0 $strap_east 6.0
 pin VCAS m6 $west 8.0 -1.6 12.0
 pin RAIL m6 [expr {$feed_x + 40.0}] -7.0 [expr {$feed_x + 60.0}] -4.0
 pin VDD m6 [expr {$feed_x + 40.0}] [expr {$top - 4.0}] [expr {$feed_x + 60.0}] $top
