@@ -84,9 +84,11 @@ set upper [device sg13g2::sg13_lv_nmos w 10 l 1 nf 2 topc 1 botc 0]
 set switch [device sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0]
 set pmos [device sg13g2::sg13_lv_pmos w 8 l 3 nf 1 topc 1 botc 0]
 # 0.3 um fingers: the generator's via1 pads break M2.b there, so metal1 only
-set stacktop [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 8 topc 1 botc 0 \
+set topfingers 24
+set bottomfingers 48
+set stacktop [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf $topfingers topc 1 botc 0 \
     conn_gates 1 viasrc 0 viadrn 0 viagate 0]
-set stackbottom [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 16 topc 1 botc 0 \
+set stackbottom [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf $bottomfingers topc 1 botc 0 \
     conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 set rnb [device sg13g2::rppd w 0.5 l 39 bar 0 guard 0]
 set rgate [device sg13g2::rppd w 0.5 l 24 bar 0 guard 0]
@@ -202,13 +204,15 @@ htrack m3 -6.0 [expr {$last(b2) + 0.3}] $gatetrack(b2)
 # small NMOS: NB diode and VCAS stack
 # ---------------------------------------------------------------
 # stack bottom: sources (even strips) down to the ring, drains up to the gates
-set xstack 116.5
+set xstack 124.75
 set ybottom -1.0
 set ytop 0.8
+set bottomhalf [expr {$bottomfingers / 2 * 0.51}]
+set tophalf [expr {$topfingers / 2 * 0.51}]
 place $stackbottom $xstack $ybottom
 place $stacktop $xstack $ytop
-for {set s 0} {$s <= 16} {incr s} {
-    set xs [expr {$xstack + ($s - 8) * 0.51}]
+for {set s 0} {$s <= $bottomfingers} {incr s} {
+    set xs [expr {$xstack - $bottomhalf + $s * 0.51}]
     if {$s % 2 == 0} {
         rect m1 [expr {$xs - 0.13}] -2.9 [expr {$xs + 0.13}] [expr {$ybottom - 0.015}]
     } else {
@@ -216,9 +220,10 @@ for {set s 0} {$s <= 16} {incr s} {
     }
 }
 # stack_mid: bottom gates, bottom drains, top sources
-rect m1 [expr {$xstack - 4.2}] [expr {$ybottom + 0.195}] [expr {$xstack + 4.2}] [expr {$ytop - 0.55}]
-for {set s 0} {$s <= 8} {incr s} {
-    set xs [expr {$xstack + ($s - 4) * 0.51}]
+rect m1 [expr {$xstack - $bottomhalf - 0.12}] [expr {$ybottom + 0.195}] \
+    [expr {$xstack + $bottomhalf + 0.12}] [expr {$ytop - 0.55}]
+for {set s 0} {$s <= $topfingers} {incr s} {
+    set xs [expr {$xstack - $tophalf + $s * 0.51}]
     if {$s % 2 == 0} {
         rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.6}] [expr {$xs + 0.13}] [expr {$ytop - 0.015}]
     } else {
@@ -226,7 +231,7 @@ for {set s 0} {$s <= 8} {incr s} {
     }
 }
 # VCAS: top gates and drains
-rect m1 [expr {$xstack - 2.04}] [expr {$ytop + 0.195}] [expr {$xstack + 2.04}] [expr {$ytop + 0.8}]
+rect m1 [expr {$xstack - $tophalf}] [expr {$ytop + 0.195}] [expr {$xstack + $tophalf}] [expr {$ytop + 0.8}]
 set yvcas [expr {$ytop + 0.55}]
 stack $xstack $yvcas 1 6
 
@@ -245,10 +250,12 @@ cut via3 $xnbstrap $ynb
 # ---------------------------------------------------------------
 # substrate ring around the NMOS
 # ---------------------------------------------------------------
-tap psd psc -4.25 -3.25 126.25 -2.75
-tap psd psc -4.25 19.35 126.25 19.85
+# the right edge clears the 48-finger stack diode
+set xring 139.75
+tap psd psc -4.25 -3.25 $xring -2.75
+tap psd psc -4.25 19.35 $xring 19.85
 tap psd psc -4.25 -3.25 -3.75 19.85
-tap psd psc 125.75 -3.25 126.25 19.85
+tap psd psc [expr {$xring - 0.5}] -3.25 $xring 19.85
 tap psd psc 107.25 -3.25 107.75 19.85
 # VSS track onto the ring
 foreach x {-4.0 107.5} {
@@ -308,8 +315,8 @@ htrack m3 [expr {15 * $ppitch - 1.9}] [expr {21 * $ppitch + 1.9}] $y_pgate
 htrack m3 [expr {1 * $ppitch - 2.0}] [expr {14 * $ppitch - 1.4}] $y_pdiode
 htrack m3 [expr {16 * $ppitch - 2.0}] [expr {20 * $ppitch - 1.4}] $y_pdiode
 # outputs: REF to the gate resistor, copy to the NB diode and filter
-set xrgate 130.0
-set xrnb 134.0
+set xrgate [expr {$xring + 3.75}]
+set xrnb [expr {$xring + 7.75}]
 htrack m3 [expr {2 * $ppitch - 1.9}] [expr {$xrgate + 0.25}] $y_ref
 htrack m3 [expr {15 * $ppitch - 1.9}] [expr {$xrnb + 0.25}] $y_nbdiode
 
@@ -352,23 +359,33 @@ set ygate [expr {$y_ref - 24.48}]
 set ynbend [expr {$y_nbdiode - 39.48}]
 patch m3 $xrgate $ygate 0.5 0.5
 patch m3 $xrnb $ynbend 0.5 0.5
-# VCAS string, horizontal below the capacitors
+# VCAS string: four rows below the capacitors, VDD on the top row,
+# joined end to end on metal2, VCAS at the left end of the bottom row
 set xrstack 70.0
-set yrstack -82.5
-place $rstack $xrstack $yrstack 90
-set xvddend [expr {$xrstack - 75.24}]
-set xvcasend [expr {$xrstack + 75.24}]
-foreach x [list $xvddend $xvcasend] {
-    patch m2 $x $yrstack 0.5 0.5
-    cut via2 $x $yrstack
-    patch m3 $x $yrstack 0.5 0.5
+set yrstack -81.0
+set rowpitch 2.0
+set xleft [expr {$xrstack - 75.24}]
+set xright [expr {$xrstack + 75.24}]
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$yrstack - $row * $rowpitch}]
+    place $rstack $xrstack $y 90
+    foreach x [list $xleft $xright] { patch m2 $x $y 0.5 0.5 }
+}
+foreach {x row} [list $xright 0 $xleft 1 $xright 2] {
+    set y [expr {$yrstack - $row * $rowpitch}]
+    vtrack m2 $x [expr {$y - $rowpitch}] $y
+}
+set yvcasend [expr {$yrstack - 3 * $rowpitch}]
+foreach y [list $yrstack $yvcasend] {
+    cut via2 $xleft $y
+    patch m3 $xleft $y 0.5 0.5
 }
 # VDD down the left edge
 vtrack m4 -7.0 [expr {$yrstack - 0.25}] 17.25
 cut via3 -7.0 17.0
 patch m3 -7.0 $yrstack 0.5 0.5
 cut via3 -7.0 $yrstack
-rect m3 -7.0 [expr {$yrstack - 0.15}] $xvddend [expr {$yrstack + 0.15}]
+rect m3 -7.0 [expr {$yrstack - 0.15}] $xleft [expr {$yrstack + 0.15}]
 
 # ---------------------------------------------------------------
 # capacitors, bottom plates on VSS
@@ -386,12 +403,14 @@ foreach x {0.0 29.0 40.0 70.0 85.0 120.0} {
 # REF top plate from the REF track
 stack 20.0 $y_ref 3 6
 rect m6 19.0 -17.0 21.0 [expr {$y_ref + 0.9}]
-# VCAS top plate from the stack, and from the string's end
+# VCAS top plate from the stack, and from the string's end below the
+# VDD strap, up the left edge and under the small capacitors
 rect m6 [expr {$xstack - 1.0}] -17.0 [expr {$xstack + 1.0}] [expr {$yvcas + 0.9}]
-stack [expr {$xvcasend + 1.5}] $yrstack 2 6
-rect m3 $xvcasend [expr {$yrstack - 0.15}] [expr {$xvcasend + 1.5}] [expr {$yrstack + 0.15}]
-rect m6 [expr {$xvcasend + 0.5}] [expr {$yrstack - 0.9}] [expr {$xvcasend + 2.5}] -70.0
-rect m6 140.0 -72.0 [expr {$xvcasend + 2.5}] -70.0
+set xvcasstack [expr {$xleft - 1.5}]
+stack $xvcasstack $yvcasend 2 6
+rect m3 $xvcasstack [expr {$yvcasend - 0.15}] $xleft [expr {$yvcasend + 0.15}]
+rect m6 [expr {$xvcasstack - 1.0}] [expr {$yvcasend - 0.9}] [expr {$xvcasstack + 1.0}] -75.0
+rect m6 [expr {$xvcasstack - 1.0}] -77.0 90.0 -75.0
 # NB: filter resistor end to its capacitor on metal4
 cut via3 $xrnb $ynbend
 htrack m4 60.0 [expr {$xrnb + 0.25}] $ynbend
