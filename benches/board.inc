@@ -1,7 +1,7 @@
 * Application board around the macro, shared by the benches
 .include cells/gnss_lna.sp
 
-.subckt board PORT1 PORT2 VDET SUPPLY cap=7 bias=0 enable=1 lg=12.8n bond=1n ground=0.3n
+.subckt board PORT1 PORT2 VDET SUPPLY cap=7 bias=0 enable=1 lg=11.6n bond=1n ground=0.3n
 * off-chip input network
 CBLOCK PORT1 LGIN 22p
 XLG LGIN RFIN inductor l={lg} q=30

@@ -1,13 +1,13 @@
 GNSS LNA S-parameters and noise at fixed codes
 * Until the trim procedure exists the codes are fixed: CAP 5, the typical part's peak code, and BIAS 7.
 .include benches/board.inc
-.param cap_code=5 bias_code=7 bond=1n ground=0.3n
+.param cap_code=5 bias_code=7 bond=1n ground=0.3n lg=11.6n
 .option method=gear reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}
 VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
-XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code} bond={bond} ground={ground}
+XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code} bond={bond} ground={ground} lg={lg}
 
 .control
 set num_threads=1

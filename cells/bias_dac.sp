@@ -96,12 +96,14 @@ XMturn_diode8 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd
 XMturn_diode9 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_diode10 turn turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* turnaround output, 4 units: REF = 4/10 x (10 + code) x IREF/5
-* REF 16 to 27 uA, M1 0.64 to 1.09 mA; the noise figure at BIAS 0 sets the floor.
+* turnaround output, 6 units: REF = 6/10 x (10 + code) x IREF/5
+* REF 24 to 41 uA, M1 0.96 to 1.63 mA; the noise figure at BIAS 0 sets the floor.
 XMturn_out1 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out2 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out3 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMturn_out4 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMturn_out5 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMturn_out6 REF turn VDD VDD sg13_lv_pmos w=8u l=3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * NB copy, 2 units, 8.3 uA
 XMcopy_low1 copy_mid IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
