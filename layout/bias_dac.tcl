@@ -265,18 +265,27 @@ foreach x {-4.0 107.5} {
 }
 
 # ---------------------------------------------------------------
-# PMOS row: turnaround (14) and copy (7), dummies at the ends
+# PMOS row: turnaround (16) and copy (7), dummies at the ends
 # ---------------------------------------------------------------
 # t turnaround diode, o turnaround output, d copy diode, n copy output
-set prow {P t o t t o t t t t o t t o t n d n n n d n P}
+# Outputs mirrored about the turnaround's centre, never side by side;
+# their spread from the centre matches the diodes'.
+set prow {P t o t o t t o t t o t t o t o t n d n n n d n P}
 set ppitch 4.6
 set yp 28.0
 set y_pgate 32.125
 set y_pdiode 29.0
 set y_ref 25.0
 set y_nbdiode 26.0
-rect nwell -4.6 21.0 105.8 33.0
-tap nsd nsc -4.0 21.8 105.2 22.6
+# group ends
+foreach role {t o d n} {
+    set where [lsearch -all $prow $role]
+    set pfirst($role) [lindex $where 0]
+    set plast($role) [lindex $where end]
+}
+set xprow [expr {([llength $prow] - 1) * $ppitch}]
+rect nwell -4.6 21.0 [expr {$xprow + 4.6}] 33.0
+tap nsd nsc -4.0 21.8 [expr {$xprow + 4.0}] 22.6
 rect m1 -7.3 21.8 -4.0 22.6
 
 for {set j 0} {$j < [llength $prow]} {incr j} {
@@ -309,16 +318,16 @@ for {set j 0} {$j < [llength $prow]} {incr j} {
     }
 }
 # gate tracks, turnaround then copy
-htrack m3 [expr {1 * $ppitch - 1.9}] [expr {14 * $ppitch + 1.9}] $y_pgate
-htrack m3 [expr {15 * $ppitch - 1.9}] [expr {21 * $ppitch + 1.9}] $y_pgate
+htrack m3 [expr {$pfirst(t) * $ppitch - 1.9}] [expr {$plast(t) * $ppitch + 1.9}] $y_pgate
+htrack m3 [expr {$pfirst(n) * $ppitch - 1.9}] [expr {$plast(n) * $ppitch + 1.9}] $y_pgate
 # diode drains
-htrack m3 [expr {1 * $ppitch - 2.0}] [expr {14 * $ppitch - 1.4}] $y_pdiode
-htrack m3 [expr {16 * $ppitch - 2.0}] [expr {20 * $ppitch - 1.4}] $y_pdiode
+htrack m3 [expr {$pfirst(t) * $ppitch - 2.0}] [expr {$plast(t) * $ppitch - 1.4}] $y_pdiode
+htrack m3 [expr {$pfirst(d) * $ppitch - 2.0}] [expr {$plast(d) * $ppitch - 1.4}] $y_pdiode
 # outputs: REF to the gate resistor, copy to the NB diode and filter
 set xrgate [expr {$xring + 3.75}]
 set xrnb [expr {$xring + 7.75}]
-htrack m3 [expr {2 * $ppitch - 1.9}] [expr {$xrgate + 0.25}] $y_ref
-htrack m3 [expr {15 * $ppitch - 1.9}] [expr {$xrnb + 0.25}] $y_nbdiode
+htrack m3 [expr {$pfirst(o) * $ppitch - 1.9}] [expr {$xrgate + 0.25}] $y_ref
+htrack m3 [expr {$pfirst(n) * $ppitch - 1.9}] [expr {$xrnb + 0.25}] $y_nbdiode
 
 # ---------------------------------------------------------------
 # metal4 between the rows
