@@ -69,9 +69,10 @@ XM3h PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=
 * plate hold, 200 kohm
 XR3 PLATE3 HOLD VSS rppd w=0.5u l=388u
 
-* fixed tank capacitance, 1.35 pF
-* Ltank is small so that the noise floor, not gain, sets M1's current; the
-* fixed MIM brings code 0 down to 1.96 GHz.
-XCFIXED OUT VSS cap_cmim w=30u l=30u
+* fixed tank capacitance, 1.11 pF
+* Ltank is small so that the noise floor, not gain, sets M1's current, and
+* this MIM puts code 0 near 1.92 GHz at typ. It was sized on the extracted
+* bank, whose switches and wiring add 0.27 pF at code 0.
+XCFIXED OUT VSS cap_cmim w=27.2u l=27.2u
 
 .ends trim_bank

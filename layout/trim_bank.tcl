@@ -183,8 +183,10 @@ stack [expr {$dummyx + 0.5}] [expr {$height - 1.7}] [expr {$dummyx + 8.5}] [expr
 
 # fixed tank capacitor, bottom plate to the VSS ring
 set fixedx 3.5
-place fixed $fixedx [expr {$ycentre - 15.6}] cap_cmim w 30 l 30
-set fixedcentre [expr {$fixedx + 15.6}]
+set fixedsize 27.2
+set fixedhalf [expr {($fixedsize + 1.2) / 2.0}]
+place fixed $fixedx [expr {$ycentre - $fixedhalf}] cap_cmim w $fixedsize l $fixedsize
+set fixedcentre [expr {$fixedx + $fixedhalf}]
 foreach offset {-10.0 4.0} {
     set y [expr {$ycentre + $offset}]
     rect m5 0.3 $y [expr {$fixedx + 1.0}] [expr {$y + 6.0}]
