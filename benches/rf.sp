@@ -1,7 +1,7 @@
 GNSS LNA S-parameters and noise at fixed codes
-* Until the trim procedure exists the codes are fixed: CAP 5, the typical part's peak code, and BIAS 7.
+* Until the trim procedure exists the codes are fixed: CAP 4 and BIAS 7.
 .include benches/board.inc
-.param cap_code=5 bias_code=7 bond=1n ground=0.3n lg=11.6n
+.param cap_code=4 bias_code=7 bond=1n ground=0.3n lg=11.6n
 .option method=gear reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}

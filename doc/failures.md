@@ -59,5 +59,23 @@ Cause: the gain at the trim tone fell by 5 dB with the new bias range, and the r
 Fix: a detector three times wider at half the current (nearer weak inversion) and a coupling MIM of twenty times its gate. A scratch run of the bias block and detector alone, with a 32 mV tone through 25 ohm, read 0.135 against 0.086.
 
 ## The mirror ratio sat 7 to 15% high
-Cause: at the new REF currents Mref sits in weak inversion, REF is only 0.42 V, and with VCAS at 0.89 V the replica cascode ran in triode. Mref's drain sat 60 mV below M1's, and the ratio also rose with the supply (42.7 at 1.08 V to 46.1 at 1.32 V, typ).
-Fix: see the mirror entry further down, once the VCAS stack is lowered.
+Cause: at the new REF currents Mref sits in weak inversion, REF is only 0.42 V, and with VCAS at 0.89 V the replica cascode ran in triode. Mref's drain sat 60 mV below M1's, and the ratio also rose with the supply (42.7 at 1.08 V to 46.1 at 1.32 V, typ). With the replica saturated a second offset remained: the replica's drain is REF while M2's is at VDD, so M2's source sits about 40 mV above the replica's, and M1's drain-induced barrier lowering adds 7%. Holding OUT at 0.45 V in the core's own bench gave 40.0, which confirmed it.
+Fix: the VCAS stack runs at a sixth of its former density (four 76 kohm rppd in series, diodes of 24 and 48 fingers), which puts VCAS near 0.74 V, and M1 and M2 have 112 fingers against Mref's 3, so the finger ratio of 37.3 and the 7% offset give 40. The core's own row reads 39.2 to 40.9 on the extracted layout, and the whole mirror spreads under 3% over codes and supply.
+
+## The extracted core lost 0.5 to 0.8 dB of noise figure
+Cause: the extracted core is simulated finger by finger, with more gate capacitance than the schematic's single device, plus 25 fF from gate to cascode node in the wiring. NF at BIAS 0 rose from 2.7 to 3.2 to 3.5 dB at slow_hot, over the 3.0 dB row.
+Fix: the bias floor was raised by half (six turnaround outputs: M1 at 0.96 to 1.63 mA), and the gain that this adds is given back by the buffer, whose tail fell from 3 to 2.1 mA, which also saves current. Lg went to 11.6 nH for the larger Cgs. NF at BIAS 0 is now 2.5 dB at the tester condition on the extracted core.
+
+## The extracted bank left the trim range
+Cause: each 18-finger switch adds about 14 fF from drain to source in its own metal, and the wiring about 6 fF a unit, so the extracted bank had 0.27 pF more at code 0 than the schematic. tune_high fell to 1.78 GHz at the slow corners.
+Fix: the fixed MIM went from 30 to 27.2 um (1.35 to 1.11 pF), chosen between the two tune rows' limits on the extracted bank.
+
+## Layout traps with the kit's Magic generators
+Each of these cost a DRC or LVS run while drawing the three blocks.
+- The cap_cmim generator silently clamps w and l to 30 um unless it is given wmax and lmax.
+- Magic writes rppd without EXTBlock (111/0), and LVS then finds no resistor. Each script adds the EXTBlock shapes, either by a small GDS cell read with `gds readonly true` or by copying the resistor's pSD onto 111/0 after `gds write`.
+- An rppd drawn with `guard 1`, or as the generator's bent snake, does not extract as one device; straight segments in series do, and LVS merges them.
+- 0.3 um fingers with the generator's default vias break the metal spacing rules; they are drawn with `viasrc 0 viadrn 0 viagate 0 conn_gates 1` and wired on Metal1. The same vias on 5 um fingers double the drain-to-source coupling (27.6 against 14 fF for 18 x 5 um).
+- With `conn_gates 0` the MOS generator's gate pads sit 0.08 um apart, below the 0.18 um rule.
+- Metal5 wider than 30 um outside a MIM needs slits (Slt.c.M5).
+- An unconnected dummy MIM fails LVS; with both plates on VSS it is dropped as a shorted dummy.
