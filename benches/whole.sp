@@ -1,7 +1,7 @@
 GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
-* Until the trim procedure exists the codes are fixed: CAP 5, the typical part's peak code, and BIAS 7.
+* Until the trim procedure exists the codes are fixed: CAP 4 and BIAS 7.
 .include benches/board.inc
-.param cap_code=5 bias_code=7
+.param cap_code=4 bias_code=7
 * -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude
 .param tone=11.247m tone_on=100n stop=600n
 .option method=gear reltol=1e-4
@@ -15,12 +15,12 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 .control
 set num_threads=1
 save v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
-* trim switches: plates are the drains, code pins the gates, VSS the sources
+* trim switches: plates are the drains, filtered code pins the gates, VSS the sources
 save v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3)
-save v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
+save v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
 tran 15p 600n 0 15p
-linearize v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY) v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
+linearize v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY) v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
 wrdata whole.dat v(PORT2) v(VDET) v(xboard.vdd) i(VSUPPLY)
-wrdata whole_switch.dat v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.cap0) v(xboard.cap1) v(xboard.cap2) v(xboard.cap3) v(xboard.vss)
+wrdata whole_switch.dat v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
 .endc
 .end

@@ -11,6 +11,18 @@
 * the OUT swing: at VSS its drain junction would forward bias on each negative
 * peak, and at VDD an off switch would see VDD plus the swing from drain to gate.
 
+* gate filters, 20 kohm and 96 fF
+* The code pins follow VDD's pin, which moves against VSS with the RF supply
+* current; each switch gate is held to its own source's rail above 1.6 GHz.
+XRGATE0 CAP0 GATE0 VSS rppd w=0.5u l=38u
+XCGATE0 GATE0 VSS cap_cmim w=8u l=8u
+XRGATE1 CAP1 GATE1 VSS rppd w=0.5u l=38u
+XCGATE1 GATE1 VSS cap_cmim w=8u l=8u
+XRGATE2 CAP2 GATE2 VSS rppd w=0.5u l=38u
+XCGATE2 GATE2 VSS cap_cmim w=8u l=8u
+XRGATE3 CAP3 GATE3 VSS rppd w=0.5u l=38u
+XCGATE3 GATE3 VSS cap_cmim w=8u l=8u
+
 * hold divider, 10 uA
 XRHOLDTOP VDD HOLD VSS rppd w=0.5u l=116u
 XRHOLDBOTTOM HOLD VSS VSS rppd w=0.5u l=116u
@@ -19,7 +31,7 @@ XRHOLDBOTTOM HOLD VSS VSS rppd w=0.5u l=116u
 * unit cap, 269 fF: 15 steps span 1.27 to 1.96 GHz with Ltank 2.8 nH
 XC0a OUT PLATE0 cap_cmim w=13.4u l=13.4u
 * unit switch, 18 x 5 um: bit Q above 25
-XM0a PLATE0 CAP0 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM0a PLATE0 GATE0 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
 * plate hold, 200 kohm
 XR0 PLATE0 HOLD VSS rppd w=0.5u l=388u
 
@@ -28,8 +40,8 @@ XR0 PLATE0 HOLD VSS rppd w=0.5u l=388u
 XC1a OUT PLATE1 cap_cmim w=13.4u l=13.4u
 XC1b OUT PLATE1 cap_cmim w=13.4u l=13.4u
 * unit switches
-XM1a PLATE1 CAP1 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM1b PLATE1 CAP1 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM1a PLATE1 GATE1 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM1b PLATE1 GATE1 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
 * plate hold, 200 kohm
 XR1 PLATE1 HOLD VSS rppd w=0.5u l=388u
 
@@ -40,10 +52,10 @@ XC2b OUT PLATE2 cap_cmim w=13.4u l=13.4u
 XC2c OUT PLATE2 cap_cmim w=13.4u l=13.4u
 XC2d OUT PLATE2 cap_cmim w=13.4u l=13.4u
 * unit switches
-XM2a PLATE2 CAP2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM2b PLATE2 CAP2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM2c PLATE2 CAP2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM2d PLATE2 CAP2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM2a PLATE2 GATE2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM2b PLATE2 GATE2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM2c PLATE2 GATE2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM2d PLATE2 GATE2 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
 * plate hold, 200 kohm
 XR2 PLATE2 HOLD VSS rppd w=0.5u l=388u
 
@@ -58,14 +70,14 @@ XC3f OUT PLATE3 cap_cmim w=13.4u l=13.4u
 XC3g OUT PLATE3 cap_cmim w=13.4u l=13.4u
 XC3h OUT PLATE3 cap_cmim w=13.4u l=13.4u
 * unit switches
-XM3a PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3b PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3c PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3d PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3e PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3f PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3g PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
-XM3h PLATE3 CAP3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3a PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3b PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3c PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3d PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3e PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3f PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3g PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
+XM3h PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd=96.84u ps=109.46u
 * plate hold, 200 kohm
 XR3 PLATE3 HOLD VSS rppd w=0.5u l=388u
 
