@@ -37,8 +37,9 @@ proc stack {x1 y1 x2 y2 lower upper} {
     }
 }
 
-# outline and centre
-set width 173.5
+# outline and centre; the gate filters sit east of the switch column
+set width 197.5
+set columneast 173.5
 set height 100.0
 set ycentre 50.0
 
@@ -52,6 +53,16 @@ tie 0.2 0.2 [expr {$width - 0.2}] 1.8
 tie 0.2 [expr {$height - 1.8}] [expr {$width - 0.2}] [expr {$height - 0.2}]
 tie 0.2 0.2 1.8 [expr {$height - 0.2}]
 tie [expr {$width - 1.8}] 0.2 [expr {$width - 0.2}] [expr {$height - 0.2}]
+tie [expr {$columneast - 1.8}] 0.2 [expr {$columneast - 0.2}] [expr {$height - 0.2}]
+
+# VSS rail over a tie, Metal2 and Metal3
+proc rail {east} {
+    global height
+    rect m2 [expr {$east - 1.9}] 0.3 [expr {$east - 0.1}] [expr {$height - 0.3}]
+    rect m3 [expr {$east - 2.0}] 0.2 $east [expr {$height - 0.2}]
+    rect via1 [expr {$east - 1.7}] 2.2 [expr {$east - 0.3}] [expr {$height - 2.2}]
+    rect via2 [expr {$east - 1.7}] 2.2 [expr {$east - 0.3}] [expr {$height - 2.2}]
+}
 
 # ---------------------------------------------------------------- capacitors
 set unit 14.6
@@ -228,8 +239,8 @@ foreach bit $order {
     rect m3 $busx($bit) [expr {$y + 0.9}] 150.5 [expr {$y + 2.1}]
     rect via2 149.4 [expr {$y + 1.0}] 150.4 [expr {$y + 2.0}]
     rect via3 [expr {$busx($bit) + 0.1}] [expr {$y + 1.0}] [expr {$busx($bit) + $buswidth - 0.1}] [expr {$y + 2.0}]
-    # VSS bus, Metal2 over the sources, east to the ring
-    rect m2 [expr {[strip 0] - 0.2}] [expr {$y - 2.1}] [expr {$width - 0.3}] [expr {$y - 0.9}]
+    # VSS bus, Metal2 over the sources, east to the column rail
+    rect m2 [expr {[strip 0] - 0.2}] [expr {$y - 2.1}] [expr {$columneast - 0.3}] [expr {$y - 0.9}]
     for {set k 0} {$k <= 18} {incr k} {
         set x [strip $k]
         if {$k % 2} {
@@ -240,7 +251,7 @@ foreach bit $order {
     }
     # source strip to the column tie
     rect m1 149.8 [expr {$y - 1.2}] [expr {[strip 0] + 0.1}] [expr {$y - 0.4}]
-    # gate: top bar east to its code bus
+    # gate: top bar east to its gate bus
     rect m2 [expr {$switchcentre + 4.4}] [expr {$y + 2.62}] [expr {$capx($bit) + $buswidth - 0.2}] [expr {$y + 2.82}]
     stack [expr {$capx($bit) + 0.3}] [expr {$y + 2.57}] [expr {$capx($bit) + $buswidth - 0.3}] [expr {$y + 2.87}] 2 4
     lappend plates($bit) $y
@@ -248,17 +259,8 @@ foreach bit $order {
     incr slot
 }
 
-# VSS rail over the east ring
-rect m2 [expr {$width - 1.9}] 0.3 [expr {$width - 0.1}] [expr {$height - 0.3}]
-rect m3 [expr {$width - 2.0}] 0.2 $width [expr {$height - 0.2}]
-rect via1 [expr {$width - 1.7}] 2.2 [expr {$width - 0.3}] [expr {$height - 2.2}]
-rect via2 [expr {$width - 1.7}] 2.2 [expr {$width - 0.3}] [expr {$height - 2.2}]
-
-# code buses, Metal4, out at the north edge
-foreach bit {0 1 2 3} {
-    set low [expr {[lindex [lsort -real $gates($bit)] 0] + 2.3}]
-    rect m4 $capx($bit) $low [expr {$capx($bit) + $buswidth}] $height
-}
+rail $columneast
+rail $width
 
 # ---------------------------------------------------------------- resistors
 # Each 200 kohm hold is five 77.6 um segments in series, each 60 kohm
@@ -349,18 +351,62 @@ foreach bit {0 1 2 3} {
     rect m4 $busx($bit) [expr {[lindex $levels 0] - 0.3}] [expr {$busx($bit) + $buswidth}] [expr {[lindex $levels end] + 2.3}]
 }
 
+# ---------------------------------------------------------------- gate filters
+# One straight rppd and one MIM a bit, east of the column rail.  Each
+# resistor's GATE end sits on its feed level, a Metal5 line from the MIM's
+# top plate west to the gate bus; its CAP end goes north on Metal4.
+set filterx 175.0
+set filterpitch 2.0
+set mimx 185.5
+set padx 183.0
+foreach bit {0 1 2 3} {
+    set level [expr {10.0 + 11.0 * $bit}]
+    set feed($bit) $level
+    set x [expr {$filterx + $bit * $filterpitch}]
+    set centre [expr {$x + 0.25}]
+    set top [resistor gate$bit $x [expr {$level + 1.0}] 38 1 bottom]
+    # GATE end
+    rect m2 [expr {$centre - 0.18}] [expr {$level - 0.3}] [expr {$centre + 0.18}] [expr {$level + 1.375}]
+    stack [expr {$centre - 0.2}] [expr {$level - 0.2}] [expr {$centre + 0.2}] [expr {$level + 0.2}] 2 5
+    # CAP end
+    rect m2 [expr {$centre - 0.18}] [expr {$top - 0.375}] [expr {$centre + 0.18}] [expr {$top + 0.7}]
+    stack [expr {$centre - 0.2}] [expr {$top + 0.25}] [expr {$centre + 0.2}] [expr {$top + 0.6}] 2 4
+    rect m4 [expr {$centre - 0.5}] [expr {$top + 0.15}] [expr {$centre + 0.5}] $height
+    set capend($bit) $centre
+    # MIM, bottom plate east to the ring
+    place gatecap$bit $mimx [expr {$level - 4.6}] cap_cmim w 8 l 8
+    rect m5 [expr {$mimx + 8.7}] [expr {$level - 3.0}] [expr {$width - 0.3}] [expr {$level + 3.0}]
+    stack [expr {$width - 1.6}] [expr {$level - 2.9}] [expr {$width - 0.4}] [expr {$level + 2.9}] 1 5
+    # top plate west to a TopVia1 pad
+    rect m6 [expr {$padx - 0.3}] [expr {$level - 1.05}] [expr {$mimx + 1.5}] [expr {$level + 1.05}]
+    rect m5 $padx [expr {$level - 0.75}] [expr {$padx + 1.5}] [expr {$level + 0.75}]
+    rect via5 [expr {$padx + 0.3}] [expr {$level - 0.45}] [expr {$padx + 1.2}] [expr {$level + 0.45}]
+    # feed west to the gate bus
+    rect m5 $capx($bit) [expr {$level - 0.5}] [expr {$padx + 1.5}] [expr {$level + 0.5}]
+    rect via4 [expr {$capx($bit) + 0.2}] [expr {$level - 0.4}] [expr {$capx($bit) + $buswidth - 0.2}] [expr {$level + 0.4}]
+}
+
+# gate buses, Metal4, from the feed over every gate of the bit
+foreach bit {0 1 2 3} {
+    set levels [lsort -real $gates($bit)]
+    set low [expr {min([lindex $levels 0] + 2.3, $feed($bit) - 0.6)}]
+    set high [expr {max([lindex $levels end] + 3.1, $feed($bit) + 0.6)}]
+    rect m4 $capx($bit) $low [expr {$capx($bit) + $buswidth}] $high
+}
+
 property MASKHINTS_EXTBLOCK $hints
 
 # ---------------------------------------------------------------- labels
 pin OUT m7 0.2 [expr {$ycentre - 1.8}] 2.0 [expr {$ycentre + 1.8}] 1
 foreach bit {0 1 2 3} {
-    pin CAP$bit m4 $capx($bit) [expr {$height - 1.0}] [expr {$capx($bit) + $buswidth}] $height [expr {$bit + 2}]
+    pin CAP$bit m4 [expr {$capend($bit) - 0.5}] [expr {$height - 1.0}] [expr {$capend($bit) + 0.5}] $height [expr {$bit + 2}]
 }
 set x [segment $topx 1]
 pin VDD m4 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.0 6
 pin VSS m3 [expr {$width - 2.0}] [expr {$ycentre - 1.0}] $width [expr {$ycentre + 1.0}] 7
 foreach bit {0 1 2 3} {
     tag PLATE$bit m4 $busx($bit) [expr {[lindex [lsort -real $plates($bit)] 0] + 0.5}] [expr {$busx($bit) + $buswidth}] [expr {[lindex [lsort -real $plates($bit)] 0] + 1.5}]
+    tag GATE$bit m4 $capx($bit) [expr {$feed($bit) - 0.5}] [expr {$capx($bit) + $buswidth}] [expr {$feed($bit) + 0.5}]
 }
 
 select top cell
