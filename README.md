@@ -1,74 +1,122 @@
 # snell-tone: GNSS L1 low-noise amplifier on IHP SG13G2
 
-snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C.
+snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C. Its codes are static pins driven by the SoC, so the macro holds no logic of its own.
 
-Today every block is a first-cut transistor circuit, simulated as a schematic. Layout, extraction, the trim procedure and the Verilog-A model are still to come (see `signoff/pending`).
+lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device generators and simulated from their extracted layouts; out_buffer and env_detector stay schematic with wire-load estimates. The trim procedure and the Verilog-A model are still to come (see `signoff/pending`), so the benches run one fixed pair of codes.
 
 ```
  port 1   22 pF    Lg 11.6 nH (Q 30)                        lna_core
- --o-------||--------^^^^^------ RFIN --+------------ M1 gate      M1 source -- Ls 1.6 nH (Q 10) -- VSS
+ --o-------||--------^^^^^------ RFIN --+------------ M1 gate      M1 source -- Ls 2.2 nH (Q 10) -- VSSIN
    off-chip application network         |             M2 cascode, gate VCAS
-                                        |             OUT ------------ Ltank 5 nH (Q 10) -- VDD
- IREF 20 uA -- bias_dac -- rppd --------+             +-- trim_bank   CAP[3:0]
+                                        |             OUT ------------ Ltank 2.8 nH (Q 10) -- RAIL
+ IREF 20 uA -- bias_dac -- rppd --------+             +-- trim_bank   CAP[3:0], fixed 1.11 pF
                BIAS[2:0]  REF: Mref + replica cascode +-- out_buffer -- RFOUT --o port 2, 50 ohm
                VCAS: two-diode stack, MIM              |                   |
                NB: tail and detector bias             |   env_detector ---+   DET_EN
                                                           VDET (tester: 1 Mohm, 10 pF)
+ VDD -- 2 ohm rppd -- RAIL, 98 pF MIM to VSS inside lna_core
 ```
+
+## Pins and package
+
+| Pin | Function |
+|---|---|
+| VDD | 1.08 to 1.32 V; feeds the on-chip rail RAIL through a 2 ohm rppd |
+| VSS | ground of every block |
+| VSSIN | return of Ls alone, bonded on its own; no drawn cell touches it |
+| RFIN, RFOUT | RF input (DC-blocked off chip) and buffer output into 50 ohm |
+| IREF | 20 uA into the pin |
+| CAP[3:0], BIAS[2:0], DET_EN | static codes, 0 is the highest tank frequency and the lowest current |
+| VDET | detector reading, for the tester's 1 Mohm and 10 pF |
+
+The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, schematic) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold: mu stays above 1.06 over 0.1 to 10 GHz and the gain peak moves by under 0.6%. The macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH.
+
+## Bias range
+
+The bias code is the trim's lever on gain. `make bias-sweep` (`doc/bias_sweep.md`) steps BIAS at the tester condition (1.08 V, 70 C) at each process's CAP code of peak gain. The run recorded there was made with lna_core extracted and the other blocks as schematics. The 14 dB crossing falls at BIAS 3 for ss and tt and BIAS 2 for ff, and every step is 0.19 to 0.42 dB. NF at BIAS 0 is 2.5 dB there. M1 runs at 0.96 to 1.63 mA; below that the noise row binds (`doc/failures.md`). A typical part would pick CAP 5 and BIAS 3, where the supply current is 3.56 mA at the tester condition (same run).
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` on the schematic (no layout is extracted yet), at the fixed codes CAP 4 and BIAS 0 chosen at typ. They are not trimmed results: the trim procedure does not exist yet.
+All figures come from `signoff run signoff/gnss_lna.toml` (run by `make test`) with lna_core, trim_bank and bias_dac extracted (capacitance) and out_buffer and env_detector as schematics, at the fixed codes CAP 4 and BIAS 7. They are not trimmed results: the trim procedure does not exist yet, and with one CAP code at every corner the peak row is missed at fast_cold.
 
-| Row | Limit | Worst | At | Source |
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| S21 at 1.6 GHz | at least 13 dB | 13.94 dB | fast_cold |
+| NF at 1.6 GHz | at most 3.0 dB | 1.83 dB | slow_hot |
+| NF at BIAS 0 | at most 3.0 dB | 2.43 dB | slow_hot |
+| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -10.24 dB | fast_cold |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.083 | fast_cold |
+| Gain peak offset from 1.6 GHz | within 3% | +6.98%, missed (needs the trim) | fast_cold |
+| Tank resonance at CAP 15 | at most 1.36 GHz | 1.347 GHz | fast_cold |
+| Tank resonance at CAP 0 | at least 1.84 GHz | 1.858 GHz | slow_hot |
+| Whole-circuit gain, transient | at least 13 dB | 14.33 dB (15.98 dB at typ) | fast_cold |
+| Supply current at 1.2 V, detector on | at most 10 mA | 4.09 mA at BIAS 7 | typ |
+| S21, NF and peak over ten mismatch samples | as above | 15.51 dB, 1.59 dB, +2.91% | typ |
+| Stretch: NF at typ | at most 2.5 dB | 1.57 dB | typ |
+| Model against extracted S21 | at most 0.5 dB | not measured | no model yet |
+| Stretch: IIP3 on the model | at least -10 dBm | not measured | no iip3 bench yet |
+
+Our own rows, from the same run:
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.112 | fast_cold |
+| switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.318 V | fast_cold |
+| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.406 V | slow_cold |
+| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.083 | fast_cold |
+| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% (ratio 39.1 to 40.7) | typ |
+
+Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row:
+
+| Block | Size (um) | Row | Limit | Extracted, over the corners |
 |---|---|---|---|---|
-| S21 at 1.6 GHz | at least 13 dB | 19.9 dB | slow_hot | schematic, rf bench |
-| NF at 1.6 GHz | at most 3.0 dB | 1.20 dB | slow_hot | schematic, rf bench |
-| NF at the lowest bias code | at most 3.0 dB | 1.20 dB | slow_hot | schematic, rf bench |
-| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.4 dB | slow_hot | schematic, rf bench |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.059 | fast_cold | schematic, rf bench |
-| Gain peak offset from 1.6 GHz | within 3% | +2.89% | fast_cold | schematic, rf bench |
-| Tank resonance at CAP 15 | at most 1.36 GHz | 1.233 GHz | fast_cold | schematic, tune bench |
-| Tank resonance at CAP 0 | at least 1.84 GHz | 2.042 GHz | slow_cold | schematic, tune bench |
-| Whole-circuit gain, transient | at least 13 dB | 19.7 dB | slow_hot | schematic, whole bench |
-| Supply current at 1.2 V, detector on | at most 10 mA | 5.94 mA | typ | schematic, whole bench |
-| S21, NF and peak over ten mismatch samples | as above | 20.1 dB, 1.09 dB, +0.62% | typ | schematic, rf bench |
-| Stretch: NF at typ | at most 2.5 dB | 1.07 dB | typ | schematic, rf bench |
-| Model against extracted S21 | at most 0.5 dB | not measured | | no model yet |
-| Stretch: IIP3 on the model | at least -10 dBm | not measured | | no iip3 bench yet |
+| lna_core | 314 x 284 | mirror ratio with VCAS at 0.85 V | 38.8 to 41.2 | 39.2 to 40.9 |
+| trim_bank | 198 x 100 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.62 to 2.76 |
+| bias_dac | 156 x 121 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
 
-Our own row, detector_reading, holds the detector's reading r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone to at least 0.1. The same run gives 0.27 to 0.53 over the corners.
+![lna_core](doc/lna_core_layout.png) ![trim_bank](doc/trim_bank_layout.png) ![bias_dac](doc/bias_dac_layout.png)
 
 ## Building and testing
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with scikit-rf and pytest, and `signoff`, the sign-off command installed on this machine. signoff judges what we build and we never change it. Only its last line, SIGNOFF PASS, counts as signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, Magic, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3, Tcl, and `signoff`, the sign-off command installed on this machine. signoff judges what we build and we never change it. Only its last line, SIGNOFF PASS, counts as signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make test        # unit tests, then make signoff
-make signoff     # signoff run on every configuration in signoff/
+make test        # unit tests, our layout rule script, then make signoff
+make signoff     # the layouts, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these use (make, tcl and patch from Debian where missing, scikit-rf and pytest in a venv under `build/`), runs `make test`, and prints `signoff/pending`.
+Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`. `make package`, `make bias-sweep` and `make crossings` write the records in `doc/` and run outside CI.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit per block, and `gnss_lna.sp`, the top netlist with the lumped inductors and wiring estimates |
+| `cells/` | one hand-written subcircuit per block, and `gnss_lna.sp`, the top netlist with the lumped inductors and the wiring estimates between blocks |
+| `layout/` | one Magic Tcl script per drawn block, and `picture.py`, which draws the PNGs in `doc/` |
 | `models/inductor.sp` | lumped inductor with the series loss that sets its Q at 1.6 GHz |
-| `benches/` | plain ngspice decks, the board fixture they share, and `measure.py`, which turns their output files into figures |
-| `signoff/` | the locked limits (an unchanged copy), our configuration and the pending list |
-| `tests/` | pytest of the measurement code; `tests/cases/` holds the inputs we wrote |
-| `doc/` | the design review table and the log of design failures |
+| `benches/` | plain ngspice decks, the board fixture with the package model, and `measure.py`, which turns their output files into figures |
+| `scripts/` | the Tcl drivers of the record targets, their crossing corners, and `rules.py`, our measure of LU.b and wide-metal spacing |
+| `signoff/` | the locked limits (an unchanged copy), our configurations and the pending list |
+| `tests/` | pytest of the measurement code and of the rule script; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
+| `doc/` | the design review table, the log of design failures, the records and the layout pictures |
 
 ## Benches
 
-Each bench drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through 1 nH and 0.2 ohm, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. The CPU times below were taken with `signoff sim signoff/gnss_lna.toml BENCH --corner slow_hot` on this machine.
+Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. The times below are wall-clock seconds per run in the `make test` run above, with up to eight runs at once on 8 cores.
 
-| Bench | Content | CPU per corner |
+| Bench | Content | Seconds per corner |
 |---|---|---|
-| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source | 3 s |
-| rf | .sp from 0.1 to 10 GHz and across the band, .noise at 1.6 GHz at the set code and at BIAS 0 | 2 s a run, 18 s with the ten mismatch samples |
-| whole | 600 ns transient, tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current over the 50 ns before the tone, detector reading after 500 ns of settling | 66 s |
+| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source | 5 |
+| rf | .sp from 0.1 to 10 GHz and across the band, .noise at 1.6 GHz at the set code and at BIAS 0 | 6 to 14 |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes | 180 to 480 |
+| mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return | 20 |
+| whole | 600 ns transient, tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current over the 50 ns before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on | 440 to 555 |
 
-A whole `signoff run` took 78 s on 8 cores (5.4 CPU minutes).
+The whole `make test` took 9.8 minutes on 8 cores (53 CPU minutes).
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
+| lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |

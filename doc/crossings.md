@@ -13,26 +13,26 @@ Written by `make crossings` (scripts/crossings.tcl) from `signoff sim scripts/cr
 
 | Crossing | f_high_ghz | f_low_ghz |
 |---|---|---|
-| fast_hot_low | 2.022 | 1.337 |
-| typ_passives_wcs | 1.907 | 1.220 |
-| typ_passives_bcs | 2.026 | 1.338 |
-| fast_res_wcs | 2.034 | 1.339 |
+| fast_hot_low | 1.962 | 1.345 |
+| typ_passives_wcs | 1.866 | 1.231 |
+| typ_passives_bcs | 1.965 | 1.346 |
+| fast_res_wcs | 1.973 | 1.347 |
 
 ## rf
 
 | Crossing | s21_db | nf_db | nf_lowest_bias_db | s11_max_db | mu_min | peak_error_pct |
 |---|---|---|---|---|---|---|
-| fast_hot_low | 13.406 | 1.936 | 2.567 | -13.305 | 1.071 | 5.185 |
-| typ_passives_wcs | 15.111 | 1.681 | 2.200 | -21.000 | 1.101 | -2.720 |
-| typ_passives_bcs | 14.120 | 1.648 | 2.132 | -14.031 | 1.071 | 5.357 |
-| fast_res_wcs | 14.582 | 1.371 | 1.752 | -12.477 | 1.065 | 5.704 |
+| fast_hot_low | 12.767 | 1.902 | 2.534 | -10.057 | 1.090 | 6.528 |
+| typ_passives_wcs | 16.492 | 1.581 | 2.086 | -16.255 | 1.129 | -0.597 |
+| typ_passives_bcs | 13.439 | 1.617 | 2.123 | -10.648 | 1.090 | 6.637 |
+| fast_res_wcs | 14.001 | 1.330 | 1.733 | -10.247 | 1.083 | 6.991 |
 
 ## mirror
 
 | Crossing | mirror_ratio_min | mirror_ratio_max | mirror_spread_pct |
 |---|---|---|---|
-| fast_hot_low | 43.536 | 47.901 | 10.027 |
-| typ_passives_wcs | 42.829 | 45.968 | 7.331 |
-| typ_passives_bcs | 42.569 | 46.291 | 8.742 |
-| fast_res_wcs | 42.607 | 45.383 | 6.515 |
+| fast_hot_low | 39.856 | 40.791 | 2.345 |
+| typ_passives_wcs | 39.505 | 40.497 | 2.513 |
+| typ_passives_bcs | 39.086 | 40.217 | 2.893 |
+| fast_res_wcs | 39.362 | 40.265 | 2.293 |
 
