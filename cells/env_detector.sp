@@ -32,8 +32,10 @@ XMDETECT DRAIN GATE VSS VSS sg13_lv_nmos w=259.2u l=0.13u ng=96 ad=49.25p as=50.
 * enable, holds the detector's drain
 XMSWITCH VDET DET_EN DRAIN VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* load, 15 kohm: 0.42 V at 28 uA
-XRLOAD VDD VDET VSS rppd w=1u l=56u
+* load, 7.5 kohm: 0.21 V at 28 uA
+* The reading is a ratio, so the load only sets the settling: 82 ns with the
+* tester's 10 pF.
+XRLOAD VDD VDET VSS rppd w=1u l=28u
 * RF filter, 1 pF
 XCFILTER VDET VSS cap_cmim w=25.8u l=25.8u
 .ends env_detector

@@ -6,10 +6,10 @@
 * follower, 60 x 4 um: gm near 35 mS at 3 mA
 XMF VDD IN SRC VSS sg13_lv_nmos w=240u l=0.13u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
 
-* tail, 44 x 4 um: 2.1 mA from NB at 10 uA/um (DIBL adds a few percent)
-* The buffer's gain is the cheapest to give up: 2.1 mA instead of 3 mA takes
-* 1 dB off where M1's noise floor leaves surplus, and saves 0.9 mA.
-XMT SRC NB VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44 ad=33.44p as=34.64p pd=192.7u ps=201.3u
+* tail, 36 x 4 um: 1.7 mA from NB at 10 uA/um (DIBL adds a few percent)
+* The buffer's gain is the cheapest to give up: 1.7 mA instead of 3 mA takes
+* 1.5 dB off where M1's noise floor leaves surplus, and saves 1.3 mA.
+XMT SRC NB VSS VSS sg13_lv_nmos w=144u l=0.13u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
 * DC block, 4 x 2.4 pF: 10 ohm at 1.6 GHz
 XC1 RFOUT SRC cap_cmim w=40u l=40u

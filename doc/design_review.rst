@@ -146,14 +146,16 @@ yet and is listed in ``signoff/pending``.
    * - 19
      - BIAS 0 gave 19.4 to 19.9 dB at the tester condition, so the trim could only pick BIAS 0.
      - high
-     - M1 runs at 0.64 to 1.09 mA (ten base units and binary legs, REF 16 to 27 uA), Ls 2.2 nH,
-       Lg 12.8 nH, and a 2.8 nH tank with a fixed MIM. The 14 dB crossing lies at BIAS 2 or 3 at
-       ss, tt and ff, with steps of 0.21 to 0.43 dB.
+     - M1 runs at 0.96 to 1.63 mA (ten base units and binary legs, six turnaround outputs, REF 24 to
+       41 uA), Ls 2.2 nH, Lg 11.6 nH, a 2.8 nH tank with a fixed MIM, and a 1.7 mA buffer tail. On
+       the extracted blocks the 14 dB crossing lies at BIAS 3 at ss, tt and ff, with steps of 0.18
+       to 0.42 dB.
      - ``make bias-sweep`` (``doc/bias_sweep.md``); ``nf_lowest_bias`` and ``s11`` at every corner.
    * - 20
      - Off trim switches, with plates held at VDD, saw 1.48 V from drain to gate at fast_cold.
      - medium
-     - Plates are held from a divider at a third to a half of VDD.
+     - Plates are held from a divider at a third to a half of VDD. Each switch gate is filtered to
+       VSS (20 kohm, 96 fF), so the supply's RF ripple does not add to an on switch's VDD.
      - Own rows ``switch_voltage`` (at most 1.32 V) and ``switch_junction`` (off drains above VSS)
        from the whole bench's transient.
    * - 21
@@ -171,8 +173,9 @@ yet and is listed in ``signoff/pending``.
      - Lowering M1's current with Ls fixed breaks S11 and raises NF.
      - high
      - Ls grew to 2.2 nH (2.5 nH with the pin) and Lg was set for the worst in-band S11. The current
-       stops where NF at BIAS 0 reaches about 2.6 dB at the tester condition; below that the noise
-       row binds (``doc/failures.md``).
+       stops where NF at BIAS 0 reaches about 2.5 dB at the tester condition on the extracted core;
+       below that the noise row binds, and the surplus gain is taken from the tank and the buffer
+       instead (``doc/failures.md``).
      - ``nf_lowest_bias`` and ``s11`` at every corner; ``make bias-sweep``.
    * - 24
      - A small lossy decap in the tank's loop costs Rp and lifts the tank.
@@ -183,14 +186,14 @@ yet and is listed in ``signoff/pending``.
      - The detector near an inversion coefficient of 0.1 reads gain 1.7 dB low through the ideal
        law.
      - high
-     - The detector now runs at a third of the former density (about 0.014 uA per square), closer to
-       weak inversion. Planned: the effective nUT characterised on the extracted detector.
+     - The detector now runs at about a quarter of the former density, closer to weak inversion.
+       Planned: the effective nUT characterised on the detector at tt and 70 C.
      - ``detector_reading``. Planned: trim_error_db and the tcltests with the constant off.
    * - 26
      - The pad and M1's body still return to VSS, closing a loop near 8.8 GHz.
      - high
-     - Not needed: with two ground pins the least mu over 0.1 to 10 GHz and every code is 1.06, at the
-       low end of the sweep, and 1.06 over the package range. The third pin stays unused.
+     - Not needed: with two ground pins and the extracted blocks, the least mu over 0.1 to 10 GHz
+       and every code is 1.08, and 1.08 over the package range. The third pin stays unused.
      - ``stability_all_codes``; ``make package``.
    * - 27
      - A bound between any two terminals fails by construction on OUT.

@@ -64,7 +64,15 @@ Fix: the VCAS stack runs at a sixth of its former density (four 76 kohm rppd in 
 
 ## The extracted core lost 0.5 to 0.8 dB of noise figure
 Cause: the extracted core is simulated finger by finger, with more gate capacitance than the schematic's single device, plus 25 fF from gate to cascode node in the wiring. NF at BIAS 0 rose from 2.7 to 3.2 to 3.5 dB at slow_hot, over the 3.0 dB row.
-Fix: the bias floor was raised by half (six turnaround outputs: M1 at 0.96 to 1.63 mA), and the gain that this adds is given back by the buffer, whose tail fell from 3 to 2.1 mA, which also saves current. Lg went to 11.6 nH for the larger Cgs. NF at BIAS 0 is now 2.5 dB at the tester condition on the extracted core.
+Fix: the bias floor was raised by half (six turnaround outputs: M1 at 0.96 to 1.63 mA), and the gain that this adds is given back by the buffer, whose tail fell from 3 to 1.7 mA, which also saves current. Lg went to 11.6 nH for the larger Cgs. NF at BIAS 0 is now 2.4 to 2.5 dB at the tester condition on the extracted blocks.
+
+## The bias crossing sat at BIAS 1 once all three blocks were extracted
+Cause: the extracted bias block and bank added about 0.4 dB, so BIAS 0 read 13.6 to 13.7 dB at the tester condition, and a part 0.4 dB above typical would already take BIAS 0.
+Fix: the buffer tail went from 2.1 to 1.7 mA, and the crossing sits at BIAS 3 at ss, tt and ff. To keep the detector's reading at the fixed codes, its load went from 15 to 7.5 kohm: the reading is a ratio, so only the settling changes, and with the tester's 10 pF it settles fully in the whole bench's 500 ns.
+
+## An on trim switch saw 1.3212 V
+Cause: the code pins follow the VDD pin, which moves against VSS with the RF supply current, so an on switch's gate-source voltage rode 1.2 mV above the 1.32 V supply at fast_cold.
+Fix: each switch gate is fed through 20 kohm with 96 fF to VSS inside the bank. The largest voltage across a switch is now the supply's DC value.
 
 ## The extracted bank left the trim range
 Cause: each 18-finger switch adds about 14 fF from drain to source in its own metal, and the wiring about 6 fF a unit, so the extracted bank had 0.27 pF more at code 0 than the schematic. tune_high fell to 1.78 GHz at the slow corners.
