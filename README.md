@@ -29,11 +29,11 @@ lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device genera
 | CAP[3:0], BIAS[2:0], DET_EN | static codes, 0 is the highest tank frequency and the lowest current |
 | VDET | detector reading, for the tester's 1 Mohm and 10 pF |
 
-The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, schematic) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold: mu stays above 1.06 over 0.1 to 10 GHz and the gain peak moves by under 0.6%. The macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH.
+The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.09 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. The supply bond moves the gain peak by under 0.4%, and the ground pins by up to 1.7%.
 
 ## Bias range
 
-The bias code is the trim's lever on gain. `make bias-sweep` (`doc/bias_sweep.md`) steps BIAS at the tester condition (1.08 V, 70 C) at each process's CAP code of peak gain. The run recorded there was made with lna_core extracted and the other blocks as schematics. The 14 dB crossing falls at BIAS 3 for ss and tt and BIAS 2 for ff, and every step is 0.19 to 0.42 dB. NF at BIAS 0 is 2.5 dB there. M1 runs at 0.96 to 1.63 mA; below that the noise row binds (`doc/failures.md`). A typical part would pick CAP 5 and BIAS 3, where the supply current is 3.56 mA at the tester condition (same run).
+The bias code is the trim's lever on gain. `make bias-sweep` (`doc/bias_sweep.md`) steps BIAS at the tester condition (1.08 V, 70 C) at each process's CAP code of peak gain, with the three drawn blocks extracted. The 14 dB crossing falls at BIAS 3 for ss, tt and ff, and every step is 0.18 to 0.42 dB. NF at BIAS 0 is 2.45 to 2.53 dB there. M1 runs at 0.96 to 1.63 mA; below that the noise row binds, so the surplus gain is taken from the tank and the buffer instead (`doc/failures.md`). A typical part would pick CAP 5 and BIAS 3, where the supply current at 1.2 V and typ is 3.30 mA with the detector on (`signoff sim signoff/gnss_lna.toml rf --corner typ --at cap_code=5 --at bias_code=3`, extracted).
 
 ## Results
 
@@ -41,18 +41,18 @@ All figures come from `signoff run signoff/gnss_lna.toml` (run by `make test`) w
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| S21 at 1.6 GHz | at least 13 dB | 13.94 dB | fast_cold |
-| NF at 1.6 GHz | at most 3.0 dB | 1.83 dB | slow_hot |
-| NF at BIAS 0 | at most 3.0 dB | 2.43 dB | slow_hot |
-| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -10.24 dB | fast_cold |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.083 | fast_cold |
-| Gain peak offset from 1.6 GHz | within 3% | +6.98%, missed (needs the trim) | fast_cold |
-| Tank resonance at CAP 15 | at most 1.36 GHz | 1.347 GHz | fast_cold |
-| Tank resonance at CAP 0 | at least 1.84 GHz | 1.858 GHz | slow_hot |
-| Whole-circuit gain, transient | at least 13 dB | 14.33 dB (15.98 dB at typ) | fast_cold |
-| Supply current at 1.2 V, detector on | at most 10 mA | 4.09 mA at BIAS 7 | typ |
-| S21, NF and peak over ten mismatch samples | as above | 15.51 dB, 1.59 dB, +2.91% | typ |
-| Stretch: NF at typ | at most 2.5 dB | 1.57 dB | typ |
+| S21 at 1.6 GHz | at least 13 dB | 13.59 dB | fast_cold |
+| NF at 1.6 GHz | at most 3.0 dB | 1.85 dB | slow_hot |
+| NF at BIAS 0 | at most 3.0 dB | 2.45 dB | slow_hot |
+| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -10.27 dB | fast_cold |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.094 | fast_cold |
+| Gain peak offset from 1.6 GHz | within 3% | +6.87%, missed (needs the trim) | fast_cold |
+| Tank resonance at CAP 15 | at most 1.36 GHz | 1.346 GHz | fast_cold |
+| Tank resonance at CAP 0 | at least 1.84 GHz | 1.857 GHz | slow_hot |
+| Whole-circuit gain, transient | at least 13 dB | 13.96 dB (15.56 dB at typ) | fast_cold |
+| Supply current at 1.2 V, detector on | at most 10 mA | 3.70 mA at BIAS 7 | typ |
+| S21, NF and peak over ten mismatch samples | as above | 15.09 dB, 1.60 dB, +2.83% | typ |
+| Stretch: NF at typ | at most 2.5 dB | 1.58 dB | typ |
 | Model against extracted S21 | at most 0.5 dB | not measured | no model yet |
 | Stretch: IIP3 on the model | at least -10 dBm | not measured | no iip3 bench yet |
 
@@ -60,11 +60,11 @@ Our own rows, from the same run:
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.112 | fast_cold |
+| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.132 | fast_cold |
 | switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.318 V | fast_cold |
-| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.406 V | slow_cold |
-| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.083 | fast_cold |
-| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% (ratio 39.1 to 40.7) | typ |
+| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.407 V | slow_cold |
+| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.094 | fast_cold |
+| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% (ratio 38.8 to 40.4 over the corners) | typ |
 
 Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row:
 
@@ -85,7 +85,7 @@ make test        # unit tests, our layout rule script, then make signoff
 make signoff     # the layouts, then signoff run on every configuration in signoff/
 ```
 
-Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`. `make package`, `make bias-sweep` and `make crossings` write the records in `doc/` and run outside CI.
+Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`. `make package`, `make bias-sweep` and `make crossings` write the records in `doc/` and run outside CI. At the crossings (`doc/crossings.md`) every rf row is met at each crossing's own code of peak gain; at the fixed codes, ff at 1.08 V and 70 C falls to 12.4 dB, which stays in `signoff/pending` until the trim exists.
 
 ## Layout of the repository
 
@@ -102,17 +102,17 @@ Both make their own Python environment under `build/venv` (numpy, scikit-rf, pyt
 
 ## Benches
 
-Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. The times below are wall-clock seconds per run in the `make test` run above, with up to eight runs at once on 8 cores.
+Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. The times below are wall-clock seconds per run in the `make test` run above, with up to eight runs at once on 8 cores, so they are close to CPU seconds.
 
 | Bench | Content | Seconds per corner |
 |---|---|---|
-| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source | 5 |
-| rf | .sp from 0.1 to 10 GHz and across the band, .noise at 1.6 GHz at the set code and at BIAS 0 | 6 to 14 |
-| codes | .sp from 0.1 to 10 GHz at all 128 codes | 180 to 480 |
-| mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return | 20 |
-| whole | 600 ns transient, tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current over the 50 ns before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on | 440 to 555 |
+| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source | 4 to 7 |
+| rf | .sp from 0.1 to 10 GHz and across the band, .noise at 1.6 GHz at the set code and at BIAS 0 | 4 to 13 |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes | 210 to 460 |
+| mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return | 15 to 22 |
+| whole | 600 ns transient, tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current over the 50 ns before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on | 460 to 480 |
 
-The whole `make test` took 9.8 minutes on 8 cores (53 CPU minutes).
+The whole `make test` took 9.0 minutes on 8 cores (56 CPU minutes).
 
 ## Planted faults
 

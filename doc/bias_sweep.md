@@ -1,6 +1,6 @@
 # Gain against bias code at the tester condition
 
-Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim signoff/gnss_lna.toml rf` on the schematic, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.
+Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim signoff/gnss_lna.toml rf`, with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.
 
 ## ss
 
