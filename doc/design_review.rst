@@ -24,15 +24,17 @@ yet and is listed in ``signoff/pending``.
      - The tester trims at 1.08 V and 70 C with RFOUT in 50 ohm, where gain is lowest. Every corner
        run trims at that condition and judges the rows at its own supply and temperature.
      - Planned: the rf and whole rows with tester-condition codes (needs the trim procedure and the
-       model). Today the benches use fixed codes chosen at typ.
+       model). Today the benches use the fixed codes CAP 4 and BIAS 7.
    * - 2
      - ff transistors with res wcs read 0.75 dB high, and the model may sit 0.5 dB above the
        extracted S21, so a part stops at 12.75 dB real.
      - high
      - A ratiometric reading r = (VDET off - VDET on)/(VDD - VDET off) from a weak-inversion
-       detector behind a coupling MIM ten times its gate capacitance. Our own row on trim_error_db.
-     - The detector and the reading exist (whole.det_ratio). Planned: rf.trim_error_db, the ff with
-       res wcs crossing, tcltests with the detector constant 10% and 25% off.
+       detector behind a coupling MIM twenty times its gate capacitance. Our own row on
+       trim_error_db.
+     - The detector and the reading exist (whole.det_ratio). ``make crossings`` runs ff with res wcs
+       (``doc/crossings.md``). Planned: rf.trim_error_db, tcltests with the detector constant 10%
+       and 25% off.
    * - 3
      - With Ls of 1.0 nH, Re(Zin) is about 28 ohm at BIAS 0 and slow_hot, and S11 at the band edge
        is -8.5 dB.
@@ -44,25 +46,28 @@ yet and is listed in ``signoff/pending``.
    * - 4
      - Code 15 lands at 1.35 to 1.37 GHz at fast_cold with MIM at 0.9, against the 1.36 GHz row.
      - medium-high
-     - The bank is designed for a capacitance ratio of 2.4 at typ with units of about 155 fF.
-     - The tune rows at every corner. Planned: the typical-transistor crossings with bcs and wcs
-       passives.
+     - The bank is designed on its extracted layout, with 269 fF units, a fixed 1.11 pF MIM and a
+       capacitance ratio of 2.7 at typ.
+     - The tune rows at every corner (1.346 GHz at CAP 15 at fast_cold). ``make crossings`` runs
+       typical transistors with bcs and wcs passives.
    * - 5
      - With M2's gate and the tank both on VDD behind 1 nH, the gate loop resonates near 5.6 GHz;
        mu is taken only at the picked code.
      - medium
      - VCAS is its own node with a MIM to VSS. The benches carry a bond-wire supply model.
-     - The stability row. Planned: mu at every CAP and BIAS code at fast_cold as our own row, and
-       the oscillation check of the trim procedure.
+     - The stability row, and our own row ``stability_all_codes`` on mu at all 128 codes at every
+       corner. Planned: the oscillation check of the trim procedure.
    * - 6
      - Mref as a plain diode sits at a different drain voltage from M1, which moves the mirror
        ratio with supply.
      - medium
      - Mref has a replica cascode matched to M2, so its drain sits at M1's drain voltage. VCAS
        tracks two gate-source voltages rather than VDD, because with VCAS on VDD the replica
-       cannot saturate (REF sits only one Vgs above VSS). An rppd of about 40 ohm in Mref's
+       cannot saturate (REF sits only one Vgs above VSS). An rppd of about 88 ohm in Mref's
        source copies the DC drop of Ls's loss on M1's source.
-     - nf_lowest_bias at slow_hot. Planned: a DC bench of I(M1)/I(REF) at 1.08 and 1.32 V.
+     - nf_lowest_bias at slow_hot. The mirror bench, I(M1)/I(REF) at every code at 1.08 and
+       1.32 V, with our own row ``mirror_spread`` (at most 3%), and the core's own row in
+       ``signoff/lna_core.toml``.
    * - 7
      - A trim that found no BIAS code reaching 14 dB fell back to code 7 with a warning, and a CAP
        maximum on code 0 or 15 was kept.
@@ -109,7 +114,8 @@ yet and is listed in ``signoff/pending``.
    * - 14
      - A 3 mA tail puts IIP3 near -11.4 dBm at 14 dB of gain.
      - low
-     - None yet. The tail choice waits for the compression runs.
+     - None. The tail is now 1.7 mA, because the gain above the noise floor is given up in the
+       buffer (``doc/failures.md``), which lowers IIP3 further; the stretch row stays printed.
      - Planned: the iip3 stretch row.
    * - 15
      - The trim error row spends the whole 1 dB between target and row, leaving nothing for the
@@ -124,7 +130,7 @@ yet and is listed in ``signoff/pending``.
      - NB sets both the 3 mA buffer tail and the detector gate, so a detector of the same length
        sits at the tail's inversion level, about a third of the weak-inversion response.
      - high
-     - The detector has its own bias branch: a 10 uA copy from NB, turned around, into a diode of
+     - The detector has its own bias branch: a 5 uA copy from NB, turned around, into a diode of
        the detector's finger width and length at a quarter of its width, which feeds the detector
        gate through the rppd.
      - whole.det_ratio, and the detector's own row in ``signoff/gnss_lna.toml``.
