@@ -66,9 +66,9 @@ Our own rows, from the same run:
 | stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.094 | fast_cold |
 | mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% (ratio 38.8 to 40.4 over the corners) | typ |
 
-Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row:
+Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same `make test`, on the extracted layouts:
 
-| Block | Size (um) | Row | Limit | Extracted, over the corners |
+| Block | Size (um) | Row | Limit | Over the corners |
 |---|---|---|---|---|
 | lna_core | 314 x 284 | mirror ratio with VCAS at 0.85 V | 38.8 to 41.2 | 39.2 to 40.9 |
 | trim_bank | 198 x 100 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.62 to 2.76 |
