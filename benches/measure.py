@@ -61,6 +61,14 @@ def read_touchstone(path):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_OHMS)
 
 
+def read_wide(path):
+    """A Touchstone file that must span the stability rows' 0.1 to 10 GHz."""
+    network = read_touchstone(path)
+    if network.f[0] > 1.0e8 + 1 or network.f[-1] < 1.0e10 - 1:
+        raise MeasureError(f"{path}: sweep misses 0.1 to 10 GHz")
+    return network
+
+
 def mu_factor(network):
     """Edwards-Sinsky mu, with port 1 as the input."""
     s = network.s
@@ -165,10 +173,8 @@ def tone_amplitude(time, values, hertz, stop, cycles):
 # benches
 
 def rf_figures(folder):
-    wide = read_touchstone(os.path.join(folder, "rf_wide.s2p"))
+    wide = read_wide(os.path.join(folder, "rf_wide.s2p"))
     band = read_touchstone(os.path.join(folder, "rf_band.s2p"))
-    if wide.f[0] > 1.0e8 + 1 or wide.f[-1] < 1.0e10 - 1:
-        raise MeasureError("wide sweep misses 0.1 to 10 GHz")
     f = band.f
     inband = (f >= 1.5e9 - 1) & (f <= 1.7e9 + 1)
     if np.count_nonzero(inband) < 3:
@@ -196,9 +202,7 @@ def codes_figures(folder, caps=16, biases=8):
     least, where = math.inf, None
     for cap in range(caps):
         for bias in range(biases):
-            network = read_touchstone(os.path.join(folder, f"codes_{cap}_{bias}.s2p"))
-            if network.f[0] > 1.0e8 + 1 or network.f[-1] < 1.0e10 - 1:
-                raise MeasureError(f"code {cap}, {bias}: sweep misses 0.1 to 10 GHz")
+            network = read_wide(os.path.join(folder, f"codes_{cap}_{bias}.s2p"))
             mu = float(np.min(mu_factor(network)))
             if mu < least:
                 least, where = mu, (cap, bias)

@@ -14,16 +14,7 @@ foreach {process corner} {ss slow_hot tt typ ff fast_cold} {
     if {[llength $runs] != 9} {
         error "$process: [llength $runs] cap runs"
     }
-    set best -1
-    set best_gain -1e9
-    foreach run $runs {
-        lassign $run where figures
-        set gain [figure $figures s21_db]
-        if {$gain > $best_gain} {
-            set best_gain $gain
-            set best [expr {int([dict get $where cap_code])}]
-        }
-    }
+    set best [expr {int([dict get [lindex [peak_run $runs] 0] cap_code])}]
 
     set runs [sweep_bench $config rf $corner \
         [list {*}$tester --at cap_code=$best --at bias_code=0,1,2,3,4,5,6,7] $out/bias]

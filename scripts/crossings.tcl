@@ -44,12 +44,7 @@ foreach corner $corners {
     if {[llength $runs] != 6} {
         error "rf $corner: [llength $runs] runs"
     }
-    set best {}
-    foreach run $runs {
-        if {$best eq {} || [figure [lindex $run 1] s21_db] > [figure [lindex $best 1] s21_db]} {
-            set best $run
-        }
-    }
+    set best [peak_run $runs]
     set values {}
     foreach name $names {
         lappend values [format %.3f [figure [lindex $best 1] $name]]

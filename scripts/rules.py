@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 TIE_DISTANCE_UM = 20.0

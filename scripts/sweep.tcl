@@ -39,3 +39,14 @@ proc figure {figures name} {
     }
     return [dict get $figures $name]
 }
+
+# the run with the largest S21 at 1.6 GHz, as a trim's CAP step picks it
+proc peak_run {runs} {
+    set best {}
+    foreach run $runs {
+        if {$best eq {} || [figure [lindex $run 1] s21_db] > [figure [lindex $best 1] s21_db]} {
+            set best $run
+        }
+    }
+    return $best
+}
