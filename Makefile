@@ -7,9 +7,9 @@ DRAWN := lna_core trim_bank bias_dac
 # the posts and tests import skrf, so every target runs with the venv first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff layout venv rules
+.PHONY: test unit signoff layout venv rules model tcltest
 
-test: unit rules signoff
+test: unit tcltest rules signoff
 
 venv: $(VENV)/ready
 
@@ -20,6 +20,15 @@ $(VENV)/ready:
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
+
+tcltest:
+	tclsh tests/trim.test
+
+model: build/models/gnss_lna.osdi
+
+build/models/gnss_lna.osdi: models/gnss_lna.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -32,7 +41,7 @@ build/layout/%.gds: layout/%.tcl cells/%.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: venv layout
+signoff: venv layout model
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -191,6 +191,12 @@ def rf_figures(folder):
     return figures
 
 
+def peak_file_figure(path):
+    """Gain peak in GHz from a wrdata file of one complex S21 sweep."""
+    frequency, (s21,) = read_wrdata(path, 1, complex_values=True)
+    return peak_frequency(frequency, decibels(s21)) / 1e9
+
+
 def noise_file_figure(path):
     """NF at the centre from a wrdata file of .noise's input-referred spectrum."""
     frequency, (noise,) = read_wrdata(path, 1, least=1)
@@ -264,11 +270,16 @@ def main(arguments):
         figures = codes_figures(folder)
     elif bench == "tune":
         figures = tune_figures(folder)
+    elif bench == "peaks" and len(arguments) > 1:
+        figures = {}
+        for pair in arguments[1:]:
+            name, _, path = pair.partition("=")
+            figures[name] = peak_file_figure(os.path.join(folder, path))
     elif bench == "whole" and len(arguments) == 4:
         figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
         figures.update(switch_figures(folder, float(arguments[2])))
     else:
-        raise MeasureError("usage: measure.py rf | tune | codes | whole SOURCE_VOLTS TONE_ON STOP")
+        raise MeasureError("usage: measure.py rf | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP")
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")

@@ -1,5 +1,5 @@
 GNSS LNA S-parameters and noise at fixed codes
-* Until the trim procedure exists the codes are fixed: CAP 4 and BIAS 7.
+* benches/rf.tcl sets the codes that the trim picked on the model
 .include benches/board.inc
 .param cap_code=4 bias_code=7 bond=1n ground=0.3n lg=11.6n
 .option method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
-* Until the trim procedure exists the codes are fixed: CAP 4 and BIAS 7.
+* benches/whole.tcl sets the codes that the trim picked on the model
 .include benches/board.inc
 .param cap_code=4 bias_code=7
 * -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude

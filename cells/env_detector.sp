@@ -13,8 +13,8 @@ XMENABLE PBIAS DET_EN SINK VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 * turnaround 1:1, long for matching
 XMPDIODE PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMPOUT DBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* bias diode, 24 x 2.7 um: 1/4 of the detector
-XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=64.8u l=0.13u ng=24 ad=12.31p as=13.12p pd=73.92u ps=79.92u
+* bias diode, 96 x 2.7 um: the detector's own size
+XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=259.2u l=0.13u ng=96 ad=49.25p as=50.06p pd=295.7u ps=301.7u
 
 * gate feed, 20 kohm: far above the coupling reactance
 XRBIAS DBIAS GATE VSS rppd w=0.5u l=38u
@@ -25,17 +25,18 @@ XCCOUPLE IN GATE cap_cmim w=66u l=66u
 * gate wiring, estimate
 CGATE GATE VSS 10f
 
-* detector, 96 x 2.7 um: 28 uA at about 0.014 uA per square
-* The low density keeps it near weak inversion, where the reading is largest:
-* three times the width and half the current raised r by 1.6 at a 32 mV tone.
+* detector, 96 x 2.7 um: 7 uA at about 0.0035 uA per square
+* The trim reads gain through one law constant for every process, so the
+* detector runs deep in weak inversion, where that constant is n UT alone.
+* At four times this density the constant moved 10% from ss to tt.
 XMDETECT DRAIN GATE VSS VSS sg13_lv_nmos w=259.2u l=0.13u ng=96 ad=49.25p as=50.06p pd=295.7u ps=301.7u
 * enable, holds the detector's drain
 XMSWITCH VDET DET_EN DRAIN VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* load, 7.5 kohm: 0.21 V at 28 uA
-* The reading is a ratio, so the load only sets the settling: 82 ns with the
-* tester's 10 pF.
-XRLOAD VDD VDET VSS rppd w=1u l=28u
+* load, 15 kohm: 0.1 V at 7 uA
+* The reading is a ratio, so the load only sets the drop and the settling:
+* 165 ns with the tester's 10 pF.
+XRLOAD VDD VDET VSS rppd w=1u l=56u
 * RF filter, 1 pF
 XCFILTER VDET VSS cap_cmim w=25.8u l=25.8u
 .ends env_detector

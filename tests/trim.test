@@ -11,7 +11,7 @@ namespace eval part {
     variable vdd 1.08
     variable quiescent 0.85
     # law constant the part is built with
-    variable law 0.0415
+    variable law $::trim::law_volts
     variable source 11.247e-3
     variable parts [dict create]
 }
@@ -122,11 +122,11 @@ test part-1 {the test's own I0 against the table} -body {
     list [format %.6f [part::i0 0.5]] [format %.6f [part::i0 1]] [format %.6f [part::i0 2]]
 } -result {1.063483 1.266066 2.279585}
 
-# a = 10^0.7 * 5.6235 mV = 28.184 mV, a / law = 0.67914,
-# I0 = 1 + 0.115308 + 0.003324 + 0.000043 = 1.118675
-test part-2 {a part at 14 dB reads r 0.1187} -body {
+# a = 10^0.7 * 5.6235 mV = 28.184 mV, a / law = 0.57285,
+# I0 = 1 + 0.082040 + 0.001683 + 0.000015 = 1.083738
+test part-2 {a part at 14 dB reads r 0.0837} -body {
     format %.4f [part::ratio 14.0]
-} -result 0.1187
+} -result 0.0837
 
 # I0 and the law
 test bessel-1 {I0 against the table} -body {
@@ -191,7 +191,7 @@ test gain-5 {run returns the gain at a known r} -body {
         set r [expr {$cap == 7 ? @r : 0.05}]
         return [expr {0.85 - $r * (1.08 - 0.85)}]
     }]
-    set result [trim::run known_r part::waiter]
+    set result [trim::run known_r part::waiter -law_volts 0.0415]
     list [dict get $result cap] [dict get $result bias] \
         [near [dict get $result gain_db] 17.3608 1e-3] [near [dict get $result r] $r 1e-12]
 } -result {7 0 1 1}
@@ -361,15 +361,15 @@ test option-3 {options in pairs} -body {
     pick tt -vdd
 } -returnCodes error -match glob -result {*options come in pairs*}
 
-# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (1 + 10) pF, 6 * 1.8 us
+# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 16.5e3 * (1 + 10) pF, 6 * 1.8 us
 set bias_wait [expr {6 * 13.7e3 * 23.2e-12}]
-set cap_wait [expr {6 * 8.2e3 * 11e-12}]
+set cap_wait [expr {6 * 16.5e3 * 11e-12}]
 set power_up_wait [expr {6 * 1.8e-6}]
 
 test wait-1 {default durations} -body {
     set waits [trim::waits]
     list [near [dict get $waits -bias_wait] 1.90704e-6 1e-18] \
-        [near [dict get $waits -detector_wait] 5.412e-7 1e-18] \
+        [near [dict get $waits -detector_wait] 1.089e-6 1e-18] \
         [near [dict get $waits -power_up_wait] 1.08e-5 1e-18]
 } -result {1 1 1}
 

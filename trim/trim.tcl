@@ -2,8 +2,10 @@ package require Tcl 8.6
 
 namespace eval trim {
     # detector law constant (V), typ and 70 C
-    # A placeholder until the detector is characterised; -law_volts overrides it.
-    variable law_volts 0.0415
+    # The rf bench prints it at each tester condition as law_volts; this is the
+    # tt value on the extracted detector (doc/detector_law.md). It is 7% lower
+    # at ss and 2% higher at ff, which the trim error row carries.
+    variable law_volts 0.0492
 
     # gate isolation, worst corner
     variable gate_resistance 13.7e3
@@ -12,7 +14,7 @@ namespace eval trim {
     # M1 input
     variable input_capacitance 1.2e-12
     # detector load, worst corner
-    variable detector_load 8.2e3
+    variable detector_load 16.5e3
     # detector filter
     variable filter_capacitance 1e-12
     # tester load on VDET
@@ -21,11 +23,14 @@ namespace eval trim {
     variable cascode_time_constant 1.8e-6
 
     # option defaults
+    # The core's current drops the rail through the supply feed, which moves the
+    # quiescent VDET by about 1% of its headroom from BIAS 0 to BIAS 7, so the
+    # oscillation check allows 5%.
     variable defaults {
         -vdd 1.08
         -target_db 14
         -source_volts 11.247e-3
-        -oscillation 0.01
+        -oscillation 0.05
     }
 
     # tolerance on a negative r, read as zero

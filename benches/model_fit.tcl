@@ -1,0 +1,445 @@
+# Model parameters from block runs on the macro's netlist, and ngspice helpers for the command benches
+
+namespace eval fit {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable centre 1.6e9
+    variable pi 3.14159265358979
+
+    # lumped parts of the top netlist and the board, as typed there
+    variable pad_capacitance 200e-15
+    variable bias_resistance 12.5e3
+    variable source_inductance 2.2e-9
+    variable tank_inductance 2.8e-9
+    variable coil_q 10.0
+    variable ground_inductance 0.3e-9
+    variable ground_resistance 0.1
+    variable detector_load 15e3
+    variable tester_load 1e6
+    variable reference_current 20e-6
+
+    # -35 dBm from 50 ohm, and the RFOUT amplitude at the 14 dB target
+    variable tone 11.247e-3
+    variable target_db 14.0
+
+    # the macro's board, and probes on its inner nodes
+    variable probes {
+VSUPPLY SUPPLY 0 {vdd}
+VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
+XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
+* AC short on OUT, switched by its value
+VSHORT xboard.xdut.out shortmid 0
+CSHORT shortmid xboard.xdut.rail 1e-18
+* test currents into OUT, RFOUT and the detector's gate
+ITANK xboard.xdut.rail xboard.xdut.out dc 0 ac 0
+IRFOUT 0 PORT2 dc 0 ac 0
+IDETECT 0 xboard.xdut.xdetector.gate dc 0
+}
+}
+
+# complex numbers as {re im}
+proc fit::c {re {im 0.0}} { list [expr {double($re)}] [expr {double($im)}] }
+proc fit::add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc fit::sub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc fit::mul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc fit::div {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "fit: division by a zero complex number" }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc fit::magnitude {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+
+# copy of a corner's header at another temperature and supply
+proc fit::header {from to temp vdd} {
+    set text [read [set channel [open $from]]]
+    close $channel
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.temp\s} $line]} { set line ".temp $temp"; incr count }
+        if {[regexp {^\.param vdd=} $line]} { set line ".param vdd=$vdd"; incr count }
+        lappend lines $line
+    }
+    if {$count != 2} { error "fit: header $from has no single .temp and .param vdd line" }
+    set channel [open $to w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $to
+}
+
+# one ngspice run; a failed run or an error in its log is fatal
+proc fit::ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "fit: ngspice failed on $deck ($message); see $log"
+    }
+    set text [read [set channel [open $log]]]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|undefined parameter} $line]} {
+            error "fit: ngspice reported '$line' on $deck; see $log"
+        }
+    }
+    return $text
+}
+
+# rows of numbers from a wrdata file
+proc fit::rows {path {columns 0}} {
+    if {![file exists $path]} { error "fit: $path was not written" }
+    set rows {}
+    foreach line [split [read [set channel [open $path]]] \n] {
+        if {[string trim $line] eq ""} continue
+        set row {}
+        foreach word $line {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "fit: $path holds '$word', not a number"
+            }
+            lappend row [expr {double($word)}]
+        }
+        if {$columns && [llength $row] != $columns} { error "fit: $path has a row of [llength $row] numbers, not $columns" }
+        lappend rows $row
+    }
+    close $channel
+    if {![llength $rows]} { error "fit: $path is empty" }
+    return $rows
+}
+
+# complex value of a vector at the band centre, from a wrdata file of AC vectors
+proc fit::centre_value {path index count} {
+    variable centre
+    foreach row [rows $path [expr {3 * $count}]] {
+        if {abs([lindex $row 0] - $centre) < 1.0} {
+            return [c [lindex $row [expr {3 * $index + 1}]] [lindex $row [expr {3 * $index + 2}]]]
+        }
+    }
+    error "fit: $path has no point at [expr {$centre / 1e9}] GHz"
+}
+
+proc fit::deck_head {title header netlist} {
+    variable root
+    return "$title\n.include $header\n.include $netlist\n.include $root/benches/board.inc\n.param cap_code=0 bias_code=0\n.option method=gear reltol=1e-4\n"
+}
+
+# code pins by their pull resistors: alter keeps the expanded circuit, where
+# alterparam and reset would expand the extracted netlist again for every code
+proc fit::codes {cap bias {board xboard}} {
+    set text ""
+    foreach {name code bits} [list cap $cap 4 bias $bias 3] {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set high [expr {($code >> $bit) & 1}]
+            append text "alter r.$board.xpins.r$name${bit}up = [expr {$high ? "1k" : "1t"}]\n"
+            append text "alter r.$board.xpins.r$name${bit}down = [expr {$high ? "1t" : "1k"}]\n"
+        }
+    }
+    return $text
+}
+
+# tank at every CAP code (BIAS 0), then the follower's output
+proc fit::tank_deck {header netlist} {
+    variable probes
+    set text [deck_head "GNSS LNA model fit, tank and follower" $header $netlist]
+    append text $probes ".control\nset num_threads=1\nalter vport1 acmag=0\nalter itank acmag=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
+        append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2) v(xboard.xdut.xdetector.gate)\n"
+    }
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
+}
+
+# input and transconductance at every BIAS code with OUT shorted, noise with it open,
+# and the detector's DC law
+proc fit::bias_deck {header netlist cap} {
+    variable probes
+    set text [deck_head "GNSS LNA model fit, input, noise and detector" $header $netlist]
+    append text $probes ".control\nset num_threads=1\n"
+    for {set code 0} {$code < 8} {incr code} {
+        append text [codes $cap $code] "op\n"
+        append text "wrdata operating_$code.dat i(vsupply) v(xboard.xdut.rail) v(vdet) v(xboard.iref)\n"
+        append text "alter cshort capacitance=1u\nac lin 3 1.5e9 1.7e9\n"
+        append text "wrdata input_$code.dat v(xboard.rfin) i(v.xboard.vrfin) i(vshort)\n"
+        append text "alter cshort capacitance=1e-18\nnoise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata noise_$code.dat inoise_spectrum\n"
+    }
+    append text [codes $cap 0]
+    append text "dc idetect -3u 3u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.xdut.rail)\n.endc\n.end\n"
+}
+
+# modified Bessel function I0 and its inverse
+proc fit::bessel {x} {
+    set term 1.0
+    set sum 1.0
+    for {set k 1} {$k < 200} {incr k} {
+        set term [expr {$term * ($x / 2.0) * ($x / 2.0) / ($k * $k)}]
+        set sum [expr {$sum + $term}]
+        if {$term < 1e-16 * $sum} break
+    }
+    return $sum
+}
+proc fit::bessel_inverse {y} {
+    if {$y < 1.0} { error "fit: I0 inverse of $y" }
+    set low 0.0
+    set high 1.0
+    while {[bessel $high] < $y} { set high [expr {2 * $high}] }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[bessel $middle] < $y} { set low $middle } else { set high $middle }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# linear interpolation in a rising table
+proc fit::interpolate {xs ys x} {
+    set n [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "fit: [format %.4f $x] V lies outside the detector sweep [format %.4f [lindex $xs 0]] to [format %.4f [lindex $xs end]] V"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        if {$x <= [lindex $xs $i]} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set x1 [lindex $xs $i]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# mean VDET over one period of a tone of amplitude a at the gate, from the DC law
+proc fit::mean_reading {gates readings amplitude} {
+    set middle [expr {[llength $gates] / 2}]
+    set bias [lindex $gates $middle]
+    set sum 0.0
+    set points 128
+    for {set i 0} {$i < $points} {incr i} {
+        set phase [expr {2 * $fit::pi * ($i + 0.5) / $points}]
+        set sum [expr {$sum + [interpolate $gates $readings [expr {$bias + $amplitude * cos($phase)}]]}]
+    }
+    return [expr {$sum / $points}]
+}
+
+# all block runs and the fit, in folder; returns a dict of model parameters and figures
+proc fit::run {header netlist folder} {
+    variable centre
+    variable pi
+    variable pad_capacitance
+    variable bias_resistance
+    variable source_inductance
+    variable tank_inductance
+    variable coil_q
+    variable ground_inductance
+    variable ground_resistance
+    variable detector_load
+    variable tester_load
+    variable reference_current
+    variable tone
+    variable target_db
+
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set omega [expr {2 * $pi * $centre}]
+        set parameters [dict create]
+        set figures [dict create]
+
+        # tank: what the coil leaves of the measured admittance
+        write tank.sp [tank_deck $header $netlist]
+        ngspice tank.sp tank.log
+        set coil [c [expr {$omega * $tank_inductance / $coil_q}] [expr {$omega * $tank_inductance}]]
+        set best 0
+        set nearest 1e99
+        for {set code 0} {$code < 16} {incr code} {
+            set out [centre_value tank_$code.dat 0 4]
+            set rail [centre_value tank_$code.dat 1 4]
+            set port [centre_value tank_$code.dat 2 4]
+            set gate [centre_value tank_$code.dat 3 4]
+            set swing [sub $out $rail]
+            set admittance [sub [div [c 1] $swing] [div [c 1] $coil]]
+            set capacitance [expr {[lindex $admittance 1] / $omega}]
+            dict set parameters tank_capacitance_$code $capacitance
+            dict set parameters tank_conductance_$code [lindex $admittance 0]
+            dict set figures follower_$code [magnitude [div $port $swing]]
+            dict set figures divider_$code [magnitude [div $gate $port]]
+            # resonance with the coil's loss folded in
+            set resonance [expr {1.0 / (2 * $pi * sqrt($tank_inductance * $capacitance))}]
+            dict set figures resonance_$code $resonance
+            if {abs($resonance - $centre) < $nearest} {
+                set nearest [expr {abs($resonance - $centre)}]
+                set best $code
+            }
+        }
+        dict set figures nominal_cap $best
+        set follower [dict get $figures follower_$best]
+        set output [sub [div [c 1] [centre_value follower.dat 0 1]] [c 0.02]]
+        set resistance [lindex [div [c 1] $output] 0]
+        if {$resistance <= 0} { error "fit: follower output resistance $resistance ohm" }
+        dict set parameters buffer_resistance $resistance
+        dict set parameters buffer_gain [expr {$follower * ($resistance + 50.0) / 50.0}]
+
+        # input: Zb - Zs = (1 + gm Zs) / (j w Cgs), solved for gm and Cgs
+        write bias.sp [bias_deck $header $netlist $best]
+        ngspice bias.sp bias.log
+        set source_resistance [expr {$omega * $source_inductance / $coil_q}]
+        set zs [c [expr {$source_resistance + $ground_resistance}] [expr {$omega * ($source_inductance + $ground_inductance)}]]
+        for {set code 0} {$code < 8} {incr code} {
+            set vin [centre_value input_$code.dat 0 3]
+            set iin [centre_value input_$code.dat 1 3]
+            set ishort [centre_value input_$code.dat 2 3]
+            set admittance [sub [div $iin $vin] [c [expr {1.0 / $bias_resistance}] [expr {$omega * $pad_capacitance}]]]
+            set branch [div [c 1] $admittance]
+            set w [mul [sub $branch $zs] [c 0 $omega]]
+            lassign $zs zr zi
+            lassign $w wr wi
+            # gm zr - cgs wr = -1 ; gm zi - cgs wi = 0
+            set determinant [expr {-$zr * $wi + $wr * $zi}]
+            set gm [expr {$wi / $determinant}]
+            set cgs [expr {$zi / $determinant}]
+            if {$gm <= 0 || $cgs <= 0} { error "fit: BIAS $code gives gm $gm S and Cgs $cgs F" }
+            set predicted [expr {$gm * [magnitude [div [c 1] [mul [c 0 [expr {$omega * $cgs}]] $branch]]]}]
+            dict set parameters transconductance_$code $gm
+            dict set parameters gate_capacitance_$code $cgs
+            dict set parameters cascode_share_$code [expr {[magnitude [div $ishort $vin]] / $predicted}]
+
+            lassign [lindex [rows operating_$code.dat 8] 0] - supply - rail - vdet - iref
+            set detector [expr {($rail - $vdet) / $detector_load - $vdet / $tester_load}]
+            dict set parameters supply_current_$code [expr {-$supply - $detector}]
+            dict set figures input_noise_$code [lindex [lindex [rows noise_$code.dat 2] 0] 1]
+            if {$code == 0} {
+                dict set parameters detector_current $detector
+                dict set parameters reference_resistance [expr {$iref / $reference_current}]
+                dict set figures rail $rail
+                dict set figures quiescent $vdet
+            }
+        }
+
+        # detector: the reading at the target amplitude from the DC law, then the
+        # exponential law's constant that gives the same current ratio
+        set gates {}
+        set readings {}
+        foreach row [rows detector.dat 6] {
+            lappend gates [lindex $row 1]
+            lappend readings [lindex $row 3]
+        }
+        set amplitude [expr {pow(10, $target_db / 20.0) * $tone / 2}]
+        set divider [dict get $figures divider_$best]
+        set vdet [dict get $figures quiescent]
+        set rail [dict get $figures rail]
+        set mean [mean_reading $gates $readings [expr {$divider * $amplitude}]]
+        set ratio [expr {($vdet - $mean) / ($rail - $vdet)}]
+        set current [dict get $parameters detector_current]
+        set excess [expr {$ratio * ($current + $vdet / $tester_load) * (1 + $detector_load / $tester_load) / $current}]
+        dict set parameters detector_load $detector_load
+        dict set parameters detector_law [expr {$amplitude / [bessel_inverse [expr {1 + $excess}]]}]
+        dict set figures detector_ratio $ratio
+        # the tester's reading divides by its supply, not by the rail
+        set reading [expr {($vdet - $mean) / ([supply $header] - $vdet)}]
+        dict set figures law_volts [expr {$amplitude / [bessel_inverse [expr {1 + $reading}]]}]
+        dict set figures detector_amplitude $amplitude
+        dict set figures detector_mean $mean
+    } finally {
+        cd $here
+    }
+    return [list $parameters $figures]
+}
+
+proc fit::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# .model card of the fitted parameters
+proc fit::model_card {parameters path} {
+    set text ".model gnss_lna_fit gnss_lna\n"
+    dict for {name value} $parameters {
+        append text "+ $name=[format %.8g $value]\n"
+    }
+    write $path $text
+}
+
+# a corner's header without the kit's model libraries, for the model's decks
+proc fit::model_header {from to} {
+    set lines {}
+    foreach line [split [read [set channel [open $from]]] \n] {
+        if {[regexp {^\.lib\s} $line] || [regexp {^\.include\s.*/libs\.tech/} $line]} continue
+        lappend lines $line
+    }
+    close $channel
+    write $to [join $lines \n]
+    return $to
+}
+
+# supply of a header
+proc fit::supply {header} {
+    set text [read [set channel [open $header]]]
+    close $channel
+    if {![regexp -line {^\.param vdd=(\S+)$} $text -> vdd]} { error "fit: $header sets no vdd" }
+    return $vdd
+}
+
+# the model on the same board
+proc fit::model_deck {title header card body} {
+    variable root
+    set text "$title\n.include $header\n.include $card\n.include $root/benches/model_board.inc\n"
+    append text ".param cap_code=0 bias_code=0\n.option method=gear\n$body"
+}
+
+namespace eval fit {
+    variable model_ports {
+VSUPPLY SUPPLY 0 {vdd}
+VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
+XBOARD PORT1 PORT2 VDET SUPPLY model_board cap={cap_code} bias={bias_code}
+}
+}
+
+# channel noise factor per BIAS code, so that the model's input noise is the transistors'
+proc fit::noise_gamma {header parameters figures folder} {
+    variable model_ports
+    set here [pwd]
+    cd $folder
+    try {
+        set cap [dict get $figures nominal_cap]
+        foreach gamma {0 1} {
+            set trial $parameters
+            for {set code 0} {$code < 8} {incr code} { dict set trial noise_gamma_$code $gamma }
+            model_card $trial gamma_$gamma.lib
+            set body "$model_ports.control\nset num_threads=1\n"
+            for {set code 0} {$code < 8} {incr code} {
+                append body [codes $cap $code] "noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata gamma_${gamma}_$code.dat inoise_spectrum\n"
+            }
+            append body ".endc\n.end\n"
+            write gamma_$gamma.sp [model_deck "GNSS LNA model noise" $header gamma_$gamma.lib $body]
+            ngspice gamma_$gamma.sp gamma_$gamma.log
+        }
+        for {set code 0} {$code < 8} {incr code} {
+            set measured [expr {[dict get $figures input_noise_$code] ** 2}]
+            set without [expr {[lindex [lindex [rows gamma_0_$code.dat 2] 0] 1] ** 2}]
+            set with [expr {[lindex [lindex [rows gamma_1_$code.dat 2] 0] 1] ** 2}]
+            set gamma [expr {($measured - $without) / ($with - $without)}]
+            if {$gamma <= 0} { error "fit: the model's own noise exceeds the transistors' at BIAS $code" }
+            dict set parameters noise_gamma_$code $gamma
+        }
+    } finally {
+        cd $here
+    }
+    return $parameters
+}
+
+# block runs, fit and model card in folder; returns parameters and figures
+proc fit::model {header netlist folder} {
+    set folder [file normalize $folder]
+    lassign [run $header $netlist $folder] parameters figures
+    set light [model_header $header [file join $folder model_header.spice]]
+    dict set figures model_header $light
+    set parameters [noise_gamma $light $parameters $figures $folder]
+    model_card $parameters [file join $folder model.lib]
+    set lines {}
+    dict for {name value} $figures { lappend lines "$name = $value" }
+    write [file join $folder figures.txt] "[join $lines \n]\n"
+    return [list $parameters $figures]
+}

@@ -1,0 +1,101 @@
+# The production tester on the model: VDET with the -35 dBm tone off and on
+
+namespace eval tester {
+    variable tone_on 5e-9
+    variable stop 1100e-9
+    variable readings
+    array set readings {}
+    variable waits {}
+}
+
+# one transient per code pair gives both readings; the model starts from its
+# operating point, so the tester's waits are logged, not simulated
+proc tester::reading {header card folder cap bias tone} {
+    variable readings
+    variable tone_on
+    variable stop
+    if {![info exists readings($cap,$bias)]} {
+        set name [file join $folder reading_${cap}_$bias]
+        set body "VSUPPLY SUPPLY 0 {vdd}\n"
+        append body "VSOURCE SOURCE 0 dc 0 sin(0 11.247m 1.6g $tone_on)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
+        append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
+        append body ".control\nset num_threads=1\ntran 40p $stop 0 40p\n"
+        append body "meas tran off avg v(vdet) from=0 to=$tone_on\n"
+        append body "meas tran on avg v(vdet) from=[expr {$stop - 50e-9}] to=$stop\n"
+        append body "echo \"readings = \$&off \$&on\" > $name.dat\n.endc\n.end\n"
+        fit::write $name.sp [fit::model_deck "GNSS LNA model on the tester" $header $card $body]
+        fit::ngspice $name.sp $name.log
+        set line [string trim [read [set channel [open $name.dat]]]]
+        close $channel
+        if {![regexp {^readings = (\S+) (\S+)$} $line -> off on]} {
+            error "tester: $name.dat holds '$line'"
+        }
+        set readings($cap,$bias) [list $off $on]
+    }
+    lassign $readings($cap,$bias) off on
+    return [expr {$tone eq "on" ? $on : $off}]
+}
+
+proc tester::wait {seconds reason} {
+    variable waits
+    lappend waits [list $reason $seconds]
+}
+
+proc tester::clear {} {
+    variable readings
+    variable waits
+    array unset readings
+    array set readings {}
+    set waits {}
+}
+
+# the production trim on the model fitted at the tester condition for this
+# corner's process and sample: 70 C, 1.08 V, RFOUT at 50 ohm
+proc tester::trim {header netlist folder} {
+    set condition [file join $folder tester]
+    file mkdir $condition
+    set tester_header [fit::header $header [file join $condition header.spice] 70 1.08]
+    lassign [fit::model $tester_header $netlist [file join $condition fit]] parameters figures
+    clear
+    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition]
+    set result [trim::run $reader tester::wait]
+    set channel [open [file join $folder trim.txt] w]
+    puts $channel "# cap bias tone volts"
+    foreach reading [dict get $result readings] { puts $channel $reading }
+    puts $channel "# waits"
+    foreach wait $tester::waits { puts $channel $wait }
+    puts $channel "# picked CAP [dict get $result cap] BIAS [dict get $result bias], [format %.3f [dict get $result gain_db]] dB inferred"
+    close $channel
+    dict set result header $tester_header
+    dict set result figures $figures
+    return $result
+}
+
+# S21 sweeps at code pairs, on the transistors or on the model
+proc tester::sweeps {kind header netlist folder name pairs} {
+    set body "VSUPPLY SUPPLY 0 {vdd}\nVPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50\nVPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50\n"
+    set control ".control\nset num_threads=1\n"
+    foreach pair $pairs {
+        lassign $pair file cap bias
+        append control [fit::codes $cap $bias] "sp lin 241 1.0e9 2.2e9\nwrdata $file s_2_1\n"
+    }
+    append control ".endc\n.end\n"
+    if {$kind eq "model"} {
+        set deck [fit::model_deck "GNSS LNA model S21" $header $netlist "${body}XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=0 bias=0\n$control"]
+    } else {
+        set deck "[fit::deck_head "GNSS LNA S21" $header $netlist]${body}XBOARD PORT1 PORT2 VDET SUPPLY board cap=0 bias=0\n$control"
+    }
+    set here [pwd]
+    cd $folder
+    try {
+        fit::write $name.sp $deck
+        fit::ngspice $name.sp $name.log
+    } finally {
+        cd $here
+    }
+}
+
+# S21 in dB at the centre from a sweep file
+proc tester::centre_db {path} {
+    expr {20 * log10([fit::magnitude [fit::centre_value $path 0 1]])}
+}

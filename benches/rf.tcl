@@ -1,0 +1,58 @@
+# rf bench: trim on the model at the tester condition, then the rows at the corner's own condition
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_fit.tcl]
+source [file join $root benches model_tester.tcl]
+source [file join $root trim trim.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+cd $folder
+
+# trim
+set picked [tester::trim $header $netlist $folder]
+set cap [dict get $picked cap]
+set bias [dict get $picked bias]
+
+# the corner's own model
+lassign [fit::model $header $netlist [file join $folder corner]] parameters figures
+
+# rows on the transistors at the picked codes
+set deck [read [set channel [open [file join $root benches rf.sp]]]]
+close $channel
+if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+} $deck ".param cap_code=$cap bias_code=$bias" deck]} {
+    error "rf: benches/rf.sp sets no codes"
+}
+set lines [split $deck \n]
+fit::write judged.sp [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
+set log [fit::ngspice judged.sp judged.log]
+if {![regexp -line {^idd_ma = (\S+)$} $log -> idd]} { error "rf: judged.log prints no idd_ma" }
+
+# resonances at CAP 0, the picked code and CAP 15, and S21 at the tester condition
+set pairs [list [list extracted_low.dat 0 $bias] [list extracted_picked.dat $cap $bias] [list extracted_high.dat 15 $bias]]
+tester::sweeps extracted $header $netlist $folder extracted $pairs
+tester::sweeps extracted [dict get $picked header] $netlist $folder tester [list [list tester_picked.dat $cap $bias]]
+set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] [list model_high.dat 15 $bias]]
+tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
+
+# figures
+puts "cap_code = $cap"
+puts "bias_code = $bias"
+puts "idd_ma = $idd"
+set extracted [tester::centre_db extracted_picked.dat]
+set model [tester::centre_db model_picked.dat]
+set tester [tester::centre_db tester_picked.dat]
+set inferred [dict get $picked gain_db]
+puts [format "model_s21_db = %.4f" $model]
+puts [format "model_error_db = %.4f" [expr {abs($model - $extracted)}]]
+puts [format "inferred_gain_db = %.4f" $inferred]
+puts [format "tester_s21_db = %.4f" $tester]
+puts [format "trim_offset_db = %.4f" [expr {$inferred - $tester}]]
+puts [format "trim_error_db = %.4f" [expr {abs($inferred - $tester)}]]
+puts [format "law_volts = %.6f" [dict get $picked figures law_volts]]
+puts [exec python3 [file join $root benches measure.py] rf]
+puts [exec python3 [file join $root benches measure.py] peaks \
+    resonance_low_extracted_ghz=extracted_low.dat resonance_picked_extracted_ghz=extracted_picked.dat \
+    resonance_high_extracted_ghz=extracted_high.dat resonance_low_model_ghz=model_low.dat \
+    resonance_picked_model_ghz=model_picked.dat resonance_high_model_ghz=model_high.dat]

@@ -1,0 +1,27 @@
+# whole bench: trim on the model at the tester condition, then the transient at the corner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model_fit.tcl]
+source [file join $root benches model_tester.tcl]
+source [file join $root trim trim.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+cd $folder
+
+set picked [tester::trim $header $netlist $folder]
+set cap [dict get $picked cap]
+set bias [dict get $picked bias]
+
+set deck [read [set channel [open [file join $root benches whole.sp]]]]
+close $channel
+if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+$} $deck ".param cap_code=$cap bias_code=$bias" deck]} {
+    error "whole: benches/whole.sp sets no codes"
+}
+fit::write judged.sp [join [linsert [split $deck \n] 1 ".include $header" ".include $netlist"] \n]
+fit::ngspice judged.sp judged.log
+
+puts "cap_code = $cap"
+puts "bias_code = $bias"
+puts [exec python3 [file join $root benches measure.py] whole 11.247e-3 100e-9 600e-9]
