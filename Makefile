@@ -61,3 +61,20 @@ bias-sweep: venv
 .PHONY: crossings
 crossings: venv
 	tclsh scripts/crossings.tcl
+
+.PHONY: detector-law
+detector-law: venv model
+	tclsh scripts/detector_law.tcl
+
+# datasheet curves from the last signoff run; matplotlib only for this target
+.PHONY: plots
+plots: $(VENV)/plots-ready
+	$(PYTHON) scripts/plots.py
+
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	touch $@
+
+.PHONY: untrimmed
+untrimmed: venv model
+	tclsh scripts/untrimmed.tcl

@@ -163,7 +163,7 @@ proc fit::bias_deck {header netlist cap} {
         append text "alter cshort capacitance=1e-18\nnoise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata noise_$code.dat inoise_spectrum\n"
     }
     append text [codes $cap 0]
-    append text "dc idetect -3u 3u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.xdut.rail)\n.endc\n.end\n"
+    append text "dc idetect -6u 6u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.xdut.rail)\n.endc\n.end\n"
 }
 
 # modified Bessel function I0 and its inverse
@@ -335,6 +335,14 @@ proc fit::run {header netlist folder} {
         dict set parameters detector_load $detector_load
         dict set parameters detector_law [expr {$amplitude / [bessel_inverse [expr {1 + $excess}]]}]
         dict set figures detector_ratio $ratio
+        # reading against gain, for the datasheet
+        set curve "# gain_db reading\n"
+        for {set gain 6.0} {$gain <= 22.0} {set gain [expr {$gain + 0.5}]} {
+            set level [expr {pow(10, $gain / 20.0) * $tone / 2}]
+            set average [mean_reading $gates $readings [expr {$divider * $level}]]
+            append curve "$gain [expr {($vdet - $average) / ([supply $header] - $vdet)}]\n"
+        }
+        write detector_curve.txt $curve
         # the tester's reading divides by its supply, not by the rail
         set reading [expr {($vdet - $mean) / ([supply $header] - $vdet)}]
         dict set figures law_volts [expr {$amplitude / [bessel_inverse [expr {1 + $reading}]]}]

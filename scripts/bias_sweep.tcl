@@ -1,7 +1,7 @@
 # Gain and supply current against BIAS code at the tester condition, recorded in doc/bias_sweep.md
 source [file join [file dirname [info script]] sweep.tcl]
 
-set config signoff/gnss_lna.toml
+set config scripts/records.toml
 set tester {--at vdd=1.08 --at temp=70}
 set sections {}
 foreach {process corner} {ss slow_hot tt typ ff fast_cold} {
@@ -9,14 +9,14 @@ foreach {process corner} {ss slow_hot tt typ ff fast_cold} {
 
     # CAP of peak gain at BIAS 0, as the trim picks it; codes whose own peak
     # falls outside the rf bench's band sweep are left out
-    set runs [sweep_bench $config rf $corner \
+    set runs [sweep_bench $config fixed $corner \
         [list {*}$tester --at cap_code=3,4,5,6,7,8,9,10,11 --at bias_code=0] $out/cap]
     if {[llength $runs] != 9} {
         error "$process: [llength $runs] cap runs"
     }
     set best [expr {int([dict get [lindex [peak_run $runs] 0] cap_code])}]
 
-    set runs [sweep_bench $config rf $corner \
+    set runs [sweep_bench $config fixed $corner \
         [list {*}$tester --at cap_code=$best --at bias_code=0,1,2,3,4,5,6,7] $out/bias]
     if {[llength $runs] != 8} {
         error "$process: [llength $runs] bias runs"
@@ -42,6 +42,6 @@ foreach {process corner} {ss slow_hot tt typ ff fast_cold} {
 
 set handle [open doc/bias_sweep.md w]
 puts $handle "# Gain against bias code at the tester condition\n"
-puts $handle "Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim signoff/gnss_lna.toml rf`, with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.\n"
+puts $handle "Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.\n"
 puts $handle [join $sections \n\n]
 close $handle

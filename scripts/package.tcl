@@ -1,12 +1,12 @@
 # mu and the tank peak against the package's bond wires, recorded in doc/package.md
 source [file join [file dirname [info script]] sweep.tcl]
 
-set config signoff/gnss_lna.toml
+set config scripts/records.toml
 set bonds {0.5n 1n 2n}
 set grounds {0 0.3n 0.6n}
 set rows {}
 foreach corner {typ fast_cold} {
-    set runs [sweep_bench $config rf $corner \
+    set runs [sweep_bench $config fixed $corner \
         [list --at bond=[join $bonds ,] --at ground=[join $grounds ,]] build/package/$corner]
     if {[llength $runs] != [llength $bonds] * [llength $grounds]} {
         error "$corner: [llength $runs] runs"
@@ -22,7 +22,7 @@ foreach corner {typ fast_cold} {
 
 set handle [open doc/package.md w]
 puts $handle "# Package range\n"
-puts $handle "Written by `make package` (scripts/package.tcl) from `signoff sim signoff/gnss_lna.toml rf`, with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at the rf bench's fixed codes (CAP 4, BIAS 7). Each ground is the inductance from one ground pin (VSS or VSSIN) to the board's ground, with 0.1 ohm; the supply bond has 0.2 ohm.\n"
+puts $handle "Written by `make package` (scripts/package.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at the rf bench's fixed codes (CAP 4, BIAS 7). Each ground is the inductance from one ground pin (VSS or VSSIN) to the board's ground, with 0.1 ohm; the supply bond has 0.2 ohm.\n"
 puts $handle "| Corner | Supply bond | Each ground | Least mu, 0.1 to 10 GHz | Gain peak (GHz) | Worst S11 in band (dB) |"
 puts $handle "|---|---|---|---|---|---|"
 puts $handle [join $rows \n]

@@ -2,8 +2,8 @@
 
 # runs one bench at one corner with --at lists; returns a list of {at figures} pairs
 proc sweep_bench {config bench corner arguments out} {
-    # signoff sim exits 1 while any row is unmeasured (the model's), so the
-    # figures lines decide: every run must print one that parses
+    # signoff sim can exit 1 while a row of the configuration is unmeasured,
+    # so the figures lines decide: every run must print one that parses
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$arguments]
     catch {exec {*}$command 2>@1} output
     set runs {}
