@@ -21,7 +21,7 @@ foreach corner {typ slow_hot slow_cold fast_cold} {
 # ten fixed-seed mismatch samples at typ; signoff prints each figure's range
 set command [list signoff sim $config fixed --corner typ --samples 10 --out build/untrimmed/mismatch {*}$codes]
 catch {exec {*}$command 2>@1} output
-if {![regexp -line {^fixed typ mismatch[^:]*: (.*)$} $output -> line]} {
+if {![regexp -line {^fixed typ .*mismatch: (.*)$} $output -> line]} {
     error "no mismatch figures from: $command\n$output"
 }
 set values {}
