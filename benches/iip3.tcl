@@ -101,6 +101,7 @@ set two_tone [exec python3 [file join $root benches linearity.py] two_tone $two_
 set modelled [figures_of $two_tone]
 
 # figures
+puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
 foreach name {compression_gain_db compression_cubic compression_bend buffer_cubic iip3_closed_dbm} {

@@ -13,7 +13,7 @@ namespace eval fit {
     variable coil_q 10.0
     variable ground_inductance 0.3e-9
     variable ground_resistance 0.1
-    variable detector_load 15e3
+    variable detector_load 7.5e3
     variable tester_load 1e6
     variable reference_current 20e-6
 
@@ -157,13 +157,13 @@ proc fit::bias_deck {header netlist cap} {
     append text $probes ".control\nset num_threads=1\n"
     for {set code 0} {$code < 8} {incr code} {
         append text [codes $cap $code] "op\n"
-        append text "wrdata operating_$code.dat i(vsupply) v(xboard.xdut.rail) v(vdet) v(xboard.iref)\n"
+        append text "wrdata operating_$code.dat i(vsupply) v(xboard.vdd) v(vdet) v(xboard.iref)\n"
         append text "alter cshort capacitance=1u\nac lin 3 1.5e9 1.7e9\n"
         append text "wrdata input_$code.dat v(xboard.rfin) i(v.xboard.vrfin) i(vshort)\n"
         append text "alter cshort capacitance=1e-18\nnoise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata noise_$code.dat inoise_spectrum\n"
     }
     append text [codes $cap 0]
-    append text "dc idetect -6u 6u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.xdut.rail)\n.endc\n.end\n"
+    append text "dc idetect -6u 6u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.vdd)\n.endc\n.end\n"
 }
 
 # modified Bessel function I0 and its inverse
@@ -304,14 +304,14 @@ proc fit::run {header netlist folder} {
             dict set parameters gate_capacitance_$code $cgs
             dict set parameters cascode_share_$code [expr {[magnitude [div $ishort $vin]] / $predicted}]
 
-            lassign [lindex [rows operating_$code.dat 8] 0] - supply - rail - vdet - iref
-            set detector [expr {($rail - $vdet) / $detector_load - $vdet / $tester_load}]
+            lassign [lindex [rows operating_$code.dat 8] 0] - supply - pin - vdet - iref
+            set detector [expr {($pin - $vdet) / $detector_load - $vdet / $tester_load}]
             dict set parameters supply_current_$code [expr {-$supply - $detector}]
             dict set figures input_noise_$code [lindex [lindex [rows noise_$code.dat 2] 0] 1]
             if {$code == 0} {
                 dict set parameters detector_current $detector
                 dict set parameters reference_resistance [expr {$iref / $reference_current}]
-                dict set figures rail $rail
+                dict set figures pin $pin
                 dict set figures quiescent $vdet
             }
         }
@@ -327,9 +327,9 @@ proc fit::run {header netlist folder} {
         set amplitude [expr {pow(10, $target_db / 20.0) * $tone / 2}]
         set divider [dict get $figures divider_$best]
         set vdet [dict get $figures quiescent]
-        set rail [dict get $figures rail]
+        set pin [dict get $figures pin]
         set mean [mean_reading $gates $readings [expr {$divider * $amplitude}]]
-        set ratio [expr {($vdet - $mean) / ($rail - $vdet)}]
+        set ratio [expr {($vdet - $mean) / ($pin - $vdet)}]
         set current [dict get $parameters detector_current]
         set excess [expr {$ratio * ($current + $vdet / $tester_load) * (1 + $detector_load / $tester_load) / $current}]
         dict set parameters detector_load $detector_load
@@ -393,7 +393,9 @@ proc fit::supply {header} {
 proc fit::model_deck {title header card body} {
     variable root
     set text "$title\n.include $header\n.include $card\n.include $root/benches/model_board.inc\n"
-    append text ".param cap_code=0 bias_code=0\n.option method=gear\n$body"
+    # The model's transients use trapezoidal steps: gear damps the tone in its
+    # tanks, and at 40 ps it read the detector 20% low.
+    append text ".param cap_code=0 bias_code=0\n$body"
 }
 
 namespace eval fit {

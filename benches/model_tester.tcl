@@ -2,7 +2,7 @@
 
 namespace eval tester {
     variable tone_on 5e-9
-    variable stop 1100e-9
+    variable stop 600e-9
     variable readings
     array set readings {}
     variable waits {}
@@ -19,7 +19,7 @@ proc tester::reading {header card folder cap bias tone} {
         set body "VSUPPLY SUPPLY 0 {vdd}\n"
         append body "VSOURCE SOURCE 0 dc 0 sin(0 11.247m 1.6g $tone_on)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
         append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
-        append body ".control\nset num_threads=1\ntran 40p $stop 0 40p\n"
+        append body ".control\nset num_threads=1\ntran 20p $stop 0 20p\n"
         append body "meas tran off avg v(vdet) from=0 to=$tone_on\n"
         append body "meas tran on avg v(vdet) from=[expr {$stop - 50e-9}] to=$stop\n"
         append body "echo \"readings = \$&off \$&on\" > $name.dat\n.endc\n.end\n"
@@ -58,12 +58,32 @@ proc tester::trim {header netlist folder} {
     lassign [fit::model $tester_header $netlist [file join $condition fit]] parameters figures
     clear
     set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition]
-    set result [trim::run $reader tester::wait]
+    # A part that reaches no BIAS code is a reject. The benches then judge it at
+    # the last codes stepped, and trim_completed says it failed.
+    set completed 1
+    if {[catch {trim::run $reader tester::wait} result options]} {
+        if {[dict get $options -errorcode] ne {TRIM TARGET}} {
+            return -options $options $result
+        }
+        set completed 0
+        set message $result
+        set readings [dict get $options -readings]
+        lassign [lindex $readings end] cap bias
+        foreach reading $readings {
+            lassign $reading reading_cap reading_bias tone volts
+            if {$reading_cap == $cap && $reading_bias == $bias} { set level($tone) $volts }
+        }
+        set r [expr {($level(off) - $level(on)) / (1.08 - $level(off))}]
+        set result [dict create cap $cap bias $bias r $r readings $readings \
+            gain_db [trim::gain_db $r $trim::law_volts 11.247e-3]]
+    }
+    dict set result completed $completed
     set channel [open [file join $folder trim.txt] w]
     puts $channel "# cap bias tone volts"
     foreach reading [dict get $result readings] { puts $channel $reading }
     puts $channel "# waits"
     foreach wait $tester::waits { puts $channel $wait }
+    if {!$completed} { puts $channel "# $message" }
     puts $channel "# picked CAP [dict get $result cap] BIAS [dict get $result bias], [format %.3f [dict get $result gain_db]] dB inferred"
     close $channel
     dict set result header $tester_header

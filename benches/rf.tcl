@@ -37,6 +37,7 @@ set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] 
 tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
 
 # figures
+puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
 puts "idd_ma = $idd"

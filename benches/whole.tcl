@@ -22,6 +22,7 @@ if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+$} $deck ".param cap_code
 fit::write judged.sp [join [linsert [split $deck \n] 1 ".include $header" ".include $netlist"] \n]
 fit::ngspice judged.sp judged.log
 
+puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
 puts [exec python3 [file join $root benches measure.py] whole 11.247e-3 100e-9 600e-9]

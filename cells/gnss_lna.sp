@@ -5,7 +5,9 @@ XCORE RFIN SRC OUT REF VCAS RAIL VDD VSS lna_core
 XBANK OUT CAP0 CAP1 CAP2 CAP3 RAIL VSS trim_bank
 XBIAS IREF BIAS0 BIAS1 BIAS2 REF RFIN VCAS NB RAIL VSS bias_dac
 XBUFFER OUT RFOUT NB RAIL VSS out_buffer
-XDETECTOR RFOUT VDET NB DET_EN RAIL VSS env_detector
+* The tester's reading divides by the supply, so the detector's load hangs
+* on the pin rather than behind the rail's feed resistor.
+XDETECTOR RFOUT VDET NB DET_EN VDD VSS env_detector
 
 * lumped inductors beside the core
 XLS SRC VSSIN inductor l=2.2n q=10

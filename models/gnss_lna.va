@@ -6,7 +6,7 @@
 module gnss_lna(RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN);
 inout RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN;
 electrical RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN;
-electrical gate, source, degeneration, tank, coil, rail;
+electrical gate, source, degeneration, tank, coil, rail, source_flux, tank_flux;
 
 // input network
 parameter real pad_capacitance = 200f from [0:inf);
@@ -104,9 +104,9 @@ parameter real buffer_resistance = 25 from (0:inf);
 parameter real buffer_cubic = 0 from [0:inf);
 
 // detector: weak-inversion law on RFOUT, referred through the coupling divider
-parameter real detector_current = 7u from [0:inf);
+parameter real detector_current = 14u from [0:inf);
 parameter real detector_law = 40m from (0:inf);
-parameter real detector_load = 15k from (0:inf);
+parameter real detector_load = 7.5k from (0:inf);
 parameter real detector_filter = 1p from [0:inf);
 
 // reference pin, a diode at its operating point
@@ -114,10 +114,13 @@ parameter real reference_resistance = 25k from (0:inf);
 
 real level, vgs, vtank, drive, capacitance, conductance, gm, cgs, share, gamma, idd;
 real argument, coil_resistance, source_resistance;
+
+// Each coil is a gyrator and a capacitor: a flux node whose voltage is the coil's
+// current over flux_scale. OpenVAF's implicit equation for ddt of a branch current
+// stalled ngspice's transient at some codes.
+parameter real flux_scale = 1m from (0:inf);
 integer cap_code, bias_code;
 
-branch (tank, coil) coil_branch;
-branch (source, degeneration) source_branch;
 
 analog begin
     // code pins
@@ -174,13 +177,15 @@ analog begin
 
     // Ls with its loss at the band centre
     source_resistance = `M_TWO_PI * centre_frequency * source_inductance / source_q;
-    V(source_branch) <+ source_inductance * ddt(I(source_branch));
+    I(source, degeneration) <+ flux_scale * V(source_flux);
+    I(source_flux) <+ source_inductance * flux_scale * ddt(V(source_flux)) - V(source, degeneration);
     I(degeneration, VSSIN) <+ V(degeneration, VSSIN) / source_resistance;
     I(degeneration, VSSIN) <+ white_noise(4 * `P_K * $temperature / source_resistance, "source coil");
 
     // tank on the core's rail
     coil_resistance = `M_TWO_PI * centre_frequency * tank_inductance / tank_q;
-    V(coil_branch) <+ tank_inductance * ddt(I(coil_branch));
+    I(tank, coil) <+ flux_scale * V(tank_flux);
+    I(tank_flux) <+ tank_inductance * flux_scale * ddt(V(tank_flux)) - V(tank, coil);
     I(coil, rail) <+ V(coil, rail) / coil_resistance;
     I(coil, rail) <+ white_noise(4 * `P_K * $temperature / coil_resistance, "tank coil");
     I(tank, rail) <+ capacitance * ddt(V(tank, rail));
@@ -201,7 +206,7 @@ analog begin
 
     // detector: mean current I0(a/law) times the quiescent one for a tone of amplitude a
     argument = min(V(RFOUT, VSS) / detector_law, 40);
-    I(rail, VDET) <+ V(rail, VDET) / detector_load;
+    I(VDD, VDET) <+ V(VDD, VDET) / detector_load;
     I(VDET, VSS) <+ detector_filter * ddt(V(VDET, VSS));
     I(VDET, VSS) <+ (V(DET_EN, VSS) > level) * detector_current * exp(argument);
 end

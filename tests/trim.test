@@ -124,8 +124,13 @@ test part-1 {the test's own I0 against the table} -body {
 
 # a = 10^0.7 * 5.6235 mV = 28.184 mV, a / law = 0.57285,
 # I0 = 1 + 0.082040 + 0.001683 + 0.000015 = 1.083738
-test part-2 {a part at 14 dB reads r 0.0837} -body {
+test part-2 {a part at 14 dB reads r 0.0837} -setup {
+    set kept $part::law
+    set part::law 0.0492
+} -body {
     format %.4f [part::ratio 14.0]
+} -cleanup {
+    set part::law $kept
 } -result 0.0837
 
 # I0 and the law
@@ -361,15 +366,15 @@ test option-3 {options in pairs} -body {
     pick tt -vdd
 } -returnCodes error -match glob -result {*options come in pairs*}
 
-# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 16.5e3 * (1 + 10) pF, 6 * 1.8 us
+# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (1 + 10) pF, 6 * 1.8 us
 set bias_wait [expr {6 * 13.7e3 * 23.2e-12}]
-set cap_wait [expr {6 * 16.5e3 * 11e-12}]
+set cap_wait [expr {6 * 8.2e3 * 11e-12}]
 set power_up_wait [expr {6 * 1.8e-6}]
 
 test wait-1 {default durations} -body {
     set waits [trim::waits]
     list [near [dict get $waits -bias_wait] 1.90704e-6 1e-18] \
-        [near [dict get $waits -detector_wait] 1.089e-6 1e-18] \
+        [near [dict get $waits -detector_wait] 5.412e-7 1e-18] \
         [near [dict get $waits -power_up_wait] 1.08e-5 1e-18]
 } -result {1 1 1}
 

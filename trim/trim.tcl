@@ -5,7 +5,7 @@ namespace eval trim {
     # The rf bench prints it at each tester condition as law_volts; this is the
     # tt value on the extracted detector (doc/detector_law.md). It is 7% lower
     # at ss and 2% higher at ff, which the trim error row carries.
-    variable law_volts 0.0492
+    variable law_volts 0.04765
 
     # gate isolation, worst corner
     variable gate_resistance 13.7e3
@@ -14,7 +14,7 @@ namespace eval trim {
     # M1 input
     variable input_capacitance 1.2e-12
     # detector load, worst corner
-    variable detector_load 16.5e3
+    variable detector_load 8.2e3
     # detector filter
     variable filter_capacitance 1e-12
     # tester load on VDET
