@@ -87,3 +87,15 @@ Each of these cost a DRC or LVS run while drawing the three blocks.
 - With `conn_gates 0` the MOS generator's gate pads sit 0.08 um apart, below the 0.18 um rule.
 - Metal5 wider than 30 um outside a MIM needs slits (Slt.c.M5).
 - An unconnected dummy MIM fails LVS; with both plates on VSS it is dropped as a shorted dummy.
+
+## The detector's law constant spread 8 to 10% over process
+Cause: the trim turns the reading into gain through one constant, and the detector's effective n UT at the tester condition is 8.2% lower at ss than at tt and 2.6% higher at ff. The slope factor itself moves with process, so going deeper into weak inversion (a quarter of the current density) only took the spread from 9.1 to 6.7%. An ss part then reads 0.74 dB high and trims low.
+Fix: none in the detector's physics. The trim error row carries it (0.55 dB at slow_hot), and the detector's current was doubled at the same density, with its load moved from the core's rail to the VDD pin, so that neither the tester's 1 uA on VDET nor the rail's feed drop takes a share of the reading. The reading of a trimmed ss part rose from 0.092 to 0.104.
+
+## The model's transients stalled or read the detector low
+Cause: the input-referred noise was a voltage source of zero value, and the coils were branches with ddt of their current; OpenVAF makes implicit equations of both, and ngspice stopped with "timestep too small" on them at some codes. With gear steps of 40 ps the model's tanks were also damped enough to read the detector 20% low and to move the CAP pick by one code.
+Fix: the noise rides on a 1 mohm gate resistor, each coil is a gyrator with a capacitor, and the model's transients use trapezoidal steps of 20 ps, within 1% of the converged reading.
+
+## Fitting the model expanded the extracted netlist for every code
+Cause: alterparam and reset rebuild the extracted circuit, 1.7 s each, so the 24 block runs took 55 s.
+Fix: the block runs change codes by altering the code pins' pull resistors, and one fit takes 21 s.
