@@ -116,8 +116,9 @@ real level, vgs, vtank, drive, capacitance, conductance, gm, cgs, share, gamma, 
 real argument, coil_resistance, source_resistance;
 
 // Each coil is a gyrator and a capacitor: a flux node whose voltage is the coil's
-// current over flux_scale. OpenVAF's implicit equation for ddt of a branch current
-// stalled ngspice's transient at some codes.
+// current over flux_scale. OpenVAF makes an implicit equation of ddt of a branch
+// current, or of ddt of a variable, and those stalled ngspice's transient at some
+// codes, so every ddt below takes a charge written out in node voltages.
 parameter real flux_scale = 1m from (0:inf);
 integer cap_code, bias_code;
 
@@ -160,7 +161,7 @@ analog begin
     endcase
 
     // pad, and the gate bias feed with its thermal noise
-    I(RFIN, VSS) <+ pad_capacitance * ddt(V(RFIN, VSS));
+    I(RFIN, VSS) <+ ddt(pad_capacitance * V(RFIN, VSS));
     I(RFIN, VSS) <+ V(RFIN, VSS) / bias_resistance;
     I(RFIN, VSS) <+ white_noise(4 * `P_K * $temperature / bias_resistance, "bias");
 
@@ -171,30 +172,30 @@ analog begin
 
     // input device: Cgs, and gm returning through Ls
     vgs = V(gate, source);
-    I(gate, source) <+ cgs * ddt(vgs);
+    I(gate, source) <+ ddt(cgs * V(gate, source));
     I(tank, source) <+ share * gm * vgs;
     I(VSS, source) <+ (1 - share) * gm * vgs;
 
     // Ls with its loss at the band centre
     source_resistance = `M_TWO_PI * centre_frequency * source_inductance / source_q;
     I(source, degeneration) <+ flux_scale * V(source_flux);
-    I(source_flux) <+ source_inductance * flux_scale * ddt(V(source_flux)) - V(source, degeneration);
+    I(source_flux) <+ ddt(source_inductance * flux_scale * V(source_flux)) - V(source, degeneration);
     I(degeneration, VSSIN) <+ V(degeneration, VSSIN) / source_resistance;
     I(degeneration, VSSIN) <+ white_noise(4 * `P_K * $temperature / source_resistance, "source coil");
 
     // tank on the core's rail
     coil_resistance = `M_TWO_PI * centre_frequency * tank_inductance / tank_q;
     I(tank, coil) <+ flux_scale * V(tank_flux);
-    I(tank_flux) <+ tank_inductance * flux_scale * ddt(V(tank_flux)) - V(tank, coil);
+    I(tank_flux) <+ ddt(tank_inductance * flux_scale * V(tank_flux)) - V(tank, coil);
     I(coil, rail) <+ V(coil, rail) / coil_resistance;
     I(coil, rail) <+ white_noise(4 * `P_K * $temperature / coil_resistance, "tank coil");
-    I(tank, rail) <+ capacitance * ddt(V(tank, rail));
+    I(tank, rail) <+ ddt(capacitance * V(tank, rail));
     I(tank, rail) <+ conductance * V(tank, rail);
     I(tank, rail) <+ white_noise(4 * `P_K * $temperature * conductance, "tank loss");
 
     // supply: feed, decoupling and bias current
     I(VDD, rail) <+ V(VDD, rail) / feed_resistance;
-    I(rail, VSS) <+ decoupling * ddt(V(rail, VSS));
+    I(rail, VSS) <+ ddt(decoupling * V(rail, VSS));
     I(rail, VSS) <+ idd;
     I(IREF, VSS) <+ V(IREF, VSS) / reference_resistance;
 
@@ -207,7 +208,7 @@ analog begin
     // detector: mean current I0(a/law) times the quiescent one for a tone of amplitude a
     argument = min(V(RFOUT, VSS) / detector_law, 40);
     I(VDD, VDET) <+ V(VDD, VDET) / detector_load;
-    I(VDET, VSS) <+ detector_filter * ddt(V(VDET, VSS));
+    I(VDET, VSS) <+ ddt(detector_filter * V(VDET, VSS));
     I(VDET, VSS) <+ (V(DET_EN, VSS) > level) * detector_current * exp(argument);
 end
 
