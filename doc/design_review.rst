@@ -5,8 +5,7 @@ The plan was reviewed by hand calculation before design work, and two cases were
 reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
 tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
 gave rows 23 to 27. Each row gives the failing case, its severity, the fix now in the design (or the
-reason for none), and the test or run that covers it. "Planned" means the test or run does not exist
-yet and is listed in ``signoff/pending``.
+reason for none), and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +22,9 @@ yet and is listed in ``signoff/pending``.
      - high
      - The tester trims at 1.08 V and 70 C with RFOUT in 50 ohm, where gain is lowest. Every corner
        run trims at that condition and judges the rows at its own supply and temperature.
-     - Planned: the rf and whole rows with tester-condition codes (needs the trim procedure and the
-       model). Today the benches use the fixed codes CAP 4 and BIAS 7.
+     - The rf, whole and iip3 benches fit the model at 70 C and 1.08 V for their own process and
+       mismatch sample, run ``trim/trim.tcl`` on it, and judge the extracted blocks at the picked
+       codes at their own corner.
    * - 2
      - ff transistors with res wcs read 0.75 dB high, and the model may sit 0.5 dB above the
        extracted S21, so a part stops at 12.75 dB real.
@@ -32,9 +32,10 @@ yet and is listed in ``signoff/pending``.
      - A ratiometric reading r = (VDET off - VDET on)/(VDD - VDET off) from a weak-inversion
        detector behind a coupling MIM twenty times its gate capacitance. Our own row on
        trim_error_db.
-     - The detector and the reading exist (whole.det_ratio). ``make crossings`` runs ff with res wcs
-       (``doc/crossings.md``). Planned: rf.trim_error_db, tcltests with the detector constant 10%
-       and 25% off.
+     - Our own row ``trim_error`` (rf.trim_error_db, at most 0.7 dB) at every corner and mismatch
+       sample. ``make crossings`` runs ff with res wcs (``doc/crossings.md``). The tcltests offer
+       the procedure synthetic parts with its constant 10% and 25% off; every such case lands off
+       the right BIAS code and stays a listed miss.
    * - 3
      - With Ls of 1.0 nH, Re(Zin) is about 28 ohm at BIAS 0 and slow_hot, and S11 at the band edge
        is -8.5 dB.
@@ -42,7 +43,8 @@ yet and is listed in ``signoff/pending``.
      - Ls sized so that Re(Zin) stays near 35 to 70 ohm over the bias codes and corners, with Lg
        taking the rest of the input resonance.
      - The s11 row. A scikit-rf test checks the S-parameter set-up at Re of 28, 50 and 80 ohm.
-       Planned: S11 at all eight BIAS codes at slow_hot and fast_cold by make target.
+       ``make s11-bias`` records S11 at all eight BIAS codes at slow_hot and fast_cold
+       (``doc/s11_bias.md``).
    * - 4
      - Code 15 lands at 1.35 to 1.37 GHz at fast_cold with MIM at 0.9, against the 1.36 GHz row.
      - medium-high
@@ -56,7 +58,8 @@ yet and is listed in ``signoff/pending``.
      - medium
      - VCAS is its own node with a MIM to VSS. The benches carry a bond-wire supply model.
      - The stability row, and our own row ``stability_all_codes`` on mu at all 128 codes at every
-       corner. Planned: the oscillation check of the trim procedure.
+       corner. The procedure fails a part whose tone-off reading departs from the quiescent one
+       by more than 5% of its headroom (tcltests fail-4 to fail-7).
    * - 6
      - Mref as a plain diode sits at a different drain voltage from M1, which moves the mirror
        ratio with supply.
@@ -72,40 +75,44 @@ yet and is listed in ``signoff/pending``.
      - A trim that found no BIAS code reaching 14 dB fell back to code 7 with a warning, and a CAP
        maximum on code 0 or 15 was kept.
      - medium
-     - The procedure fails with a clear message in both cases.
-     - Planned: two tcltests that must fail.
+     - The procedure fails with a clear message in both cases, and on a missing or garbled
+       reading. A part that reaches no BIAS code is a reject: the benches print
+       ``trim_completed = 0`` against our own row at least 1.
+     - tcltests fail-1 to fail-3 and the missing and garbled reading cases, which must fail.
    * - 8
      - Rb of 10 kohm against the 22 pF DC block settles in 1.4 us, so one 100 ns reading per code
        picks the wrong code.
      - medium
      - The procedure waits 6 Rb (Cblock + Cin) after power-up and every BIAS change, and six
        detector time constants after every CAP change.
-     - Planned: a make-target transient of the whole code sequence, a tcltest that the waits are
-       issued.
+     - ``make trim-sequence`` (``doc/trim_sequence.md``), and the tcltests on the waits issued and
+       their durations.
    * - 9
      - The buffer's output resistance makes an open RFOUT read 3.3 dB high.
      - medium
      - A 50 ohm termination on RFOUT is a precondition of the procedure and the detector law.
-     - The benches load RFOUT with 50 ohm. Planned: the whole circuit with RFOUT open and at
-       50 ohm, the open case kept as a listed trim case.
+     - The benches load RFOUT with 50 ohm. ``make rfout-open`` (``doc/rfout_open.md``) records the
+       whole circuit with RFOUT open and at 50 ohm, and keeps the open case as a listed trim
+       case.
    * - 10
      - A model resonance at -1.4% against an extracted one at +3.1% differs by only 0.42 dB at
        1.6 GHz, so model_agreement passes while the peak row fails.
      - medium
      - Tank C for each code, L and Q fitted from extracted AC runs; the rf bench prints both
        resonances.
-     - The peak row. Planned: the printed resonances at codes 0, the picked code and 15.
+     - The peak row, and the rf bench's model and extracted gain peaks at CAP 0, the picked code
+       and CAP 15 (``resonance_*_ghz``).
    * - 11
      - Halving the detector load makes the trim climb codes while every rf row passes at typ.
      - medium
      - The planted fault is a coupling capacitor typed ten times too small, and trim_error catches
        a slip in either direction.
-     - Planned: the faults check.
+     - ``tests/faults/detector_coupling.patch`` in the faults check, aimed at ``trim_error``.
    * - 12
      - The run-time table summed wrongly and left out the faults and fits.
      - medium
      - The table is redone; each bench's CPU time is recorded in the README.
-     - The README's bench table.
+     - The README's bench table, from the ``make test`` run.
    * - 13
      - The noise table was at typ, while nf_lowest_bias at slow_hot and BIAS 0 binds.
      - low
@@ -116,7 +123,8 @@ yet and is listed in ``signoff/pending``.
      - low
      - None. The tail is now 1.7 mA, because the gain above the noise floor is given up in the
        buffer (``doc/failures.md``), which lowers IIP3 further; the stretch row stays printed.
-     - Planned: the iip3 stretch row.
+     - The iip3 stretch row (model two-tone, third-order term from schematic compression runs),
+       missed at every corner.
    * - 15
      - The trim error row spends the whole 1 dB between target and row, leaving nothing for the
        tester's tone level. A part reading 0.9 dB high, on a tester whose tone is 0.5 dB high,
@@ -125,7 +133,7 @@ yet and is listed in ``signoff/pending``.
      - The tester's tolerances become part of the procedure: tone level at the input within
        0.25 dB and part temperature within 2 K (0.05 dB through nUT). Our trim_error_db row is
        tightened by their sum to a magnitude of at most 0.7 dB.
-     - Planned with the trim procedure: rf.trim_error_db at 0.7 dB.
+     - ``trim_error`` at 0.7 dB at every corner and mismatch sample.
    * - 16
      - NB sets both the 3 mA buffer tail and the detector gate, so a detector of the same length
        sits at the tail's inversion level, about a third of the weak-inversion response.
@@ -192,9 +200,13 @@ yet and is listed in ``signoff/pending``.
      - The detector near an inversion coefficient of 0.1 reads gain 1.7 dB low through the ideal
        law.
      - high
-     - The detector now runs at about a quarter of the former density, closer to weak inversion.
-       Planned: the effective nUT characterised on the detector at tt and 70 C.
-     - ``detector_reading``. Planned: trim_error_db and the tcltests with the constant off.
+     - The detector runs at a quarter of the former density. The effective constant is
+       characterised once at tt and 70 C (``make detector-law``, ``doc/detector_law.md``) and
+       typed into the procedure. It moves 8% from ss to tt, more than the plan's 0.1 dB, because
+       the slope factor itself moves with process (``doc/failures.md``); ss parts read 0.74 dB
+       high, which the trim error row carries.
+     - ``detector_reading``, ``trim_error`` at every corner and sample, and the tcltests with the
+       constant off.
    * - 26
      - The pad and M1's body still return to VSS, closing a loop near 8.8 GHz.
      - high
