@@ -29,7 +29,8 @@ noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9
 wrdata rf_noise.dat inoise_spectrum
 * across the band, for the datasheet; a sweep leaves its integrated plot current
 noise v(PORT2) VPORT1 lin 9 1.4e9 1.8e9
-wrdata rf_noise_band.dat noise2.inoise_spectrum
+setplot previous
+wrdata rf_noise_band.dat inoise_spectrum
 
 alterparam bias_code=0
 reset
