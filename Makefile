@@ -66,9 +66,12 @@ crossings: venv
 detector-law: venv model
 	tclsh scripts/detector_law.tcl
 
-# datasheet curves from the last signoff run; matplotlib only for this target
+# datasheet curves from one rf run per corner; matplotlib only for this target
 .PHONY: plots
-plots: $(VENV)/plots-ready
+plots: $(VENV)/plots-ready model layout
+	@for corner in typ slow_hot slow_cold fast_cold; do \
+	  signoff sim signoff/gnss_lna.toml rf --corner $$corner --samples 0 --out build/plots/$$corner > build/plots-$$corner.log 2>&1 & \
+	done; wait
 	$(PYTHON) scripts/plots.py
 
 $(VENV)/plots-ready: $(VENV)/ready
@@ -78,3 +81,13 @@ $(VENV)/plots-ready: $(VENV)/ready
 .PHONY: untrimmed
 untrimmed: venv model
 	tclsh scripts/untrimmed.tcl
+
+.PHONY: s11-bias rfout-open trim-sequence
+s11-bias: venv model layout
+	tclsh scripts/s11_bias.tcl
+
+rfout-open: venv model layout
+	tclsh scripts/rfout_open.tcl
+
+trim-sequence: venv model layout
+	tclsh scripts/trim_sequence.tcl

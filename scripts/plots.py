@@ -1,4 +1,4 @@
-"""Datasheet curves from the run folders of the last `signoff run signoff/gnss_lna.toml`."""
+"""Datasheet curves from the rf bench's run folders, one `signoff sim` per corner (make plots)."""
 
 import os
 import subprocess
@@ -13,15 +13,15 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
-RUNS = "build/signoff/gnss_lna/spec"
+RUNS = "build/plots/{corner}/spec"
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 SIZE = (4.2, 3.0)
 
 
 def folder(bench, corner, *parts):
-    path = os.path.join(RUNS, bench, corner, *parts)
+    path = os.path.join(RUNS.format(corner=corner), bench, corner, *parts)
     if not os.path.exists(path):
-        raise SystemExit(f"plots: {path} is missing; run `make test` first")
+        raise SystemExit(f"plots: {path} is missing")
     return path
 
 

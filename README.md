@@ -2,7 +2,9 @@
 
 snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C. Its codes are static pins driven by the SoC, so the macro holds no logic of its own.
 
-lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device generators and simulated from their extracted layouts; out_buffer and env_detector stay schematic with wire-load estimates. The trim procedure and the Verilog-A model are still to come (see `signoff/pending`), so the benches run one fixed pair of codes.
+lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device generators and simulated from their extracted layouts; out_buffer and env_detector stay schematic with wire-load estimates. A Verilog-A model (`models/gnss_lna.va`, compiled by OpenVAF) is fitted from block runs at every corner, and the production trim procedure (`trim/trim.tcl`) runs on it at the tester condition; the picked codes are then applied to the extracted blocks. `doc/datasheet.md` gives every figure with its source.
+
+The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes are static pins, and the SoC's register file that drives them is not part of it.
 
 ```
  port 1   22 pF    Lg 11.6 nH (Q 30)                        lna_core
@@ -31,40 +33,46 @@ lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device genera
 
 The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.09 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by under 0.3%; over the whole sweep it moves by up to 1.7%.
 
-## Bias range
+## Trim
 
-The bias code is the trim's lever on gain. `make bias-sweep` (`doc/bias_sweep.md`) steps BIAS at the tester condition (1.08 V, 70 C) at each process's CAP code of peak gain, with the three drawn blocks extracted. The 14 dB crossing falls at BIAS 3 for ss, tt and ff, and every step is 0.18 to 0.42 dB. NF at BIAS 0 is 2.45 to 2.53 dB there. M1 runs at 0.96 to 1.63 mA; below that the noise row binds, so the surplus gain is taken from the tank and the buffer instead (`doc/failures.md`). A typical part would pick CAP 5 and BIAS 3, where the supply current at 1.2 V and typ is 3.30 mA with the detector on (`signoff sim signoff/gnss_lna.toml rf --corner typ --at cap_code=5 --at bias_code=3`, extracted).
+The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, characterised at tt and 70 C (`make detector-law`, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part. Its tcltests (`tests/trim.test`) offer it synthetic parts; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
+
+In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, runs the procedure on it, and judges the extracted blocks at the picked codes at its own corner. `make bias-sweep` (`doc/bias_sweep.md`) records gain against BIAS code at the tester condition at fixed codes, and `make untrimmed` (`doc/untrimmed.md`) the spread that the trim takes out.
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` (run by `make test`) with lna_core, trim_bank and bias_dac extracted (capacitance) and out_buffer and env_detector as schematics, at the fixed codes CAP 4 and BIAS 7. They are not trimmed results: the trim procedure does not exist yet, and with one CAP code at every corner the peak row is missed at fast_cold.
+All figures come from `signoff run signoff/gnss_lna.toml` in one `make test` (SIGNOFF PASS), after the trim, with lna_core, trim_bank and bias_dac extracted (capacitance) and out_buffer and env_detector as schematics. `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| S21 at 1.6 GHz | at least 13 dB | 13.59 dB | fast_cold |
-| NF at 1.6 GHz | at most 3.0 dB | 1.85 dB | slow_hot |
+| S21 at 1.6 GHz | at least 13 dB | 13.62 dB | slow_hot |
+| NF at 1.6 GHz | at most 3.0 dB | 2.32 dB | slow_hot |
 | NF at BIAS 0 | at most 3.0 dB | 2.45 dB | slow_hot |
-| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -10.27 dB | fast_cold |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.094 | fast_cold |
-| Gain peak offset from 1.6 GHz | within 3% | +6.87%, missed (needs the trim) | fast_cold |
-| Tank resonance at CAP 15 | at most 1.36 GHz | 1.346 GHz | fast_cold |
-| Tank resonance at CAP 0 | at least 1.84 GHz | 1.857 GHz | slow_hot |
-| Whole-circuit gain, transient | at least 13 dB | 13.96 dB (15.56 dB at typ) | fast_cold |
-| Supply current at 1.2 V, detector on | at most 10 mA | 3.70 mA at BIAS 7 | typ |
-| S21, NF and peak over ten mismatch samples | as above | 15.09 dB, 1.60 dB, +2.83% | typ |
-| Stretch: NF at typ | at most 2.5 dB | 1.58 dB | typ |
-| Model against extracted S21 | at most 0.5 dB | not measured | no model yet |
-| Stretch: IIP3 on the model | at least -10 dBm | not measured | no iip3 bench yet |
+| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.37 dB | fast_cold |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.101 | fast_cold |
+| Gain peak offset from 1.6 GHz | within 3% | -1.00% | slow_hot |
+| Tank resonance at CAP 15 | at most 1.36 GHz | 1.347 GHz | fast_cold |
+| Tank resonance at CAP 0 | at least 1.84 GHz | 1.858 GHz | slow_hot |
+| Whole-circuit gain, transient | at least 13 dB | 13.10 dB (14.75 dB at typ) | slow_hot |
+| Supply current at 1.2 V, detector on, the typical part's pick | at most 10 mA | 3.30 mA (CAP 5, BIAS 3) | typ |
+| Model S21 against extracted S21 | at most 0.5 dB | 0.14 dB (0.20 dB over the samples) | typ |
+| S21, NF and peak over ten mismatch samples | as above | 15.06 dB, 1.91 dB, -0.36% | typ |
+| Stretch: NF at typ | at most 2.5 dB | 1.83 dB | typ |
+| Stretch: IIP3 on the model | at least -10 dBm | -15.69 dBm, missed | slow_cold |
 
 Our own rows, from the same run:
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.132 | fast_cold |
-| switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.318 V | fast_cold |
-| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.407 V | slow_cold |
-| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.094 | fast_cold |
-| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% (ratio 38.8 to 40.4 over the corners) | typ |
+| trim_completed, the trim on the model finds a BIAS code reaching 14 dB | at least 1 | 1 | every corner and sample |
+| trim_error, gain inferred from the reading against extracted S21 at the tester condition | at most 0.7 dB | 0.56 dB | slow_hot, slow_cold |
+| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.104 | slow_hot |
+| switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.319 V | fast_cold |
+| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.40 V | typ |
+| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.101 | fast_cold |
+| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% | typ |
+
+The trim error and the detector reading bind at the slow corners. The detector law's constant is 8% lower at ss than at tt, so an ss part reads 0.74 dB high and trims to 13.6 dB (`doc/failures.md`).
 
 Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same `make test`, on the extracted layouts:
 
@@ -85,7 +93,9 @@ make test        # unit tests, our layout rule script, then make signoff
 make signoff     # the layouts, then signoff run on every configuration in signoff/
 ```
 
-Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`. `make package`, `make bias-sweep` and `make crossings` write the records in `doc/` and run outside CI. At the crossings (`doc/crossings.md`) every rf row is met at each crossing's own code of peak gain; at the fixed codes, ff at 1.08 V and 70 C falls to 12.4 dB, which stays in `signoff/pending` until the trim exists.
+Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the trim procedure's tcltests, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
+
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence` and `plots` (which also installs matplotlib into the venv).
 
 ## Layout of the repository
 
@@ -93,26 +103,26 @@ Both make their own Python environment under `build/venv` (numpy, scikit-rf, pyt
 |---|---|
 | `cells/` | one hand-written subcircuit per block, and `gnss_lna.sp`, the top netlist with the lumped inductors and the wiring estimates between blocks |
 | `layout/` | one Magic Tcl script per drawn block, and `picture.py`, which draws the PNGs in `doc/` |
-| `models/inductor.sp` | lumped inductor with the series loss that sets its Q at 1.6 GHz |
-| `benches/` | plain ngspice decks, the board fixture with the package model, and `measure.py`, which turns their output files into figures |
+| `models/` | the lumped inductor with the series loss that sets its Q at 1.6 GHz, and the macro's Verilog-A model |
+| `trim/trim.tcl` | the production trim procedure, for the tester or the model |
+| `benches/` | plain ngspice decks, the board fixture with the package model (and its copy around the model), the command benches (`rf.tcl`, `whole.tcl`, `iip3.tcl`), the model fit from block runs (`model_fit.tcl`), the tester on the model (`model_tester.tcl`), and `measure.py` and `linearity.py`, which turn output files into figures |
 | `scripts/` | the Tcl drivers of the record targets, their crossing corners, and `rules.py`, our measure of LU.b and wide-metal spacing |
 | `signoff/` | the locked limits (an unchanged copy), our configurations and the pending list |
-| `tests/` | pytest of the measurement code and of the rule script; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
-| `doc/` | the design review table, the log of design failures, the records and the layout pictures |
+| `tests/` | pytest of the measurement code and of the rule script, tcltests of the trim procedure; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
+| `doc/` | the datasheet, the design review table, the log of design failures, the records, the curves and the layout pictures |
 
 ## Benches
 
-Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. The times below are wall-clock seconds per run in the `make test` run above, with up to eight runs at once on 8 cores, so they are close to CPU seconds.
+Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. rf, whole and iip3 are command benches: each fits the model, trims it, and then runs its own decks at the picked codes. Their run times per corner are in `doc/datasheet.md`.
 
-| Bench | Content | Seconds per corner |
-|---|---|---|
-| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source | 4 to 7 |
-| rf | .sp from 0.1 to 10 GHz and across the band, .noise at 1.6 GHz at the set code and at BIAS 0 | 4 to 13 |
-| codes | .sp from 0.1 to 10 GHz at all 128 codes | 210 to 460 |
-| mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return | 15 to 22 |
-| whole | 600 ns transient, tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current over the 50 ns before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on | 460 to 480 |
-
-The whole `make test` took 9.0 minutes on 8 cores (56 CPU minutes).
+| Bench | Content |
+|---|---|
+| tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source |
+| rf | model fit and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15 |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes |
+| mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
+| whole | model fit and trim, then a 600 ns transient with the tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on |
+| iip3 | model fit and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
 
 ## Planted faults
 
@@ -120,3 +130,4 @@ The whole `make test` took 9.0 minutes on 8 cores (56 CPU minutes).
 |---|---|---|
 | trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
 | lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |
+| env_detector's coupling capacitor typed ten times too small | `tests/faults/detector_coupling.patch` | trim_error in `signoff/gnss_lna.toml` (the detector reads low, so the trim climbs codes or finds none) |
