@@ -7,9 +7,8 @@ source [file join $root trim trim.tcl]
 source [file join $root scripts sweep.tcl]
 
 set name rfout_open
-# Open is this resistance on RFOUT in place of the port. With 1 Gohm the
-# model's transient stops at CAP 6 BIAS 0 (timestep too small in the model).
-set open_ohms 1e6
+# open: this in place of the port
+set open_ohms 1e9
 # tone from 15 ns, then the procedure's detector wait, in whole steps
 set step 15e-12
 set tone_on 15e-9
@@ -40,7 +39,7 @@ proc loaded::reading {header card folder cap bias tone} {
         append body "VSOURCE SOURCE 0 dc 0 sin(0 $fit::tone 1.6g $tester::tone_on)\nRSOURCE SOURCE PORT1 50\n"
         append body "RLOAD PORT2 0 {rfout_load}\n"
         append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
-        append body ".control\nset num_threads=1\ntran 40p $tester::stop 0 40p\n"
+        append body ".control\nset num_threads=1\ntran 20p $tester::stop 0 20p\n"
         append body "meas tran off avg v(vdet) from=0 to=$tester::tone_on\n"
         append body "meas tran on avg v(vdet) from=[expr {$tester::stop - 50e-9}] to=$tester::stop\n"
         append body "echo \"readings = \$&off \$&on\" > $name.dat\n.endc\n.end\n"
@@ -68,6 +67,9 @@ proc bench {} {
 
     # the procedure's codes, RFOUT in 50 ohm
     set picked [tester::trim $header $netlist $folder]
+    if {![dict get $picked completed]} {
+        error "rfout_open: the trim on the model reaches no BIAS code at the target in 50 ohm"
+    }
     set cap [dict get $picked cap]
     set bias [dict get $picked bias]
     set tester_header [dict get $picked header]
@@ -76,7 +78,9 @@ proc bench {} {
     set vdd [fit::supply $tester_header]
 
     # whole circuit on transistors at those codes
-    set deck "[fit::deck_head "GNSS LNA whole circuit, RFOUT load" $tester_header $netlist]"
+    # trapezoidal: gear at 15 ps took 0.3 dB off the tone here
+    set deck "GNSS LNA whole circuit, RFOUT load\n.include $tester_header\n.include $netlist\n"
+    append deck ".include [file join $root benches board.inc]\n.option reltol=1e-4\n"
     append deck "VSUPPLY SUPPLY 0 {vdd}\n"
     append deck "VSOURCE SOURCE 0 dc 0 sin(0 $fit::tone 1.6g $tone_on)\nRSOURCE SOURCE PORT1 50\n"
     append deck "RLOAD PORT2 0 {rfout_load}\n"
@@ -132,7 +136,7 @@ print(measure.window_mean(time, detector, 0.0, tone_on),
 }
 
 proc record {} {
-    global name open_ohms tone_on settle stop
+    global name open_ohms step tone_on settle stop
     set config [configuration $name]
     set runs [sweep_bench $config $name typ [list --at rfout_load=50,$open_ohms -j 2] build/review/$name]
     if {[llength $runs] != 2} {
@@ -164,7 +168,7 @@ proc record {} {
         lappend transistor_rows [format "| %s | %.4f | %.4f | %.4f | %.2f | %s | %.2f |" $label \
             [figure $values vdet_off_v] [figure $values vdet_on_v] [figure $values det_ratio] \
             [figure $values inferred_gain_db] \
-            [expr {$load eq "loaded" ? [format %.2f [figure $values gain_db]] : "none"}] \
+            [if {$load eq "loaded"} { format %.2f [figure $values gain_db] } else { string cat none }] \
             [figure $values rfout_mv]]
         set trim_cap [expr {int([figure $values trim_cap_code])}]
         set trim_bias [expr {int([figure $values trim_bias_code])}]
@@ -179,17 +183,18 @@ proc record {} {
     }
     set high [expr {[figure $open inferred_gain_db] - [figure $loaded inferred_gain_db]}]
     set swing [expr {[figure $open rfout_mv] / [figure $loaded rfout_mv]}]
+    set output [expr {($swing - 1) / (1 / 50.0 - $swing / $open_ohms)}]
 
     set handle [open doc/$name.md w]
     puts $handle "# RFOUT open against 50 ohm\n"
     puts $handle "The detector senses RFOUT, which the source-follower buffer drives through an output resistance of a few tens of ohms, so its reading depends on the load on RFOUT.\n"
-    puts $handle "Written by `make rfout-open` (scripts/rfout_open.tcl) from `signoff sim` on a copy of signoff/gnss_lna.toml with one command bench of its own, at typ's process and passives (tt, typical) and at the tester condition, 1.08 V and 70 C. Open means [format %g [expr {$open_ohms / 1e6}]] Mohm on RFOUT in place of the 50 ohm load. The codes are those the trim procedure picks on the model with RFOUT in 50 ohm, CAP $cap and BIAS $bias.\n"
+    puts $handle "Written by `make rfout-open` (scripts/rfout_open.tcl) from `signoff sim` on a copy of signoff/gnss_lna.toml with one command bench of its own, at typ's process and passives (tt, typical) and at the tester condition, 1.08 V and 70 C. Open means [format %g [expr {$open_ohms / 1e9}]] Gohm on RFOUT in place of the 50 ohm load. The codes are those the trim procedure picks on the model with RFOUT in 50 ohm, CAP $cap and BIAS $bias.\n"
     puts $handle "## The whole circuit on transistors\n"
-    puts $handle "lna_core, trim_bank and bias_dac are extracted (capacitance), and out_buffer and env_detector are schematics. The transient runs to [format %.0f [expr {$stop * 1e9}]] ns with the -35 dBm 1.6 GHz tone from [format %.0f [expr {$tone_on * 1e9}]] ns. VDET off is the mean before the tone, and VDET on the mean over the last 20 ns, after the procedure's own detector wait of [format %.0f [expr {$settle * 1e9}]] ns (six time constants at the worst corner's detector load). r divides by the 1.08 V supply, as the tester does, and trim::gain_db infers the gain from r with the procedure's law constant of $trim::law_volts V. The gain and the RFOUT tone are the port-2 fundamental over the last 32 cycles.\n"
+    puts $handle "lna_core, trim_bank and bias_dac are extracted (capacitance), and out_buffer and env_detector are schematics. The transient runs to [format %.0f [expr {$stop * 1e9}]] ns in trapezoidal steps of [format %.0f [expr {$step * 1e12}]] ps, with the -35 dBm 1.6 GHz tone from [format %.0f [expr {$tone_on * 1e9}]] ns. VDET off is the mean before the tone, and VDET on the mean over the last 20 ns, after the procedure's own detector wait of [format %.0f [expr {$settle * 1e9}]] ns (six time constants at the worst corner's detector load). r divides by the 1.08 V supply, as the tester does, and trim::gain_db infers the gain from r with the procedure's law constant of $trim::law_volts V. The gain and the RFOUT tone are the port-2 fundamental over the last 32 cycles.\n"
     puts $handle "| RFOUT | VDET off (V) | VDET on (V) | r | Inferred gain (dB) | Gain into 50 ohm (dB) | RFOUT tone (mV) |"
     puts $handle "|---|---|---|---|---|---|---|"
     puts $handle [join $transistor_rows \n]
-    puts $handle "\nOpen, the RFOUT tone is [format %.2f [expr {20 * log10($swing)}]] dB larger, which puts the buffer's output resistance at [format %.0f [expr {50 * ($swing - 1)}]] ohm, and the reading infers [format %.2f $high] dB more gain than in 50 ohm.\n"
+    puts $handle "\nOpen, the RFOUT tone is [format %.2f [expr {20 * log10($swing)}]] dB larger, which puts the buffer's output resistance at [format %.0f $output] ohm, and the reading infers [format %.2f $high] dB more gain than in 50 ohm.\n"
     puts $handle "## The trim procedure on the model\n"
     puts $handle "The model is fitted from block runs on the same netlists at the tester condition. The procedure runs on the model's board with RFOUT in 50 ohm, and again with RFOUT open. S21 at 1.6 GHz is into 50 ohm at the tester condition and at the codes that each trim picks, on the model and on the extracted blocks. The open case is a listed trim case, not a test that fails: a 50 ohm termination on RFOUT is a precondition of the procedure.\n"
     puts $handle "| RFOUT | CAP | BIAS | r | Inferred gain (dB) | S21, model (dB) | S21, extracted (dB) | Outcome |"

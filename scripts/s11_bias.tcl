@@ -65,6 +65,7 @@ for path in sys.argv[2:]:
     }
 
     puts "cap_code = $cap"
+    puts "trim_completed = [dict get $picked completed]"
     for {set bias 0} {$bias < 8} {incr bias} {
         set highest {}
         for {set code 0} {$code < 16} {incr code} {
@@ -89,6 +90,7 @@ proc record {} {
     set columns {}
     set picked_missed {}
     set all_missed {}
+    set rejects {}
     foreach corner $corners {
         set runs [sweep_bench $config $name $corner {-j 1} build/review/$name/$corner]
         if {[llength $runs] != 1} {
@@ -96,6 +98,9 @@ proc record {} {
         }
         set figures [lindex $runs 0 1]
         set cap [expr {int([figure $figures cap_code])}]
+        if {![figure $figures trim_completed]} {
+            lappend rejects $corner
+        }
         lappend heads "$corner, CAP $cap (dB)" "$corner, all CAP codes (dB)"
         set column {}
         for {set bias 0} {$bias < 8} {incr bias} {
@@ -129,6 +134,10 @@ proc record {} {
         append verdict [expr {[llength $picked_missed] ? "." : ", codes that the trim does not pick there."}]
     } else {
         append verdict " So does every CAP code."
+    }
+
+    if {[llength $rejects]} {
+        append verdict " At [join $rejects { and }] the trim reaches no BIAS code at the target, and its CAP code is that of the part it rejects."
     }
 
     set handle [open doc/$name.md w]
