@@ -204,7 +204,8 @@ reason for none), and the test or run that covers it.
        characterised once at tt and 70 C (``make detector-law``, ``doc/detector_law.md``) and
        typed into the procedure. It moves 8% from ss to tt, more than the plan's 0.1 dB, because
        the slope factor itself moves with process (``doc/failures.md``); ss parts read 0.74 dB
-       high, which the trim error row carries.
+       high, which the trim error row carries. A transistor transient reads r 18% above the DC
+       law that gives the constant, which stays open in ``signoff/pending``.
      - ``detector_reading``, ``trim_error`` at every corner and sample, and the tcltests with the
        constant off.
    * - 26

@@ -78,9 +78,9 @@ def tank():
 
 def detector():
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in ["slow_hot", "typ", "fast_cold"]:
+    for corner, process in [("slow_hot", "ss"), ("typ", "tt"), ("fast_cold", "ff")]:
         data = np.loadtxt(folder("rf", corner, "tester", "fit", "detector_curve.txt"), ndmin=2)
-        axis.plot(data[:, 0], data[:, 1], label=f"{corner} process")
+        axis.plot(data[:, 0], data[:, 1], label=f"{process}, 70 C, 1.08 V")
     run = subprocess.run(["tclsh"], input="source trim/trim.tcl; puts $trim::law_volts", capture_output=True, text=True, check=True)
     law = float(run.stdout)
     gains = np.linspace(6, 22, 33)

@@ -75,6 +75,8 @@ With the codes held at the typical part's pick (CAP 4, BIAS 4) at every corner (
 
 The detector law's constant is 0.04375 V at ss, 0.04765 V at tt and 0.04888 V at ff at the tester condition, so the one constant reads an ss part 0.74 dB high and an ff part 0.22 dB low. That spread is most of the trim error above.
 
+The law comes from the detector's DC transfer curve. A transient of the extracted blocks at typ and the tester condition (`doc/rfout_open.md`) reads r = 0.107 for the tone that the DC law reads as 0.091, so on a real tester a part would trim about 0.7 dB lower than the model's trim shows. This is open in `signoff/pending` and in `doc/failures.md`.
+
 ## Curves
 
 These plots come from `make plots`, which runs the rf bench once at each corner through `signoff sim` and draws from its run folders: S21 and S11 (extracted, at the picked codes), NF against frequency (extracted), the tank's resonance against CAP code (from the model fit's tank capacitance, fitted on the extracted bank), the detector's reading against gain at the tester condition for ss, tt and ff (extracted DC transfer, quasi-static) with the procedure's law, and the supply current against BIAS code (extracted, operating point, at each corner's own supply).

@@ -99,3 +99,7 @@ Fix: the noise rides on a 1 mohm gate resistor, each coil is a gyrator with a ca
 ## Fitting the model expanded the extracted netlist for every code
 Cause: alterparam and reset rebuild the extracted circuit, 1.7 s each, so the 24 block runs took 55 s.
 Fix: the block runs change codes by altering the code pins' pull resistors, and one fit takes 21 s.
+
+## The detector reads higher in a transient than its DC law says
+Cause: the model's detector law and the procedure's constant come from the detector's DC transfer curve, averaged over a tone's phase. In a transient of the extracted blocks at typ and the tester condition (`doc/rfout_open.md`), the detector reads r = 0.107 for a 28.2 mV tone on RFOUT, where the DC law gives 0.091: 18% more, or 0.7 dB of inferred gain. About a third of it is the DC sweep itself, in which VDET falls as the current rises and drain-induced barrier lowering flattens the curve (holding VDET during the sweep gives 0.096). The rest has not been traced; a likely part is the detector's drain, which the gate's RF reaches through Cgd and which only the enable switch separates from the filtered VDET.
+Fix: not made. It stays in `signoff/pending`; the next steps are a filter capacitor on the detector's drain, the DC sweep with VDET held, and the procedure's constant taken from a transistor transient at tt and 70 C.
