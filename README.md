@@ -31,13 +31,13 @@ The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes ar
 | CAP[3:0], BIAS[2:0], DET_EN | static codes, 0 is the highest tank frequency and the lowest current |
 | VDET | detector reading, for the tester's 1 Mohm and 10 pF |
 
-The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.09 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by under 0.3%; over the whole sweep it moves by up to 1.7%.
+The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes CAP 4 and BIAS 7) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.10 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by under 0.4%; over the whole sweep it moves by up to 1.9%.
 
 ## Trim
 
 The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, characterised at tt and 70 C (`make detector-law`, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part. Its tcltests (`tests/trim.test`) offer it synthetic parts; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
 
-In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, runs the procedure on it, and judges the extracted blocks at the picked codes at its own corner. `make bias-sweep` (`doc/bias_sweep.md`) records gain against BIAS code at the tester condition at fixed codes, and `make untrimmed` (`doc/untrimmed.md`) the spread that the trim takes out.
+In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, runs the procedure on it, and judges the extracted blocks at the picked codes at its own corner. `make bias-sweep` (`doc/bias_sweep.md`) records gain against BIAS code at the tester condition at fixed codes (the 14 dB crossing falls at BIAS 3 for ss, tt and ff, with steps of 0.19 to 0.42 dB, and NF at BIAS 0 is 2.45 to 2.53 dB), and `make untrimmed` (`doc/untrimmed.md`) the spread that the trim takes out.
 
 ## Results
 

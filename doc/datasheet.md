@@ -19,7 +19,7 @@ snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on I
 
 ## Application circuit and package
 
-RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30). RFOUT drives 50 ohm. The source inductor (2.2 nH) and the tank coil (2.8 nH) are lumped models beside the drawn core (Q 10). Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground. `make package` (`doc/package.md`) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays above 1 over 0.1 to 10 GHz across that range.
+RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30). RFOUT drives 50 ohm. The source inductor (2.2 nH) and the tank coil (2.8 nH) are lumped models beside the drawn core (Q 10). Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground. `make package` (`doc/package.md`, extracted, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.10 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
 
 ## Production trim
 
@@ -61,7 +61,7 @@ The whole-circuit gain comes from a gear transient of the extracted blocks and r
 
 ## Untrimmed spread
 
-With the codes held at the typical part's pick (CAP 4, BIAS 4) at every corner (`doc/untrimmed.md`, extracted), S21 spans 13.05 to 15.63 dB, the gain peak -1.0 to +6.8% (fast_cold misses the 3% window), and worst S11 -9.9 to -15.9 dB. Ten mismatch samples at typ move S21 by 0.85 dB and the gain peak by 0.15%. The trim takes out the tank's 7.8% spread from ss with wcs MIM to ff with bcs MIM, which no single code can cover.
+With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, extracted), S21 spans 12.86 to 15.59 dB (fast_cold misses 13 dB), the gain peak -0.9 to +6.9% (fast_cold misses the 3% window), and worst S11 -9.8 to -15.8 dB. Ten mismatch samples at typ move S21 by 0.84 dB and the gain peak by 0.15%. The trim takes out the tank's 7.8% spread from ss with wcs MIM to ff with bcs MIM, which no single code can cover.
 
 ## Model
 
