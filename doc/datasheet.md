@@ -23,7 +23,7 @@ RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH indu
 
 ## Production trim
 
-The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is lowest, and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` waits after power-up (10.8 us), steps CAP from 0 to 15 at BIAS 0 with a 0.54 us wait after each step, keeps the code of the largest reading r = (VDET off - VDET on)/(VDD - VDET off), then steps BIAS up from 0 with a 1.9 us wait after each step and keeps the first code whose inferred gain reaches 14 dB. The reading becomes gain through one constant, the detector law characterised at tt and 70 C (0.04765 V, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom. RFOUT must be terminated: with RFOUT open the reading infers about 4.4 dB too much gain (`doc/rfout_open.md`).
+The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is lowest, and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` waits after power-up (10.8 us), steps CAP from 0 to 15 at BIAS 0 with a 0.54 us wait after each step, keeps the code of the largest reading r = (VDET off - VDET on)/(VDD - VDET off), then steps BIAS up from 0 with a 1.9 us wait after each step and keeps the first code whose inferred gain reaches 14 dB. The reading becomes gain through one constant, the detector law characterised at tt and 70 C (0.04765 V, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom. RFOUT must be terminated: with RFOUT open the reading infers about 4.2 dB too much gain, and a typical part trims to BIAS 0 at 13.0 dB (`doc/rfout_open.md`). A transient of the whole sequence from power-up on the schematics (`doc/trim_sequence.md`) reads every code within 0.02 to 0.14 dB of its settled reading and picks the same codes; a slow part of the detector's settling, about 300 ns, outlasts the 0.54 us wait after a CAP step.
 
 In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample, and the picked codes are applied to the extracted blocks at that corner's own supply and temperature.
 
@@ -65,7 +65,7 @@ With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, ext
 
 ## Model
 
-`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, the share of gm's current that reaches the tank, the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, and the detector as the weak-inversion law on RFOUT, I = I_q exp(v/law), whose mean is I_q I0(a/law) for a tone of amplitude a. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code. Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output, the noise at every BIAS code, and the detector's DC transfer curve averaged over a tone's phase.
+`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, and the detector as the weak-inversion law on RFOUT, I = I_q exp(v/law), whose mean is I_q I0(a/law) for a tone of amplitude a. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code. Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output, the noise at every BIAS code, and the detector's DC transfer curve averaged over a tone's phase.
 
 | Gain peak (GHz), model against extracted | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
