@@ -86,7 +86,7 @@ Each drawn block has a configuration of its own, with DRC, LVS, extraction and o
 
 ## Building and testing
 
-The project needs ngspice 45 with the kit's OSDI models, Magic, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3, Tcl, and `signoff`, the sign-off command installed on this machine. signoff judges what we build and we never change it. Only its last line, SIGNOFF PASS, counts as signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, OpenVAF, Magic, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3, Tcl, and `signoff`, the sign-off command installed on this machine. signoff judges what we build and we never change it. Only its last line, SIGNOFF PASS, counts as signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make test        # unit tests, our layout rule script, then make signoff
