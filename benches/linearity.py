@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, read_wrdata, value_at  # noqa: E402
+from measure import MeasureError, print_figures, read_wrdata, value_at  # noqa: E402
 
 PORT_OHMS = 50.0
 CENTRE_HZ = 1.6e9
@@ -211,10 +211,7 @@ def main(arguments):
     else:
         raise MeasureError("usage: linearity.py compression STOP RESISTANCE VOLTS=FILE... | "
                            "two_tone START STOP TONE_VOLTS CUBIC SMALL_SIGNAL TRACE SWEEP")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

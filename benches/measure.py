@@ -280,6 +280,11 @@ def main(arguments):
         figures.update(switch_figures(folder, float(arguments[2])))
     else:
         raise MeasureError("usage: measure.py rf | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP")
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """Figures as signoff reads them; a value that is not finite is an error."""
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")

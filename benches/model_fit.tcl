@@ -109,10 +109,19 @@ proc fit::rows {path {columns 0}} {
 
 # complex value of a vector at the band centre, from a wrdata file of AC vectors
 proc fit::centre_value {path index count} {
+    lindex [centre_values $path $count] $index
+}
+
+# every vector of such a file at the band centre, one read
+proc fit::centre_values {path count} {
     variable centre
     foreach row [rows $path [expr {3 * $count}]] {
         if {abs([lindex $row 0] - $centre) < 1.0} {
-            return [c [lindex $row [expr {3 * $index + 1}]] [lindex $row [expr {3 * $index + 2}]]]
+            set values {}
+            for {set index 0} {$index < $count} {incr index} {
+                lappend values [c [lindex $row [expr {3 * $index + 1}]] [lindex $row [expr {3 * $index + 2}]]]
+            }
+            return $values
         }
     }
     error "fit: $path has no point at [expr {$centre / 1e9}] GHz"
@@ -253,10 +262,7 @@ proc fit::run {header netlist folder} {
         set best 0
         set nearest 1e99
         for {set code 0} {$code < 16} {incr code} {
-            set out [centre_value tank_$code.dat 0 4]
-            set rail [centre_value tank_$code.dat 1 4]
-            set port [centre_value tank_$code.dat 2 4]
-            set gate [centre_value tank_$code.dat 3 4]
+            lassign [centre_values tank_$code.dat 4] out rail port gate
             set swing [sub $out $rail]
             set admittance [sub [div [c 1] $swing] [div [c 1] $coil]]
             set capacitance [expr {[lindex $admittance 1] / $omega}]
@@ -286,9 +292,7 @@ proc fit::run {header netlist folder} {
         set source_resistance [expr {$omega * $source_inductance / $coil_q}]
         set zs [c [expr {$source_resistance + $ground_resistance}] [expr {$omega * ($source_inductance + $ground_inductance)}]]
         for {set code 0} {$code < 8} {incr code} {
-            set vin [centre_value input_$code.dat 0 3]
-            set iin [centre_value input_$code.dat 1 3]
-            set ishort [centre_value input_$code.dat 2 3]
+            lassign [centre_values input_$code.dat 3] vin iin ishort
             set admittance [sub [div $iin $vin] [c [expr {1.0 / $bias_resistance}] [expr {$omega * $pad_capacitance}]]]
             set branch [div [c 1] $admittance]
             set w [mul [sub $branch $zs] [c 0 $omega]]
@@ -335,16 +339,17 @@ proc fit::run {header netlist folder} {
         dict set parameters detector_load $detector_load
         dict set parameters detector_law [expr {$amplitude / [bessel_inverse [expr {1 + $excess}]]}]
         dict set figures detector_ratio $ratio
+        set tester_supply [supply $header]
         # reading against gain, for the datasheet
         set curve "# gain_db reading\n"
         for {set gain 6.0} {$gain <= 22.0} {set gain [expr {$gain + 0.5}]} {
             set level [expr {pow(10, $gain / 20.0) * $tone / 2}]
             set average [mean_reading $gates $readings [expr {$divider * $level}]]
-            append curve "$gain [expr {($vdet - $average) / ([supply $header] - $vdet)}]\n"
+            append curve "$gain [expr {($vdet - $average) / ($tester_supply - $vdet)}]\n"
         }
         write detector_curve.txt $curve
         # the tester's reading divides by its supply, not by the rail
-        set reading [expr {($vdet - $mean) / ([supply $header] - $vdet)}]
+        set reading [expr {($vdet - $mean) / ($tester_supply - $vdet)}]
         dict set figures law_volts [expr {$amplitude / [bessel_inverse [expr {1 + $reading}]]}]
         dict set figures detector_amplitude $amplitude
         dict set figures detector_mean $mean

@@ -9,15 +9,16 @@ namespace eval tester {
 }
 
 # one transient per code pair gives both readings; the model starts from its
-# operating point, so the tester's waits are logged, not simulated
-proc tester::reading {header card folder cap bias tone} {
+# operating point, so the tester's waits are logged, not simulated; load is
+# RFOUT's termination as a deck value
+proc tester::reading {header card folder load cap bias tone} {
     variable readings
     variable tone_on
     variable stop
-    if {![info exists readings($cap,$bias)]} {
-        set name [file join $folder reading_${cap}_$bias]
+    set name [file join $folder reading_${cap}_$bias]
+    if {![info exists readings($name)]} {
         set body "VSUPPLY SUPPLY 0 {vdd}\n"
-        append body "VSOURCE SOURCE 0 dc 0 sin(0 11.247m 1.6g $tone_on)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
+        append body "VSOURCE SOURCE 0 dc 0 sin(0 11.247m 1.6g $tone_on)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 $load\n"
         append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
         append body ".control\nset num_threads=1\ntran 20p $stop 0 20p\n"
         append body "meas tran off avg v(vdet) from=0 to=$tone_on\n"
@@ -30,9 +31,9 @@ proc tester::reading {header card folder cap bias tone} {
         if {![regexp {^readings = (\S+) (\S+)$} $line -> off on]} {
             error "tester: $name.dat holds '$line'"
         }
-        set readings($cap,$bias) [list $off $on]
+        set readings($name) [list $off $on]
     }
-    lassign $readings($cap,$bias) off on
+    lassign $readings($name) off on
     return [expr {$tone eq "on" ? $on : $off}]
 }
 
@@ -57,7 +58,7 @@ proc tester::trim {header netlist folder} {
     set tester_header [fit::header $header [file join $condition header.spice] 70 1.08]
     lassign [fit::model $tester_header $netlist [file join $condition fit]] parameters figures
     clear
-    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition]
+    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition 50]
     # A part that reaches no BIAS code is a reject. The benches then judge it at
     # the last codes stepped, and trim_completed says it failed.
     set completed 1
@@ -118,4 +119,15 @@ proc tester::sweeps {kind header netlist folder name pairs} {
 # S21 in dB at the centre from a sweep file
 proc tester::centre_db {path} {
     expr {20 * log10([fit::magnitude [fit::centre_value $path 0 1]])}
+}
+
+# a bench deck at the picked codes on this corner's netlist, run in the current folder
+proc tester::judged {deck header netlist cap bias} {
+    set text [read [set channel [open $deck]]]
+    close $channel
+    if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+} $text ".param cap_code=$cap bias_code=$bias" text]} {
+        error "tester: $deck sets no codes"
+    }
+    fit::write judged.sp [join [linsert [split $text \n] 1 ".include $header" ".include $netlist"] \n]
+    return [fit::ngspice judged.sp judged.log]
 }

@@ -19,14 +19,7 @@ set bias [dict get $picked bias]
 lassign [fit::model $header $netlist [file join $folder corner]] parameters figures
 
 # rows on the transistors at the picked codes
-set deck [read [set channel [open [file join $root benches rf.sp]]]]
-close $channel
-if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+} $deck ".param cap_code=$cap bias_code=$bias" deck]} {
-    error "rf: benches/rf.sp sets no codes"
-}
-set lines [split $deck \n]
-fit::write judged.sp [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
-set log [fit::ngspice judged.sp judged.log]
+set log [tester::judged [file join $root benches rf.sp] $header $netlist $cap $bias]
 if {![regexp -line {^idd_ma = (\S+)$} $log -> idd]} { error "rf: judged.log prints no idd_ma" }
 
 # resonances at CAP 0, the picked code and CAP 15, and S21 at the tester condition

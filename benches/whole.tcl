@@ -14,13 +14,7 @@ set picked [tester::trim $header $netlist $folder]
 set cap [dict get $picked cap]
 set bias [dict get $picked bias]
 
-set deck [read [set channel [open [file join $root benches whole.sp]]]]
-close $channel
-if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+$} $deck ".param cap_code=$cap bias_code=$bias" deck]} {
-    error "whole: benches/whole.sp sets no codes"
-}
-fit::write judged.sp [join [linsert [split $deck \n] 1 ".include $header" ".include $netlist"] \n]
-fit::ngspice judged.sp judged.log
+tester::judged [file join $root benches whole.sp] $header $netlist $cap $bias
 
 puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"

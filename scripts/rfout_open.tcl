@@ -26,36 +26,6 @@ proc configuration {name} {
     return build/review/$name.toml
 }
 
-# as tester::reading, with {rfout_load} on RFOUT
-namespace eval loaded {
-    variable readings
-    array set readings {}
-}
-proc loaded::reading {header card folder cap bias tone} {
-    variable readings
-    if {![info exists readings($cap,$bias)]} {
-        set name [file join $folder reading_${cap}_$bias]
-        set body "VSUPPLY SUPPLY 0 {vdd}\n"
-        append body "VSOURCE SOURCE 0 dc 0 sin(0 $fit::tone 1.6g $tester::tone_on)\nRSOURCE SOURCE PORT1 50\n"
-        append body "RLOAD PORT2 0 {rfout_load}\n"
-        append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
-        append body ".control\nset num_threads=1\ntran 20p $tester::stop 0 20p\n"
-        append body "meas tran off avg v(vdet) from=0 to=$tester::tone_on\n"
-        append body "meas tran on avg v(vdet) from=[expr {$tester::stop - 50e-9}] to=$tester::stop\n"
-        append body "echo \"readings = \$&off \$&on\" > $name.dat\n.endc\n.end\n"
-        fit::write $name.sp [fit::model_deck "GNSS LNA model on the tester, RFOUT load" $header $card $body]
-        fit::ngspice $name.sp $name.log
-        set line [string trim [read [set channel [open $name.dat]]]]
-        close $channel
-        if {![regexp {^readings = (\S+) (\S+)$} $line -> off on]} {
-            error "$name.dat holds '$line'"
-        }
-        set readings($cap,$bias) [list $off $on]
-    }
-    lassign $readings($cap,$bias) off on
-    return [expr {$tone eq "on" ? $on : $off}]
-}
-
 # one load, run by signoff at --at rfout_load
 proc bench {} {
     global env root step tone_on stop
@@ -108,11 +78,11 @@ print(measure.window_mean(time, detector, 0.0, tone_on),
     # the procedure on the model with the same load
     tester::clear
     file mkdir [file join $folder loaded]
-    set loaded [trim::run [list loaded::reading $model_header $card [file join $folder loaded]] tester::wait]
+    set loaded [trim::run [list tester::reading $model_header $card [file join $folder loaded] "{rfout_load}"] tester::wait]
     set trim_cap [dict get $loaded cap]
     set trim_bias [dict get $loaded bias]
     if {$env(SIGNOFF_RFOUT_LOAD) == 50 && ($trim_cap != $cap || $trim_bias != $bias)} {
-        error "rfout_open: loaded::reading trims to CAP $trim_cap BIAS $trim_bias in 50 ohm, tester::reading to CAP $cap BIAS $bias"
+        error "rfout_open: the reader at {rfout_load} trims to CAP $trim_cap BIAS $trim_bias in 50 ohm, the one at 50 to CAP $cap BIAS $bias"
     }
 
     # S21 into 50 ohm at the codes it picked
