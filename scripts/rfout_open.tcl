@@ -15,17 +15,6 @@ set tone_on 15e-9
 set settle [dict get [trim::waits] -detector_wait]
 set stop [expr {$step * ceil(($tone_on + $settle) / $step)}]
 
-# signoff/gnss_lna.toml with this run's bench, under build/review
-proc configuration {name} {
-    set text [read [set channel [open signoff/gnss_lna.toml]]]
-    close $channel
-    append text "\n\[\[bench\]\]\nname = \"$name\"\ncommand = \"tclsh scripts/$name.tcl bench\"\n"
-    append text "cell = \[\"lna_core\", \"trim_bank\", \"bias_dac\", \"out_buffer\", \"env_detector\"\]\n"
-    file mkdir build/review
-    fit::write build/review/$name.toml $text
-    return build/review/$name.toml
-}
-
 # one load, run by signoff at --at rfout_load
 proc bench {} {
     global env root step tone_on stop

@@ -11,17 +11,6 @@ set corners {slow_hot fast_cold}
 # the specification's S11 row
 set limit_db -9
 
-# signoff/gnss_lna.toml with this run's bench, under build/review
-proc configuration {name} {
-    set text [read [set channel [open signoff/gnss_lna.toml]]]
-    close $channel
-    append text "\n\[\[bench\]\]\nname = \"$name\"\ncommand = \"tclsh scripts/$name.tcl bench\"\n"
-    append text "cell = \[\"lna_core\", \"trim_bank\", \"bias_dac\", \"out_buffer\", \"env_detector\"\]\n"
-    file mkdir build/review
-    fit::write build/review/$name.toml $text
-    return build/review/$name.toml
-}
-
 # one corner: the trim's CAP code, then all 128 codes across the band
 proc bench {} {
     global env root

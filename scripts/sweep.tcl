@@ -50,3 +50,17 @@ proc peak_run {runs} {
     }
     return $best
 }
+
+# signoff/gnss_lna.toml with a record script's own command bench, under build/review
+proc configuration {name} {
+    set channel [open signoff/gnss_lna.toml]
+    set text [read $channel]
+    close $channel
+    append text "\n\[\[bench\]\]\nname = \"$name\"\ncommand = \"tclsh scripts/$name.tcl bench\"\n"
+    append text "cell = \[\"lna_core\", \"trim_bank\", \"bias_dac\", \"out_buffer\", \"env_detector\"\]\n"
+    file mkdir build/review
+    set channel [open build/review/$name.toml w]
+    puts -nonewline $channel $text
+    close $channel
+    return build/review/$name.toml
+}
