@@ -34,6 +34,10 @@ CGATE GATE VSS 10f
 * current is twice what that needs, so the tester's 1 uA on VDET takes a
 * smaller share of the reading.
 XMDETECT DRAIN GATE VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=192 ad=98.5p as=99.31p pd=591.4u ps=597.4u
+* drain RF ground, 2 pF
+* Without it the gate's tone reaches the drain through Cgd and the enable
+* switch, and drain-induced lowering adds about 7% to the reading.
+XCDRAIN DRAIN VSS cap_cmim w=36.5u l=36.5u
 * enable, holds the detector's drain
 XMSWITCH VDET DET_EN DRAIN VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
