@@ -16,8 +16,11 @@ XMPOUT DBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.
 * bias diode, 192 x 2.7 um: the detector's own size
 XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=192 ad=98.5p as=99.31p pd=591.4u ps=597.4u
 
-* gate feed, 20 kohm: far above the coupling reactance
-XRBIAS DBIAS GATE VSS rppd w=0.5u l=38u
+* gate feed, 5 kohm: far above the gate's 0.2 kohm reactance
+* The gate rectifies about 20 nA with the tone on, which this resistor turns
+* into a gate offset; at 20 kohm it added 2% to the reading and settled over
+* 0.3 us through the coupling MIM.
+XRBIAS DBIAS GATE VSS rppd w=0.5u l=9.6u
 * coupling, twenty times the detector's gate
 * Twice the plan's ratio: the divider then passes 97% of RFOUT to the gate,
 * which a trimmed part near 13.4 dB needs for a 0.1 reading.
