@@ -82,6 +82,10 @@ $(VENV)/plots-ready: $(VENV)/ready
 untrimmed: venv model
 	tclsh scripts/untrimmed.tcl
 
+.PHONY: mirror-gradient
+mirror-gradient: venv layout
+	tclsh scripts/mirror_gradient.tcl
+
 .PHONY: s11-bias rfout-open trim-sequence
 s11-bias: venv model layout
 	tclsh scripts/s11_bias.tcl
