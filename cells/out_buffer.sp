@@ -16,8 +16,4 @@ XC1 RFOUT SRC cap_cmim w=40u l=40u
 XC2 RFOUT SRC cap_cmim w=40u l=40u
 XC3 RFOUT SRC cap_cmim w=40u l=40u
 XC4 RFOUT SRC cap_cmim w=40u l=40u
-* bottom plate on the follower side, estimate
-CBOTTOM SRC VSS 80f
-* source wiring, estimate
-CWIRE SRC VSS 20f
 .ends out_buffer
