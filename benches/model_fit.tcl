@@ -17,9 +17,15 @@ namespace eval fit {
     variable tester_load 1e6
     variable reference_current 20e-6
 
-    # -35 dBm from 50 ohm, and the RFOUT amplitude at the 14 dB target
+    # detector block runs: trapezoidal steps, the first level's settling, each
+    # later level's, and the mean over the last 32 cycles of each
+    variable detector_step 20e-12
+    variable detector_first 300e-9
+    variable detector_next 200e-9
+    variable detector_window 20e-9
+
+    # -35 dBm from 50 ohm
     variable tone 11.247e-3
-    variable target_db 14.0
 
     # the macro's board, and probes on its inner nodes
     variable probes {
@@ -30,10 +36,9 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 * AC short on OUT, switched by its value
 VSHORT xboard.xdut.out shortmid 0
 CSHORT shortmid xboard.xdut.rail 1e-18
-* test currents into OUT, RFOUT and the detector's gate
+* test currents into OUT and RFOUT
 ITANK xboard.xdut.rail xboard.xdut.out dc 0 ac 0
 IRFOUT 0 PORT2 dc 0 ac 0
-IDETECT 0 xboard.xdut.xdetector.gate dc 0
 }
 }
 
@@ -153,13 +158,18 @@ proc fit::tank_deck {header netlist} {
     append text $probes ".control\nset num_threads=1\nalter vport1 acmag=0\nalter itank acmag=1\n"
     for {set code 0} {$code < 16} {incr code} {
         append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
-        append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2) v(xboard.xdut.xdetector.gate)\n"
+        append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
     }
-    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n"
+    # S21 at BIAS 0, the CAP step's view of the transistors
+    append text "alter irfout acmag=0\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append text [codes $code 0] "sp lin 3 1.5e9 1.7e9\nwrdata scan_$code.dat s_2_1\n"
+    }
+    append text ".endc\n.end\n"
 }
 
-# input and transconductance at every BIAS code with OUT shorted, noise with it open,
-# and the detector's DC law
+# input and transconductance at every BIAS code with OUT shorted, noise with it open
 proc fit::bias_deck {header netlist cap} {
     variable probes
     set text [deck_head "GNSS LNA model fit, input, noise and detector" $header $netlist]
@@ -171,8 +181,7 @@ proc fit::bias_deck {header netlist cap} {
         append text "wrdata input_$code.dat v(xboard.rfin) i(v.xboard.vrfin) i(vshort)\n"
         append text "alter cshort capacitance=1e-18\nnoise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata noise_$code.dat inoise_spectrum\n"
     }
-    append text [codes $cap 0]
-    append text "dc idetect -6u 6u 0.1u\nwrdata detector.dat v(xboard.xdut.xdetector.gate) v(vdet) v(xboard.vdd)\n.endc\n.end\n"
+    append text ".endc\n.end\n"
 }
 
 # modified Bessel function I0 and its inverse
@@ -198,38 +207,160 @@ proc fit::bessel_inverse {y} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# linear interpolation in a rising table
-proc fit::interpolate {xs ys x} {
-    set n [llength $xs]
-    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
-        error "fit: [format %.4f $x] V lies outside the detector sweep [format %.4f [lindex $xs 0]] to [format %.4f [lindex $xs end]] V"
+# the detector alone, extracted, driven at RFOUT through the buffer's output
+# resistance into 50 ohm with the tone's amplitude on RFOUT stepped through
+# levels; NB comes from a diode as bias_dac makes it
+proc fit::detector_deck {title header netlist levels resistance} {
+    variable detector_step
+    variable detector_first
+    variable detector_next
+    variable detector_window
+    variable tester_load
+    set text "$title\n.include $header\n.include $netlist\n.option method=trap reltol=1e-4\n"
+    append text "VSUPPLY VDD 0 {vdd}\n"
+    append text "INB VDD nbdiode 21u\n"
+    append text "XMNB nbdiode nbdiode 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u\n"
+    append text "XRNB nbdiode NB 0 rppd w=0.5u l=39u\nXCNB NB 0 cap_cmim w=37u l=37u\n"
+    append text "RENABLE VDD ENABLE 1k\n"
+    # one source per level, in series and in phase, each from its own start
+    set node 0
+    set start 0.0
+    set starts {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set ac [expr {$index == 0 ? "ac 1" : ""}]
+        append text "VLEVEL$index DRIVE$index $node dc 0 $ac sin(0 0 1.6g $start)\n"
+        set node DRIVE$index
+        lappend starts $start
+        set start [expr {$start + ($index == 0 ? $detector_first : $detector_next)}]
     }
-    for {set i 1} {$i < $n} {incr i} {
-        if {$x <= [lindex $xs $i]} {
-            set x0 [lindex $xs [expr {$i - 1}]]
-            set x1 [lindex $xs $i]
-            set y0 [lindex $ys [expr {$i - 1}]]
-            set y1 [lindex $ys $i]
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    set stop $start
+    append text "RSOURCE $node RFOUT $resistance\nRLOAD RFOUT 0 50\n"
+    append text "XDETECTOR RFOUT VDET NB ENABLE VDD 0 env_detector\nRTESTER VDET 0 $tester_load\n"
+    append text ".control\nset num_threads=1\nop\nlet off = v(vdet)\necho \"off = \$&off\" > quiescent.dat\n"
+    # amplitudes on RFOUT, set through the small-signal gain of the drive
+    append text "ac lin 1 1.6e9 1.6e9\nlet scale = 1/abs(v(rfout))\n"
+    set previous 0.0
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set step [expr {[lindex $levels $index] - $previous}]
+        set previous [lindex $levels $index]
+        append text "let amplitude = $step * scale\n"
+        append text "alter @vlevel$index\[sin\] = \[ 0 \$&amplitude 1.6e9 [lindex $starts $index] \]\n"
+    }
+    append text "tran $detector_step $stop 0 $detector_step\n"
+    set line ""
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set end [expr {$index + 1 < [llength $starts] ? [lindex $starts [expr {$index + 1}]] : $stop}]
+        append text "meas tran on$index avg v(vdet) from=[expr {$end - $detector_window}] to=$end\n"
+        append text "meas tran swing$index pp v(rfout) from=[expr {$end - $detector_window}] to=$end\n"
+        append line " \$&on$index \$&swing$index"
+    }
+    append text "echo \"on =$line\" > readings.dat\n.endc\n.end\n"
+    return $text
+}
+
+# VDET off and on at each RFOUT amplitude, with the detector current's rise
+# over its quiescent value; the tester's load on VDET is taken out
+proc fit::detector_readings {header netlist folder name levels resistance} {
+    variable detector_load
+    variable tester_load
+    set here [pwd]
+    file mkdir $folder
+    cd $folder
+    try {
+        file delete quiescent.dat readings.dat
+        write $name.sp [detector_deck "GNSS LNA detector block run" $header $netlist $levels $resistance]
+        ngspice $name.sp $name.log
+        set text ""
+        foreach file {quiescent.dat readings.dat} {
+            if {![file exists $file]} { error "fit: $name wrote no $file" }
+            append text [read [set channel [open $file]]]
+            close $channel
         }
+        write $name.dat $text
+    } finally {
+        cd $here
     }
+    set supply [supply $header]
+    if {![regexp -line {^off = (\S+)$} $text -> off] || ![string is double -strict $off]} {
+        error "fit: $name gives no quiescent VDET"
+    }
+    set result [dict create off $off supply $supply on {} reading {} rise {} swing {}]
+    if {![regexp -line {^on = (.*)$} $text -> values] || [llength $values] != 2 * [llength $levels]} {
+        error "fit: $name gives no reading at every level"
+    }
+    foreach {on swing} $values {
+        if {![string is double -strict $on] || ![string is double -strict $swing]} {
+            error "fit: $name gives '$on $swing' for a level"
+        }
+        set share [expr {$detector_load / $tester_load}]
+        set rise [expr {(($supply - $on) - $on * $share) / (($supply - $off) - $off * $share) - 1}]
+        dict lappend result on $on
+        dict lappend result reading [expr {($off - $on) / ($supply - $off)}]
+        dict lappend result rise $rise
+        dict lappend result swing [expr {$swing / 2}]
+    }
+    return $result
 }
 
-# mean VDET over one period of a tone of amplitude a at the gate, from the DC law
-proc fit::mean_reading {gates readings amplitude} {
-    set middle [expr {[llength $gates] / 2}]
-    set bias [lindex $gates $middle]
+# EKV interpolation of the detector's current against its normalised gate
+# voltage x, and the mean rise of a tone of amplitude a over the quiescent
+# current, for a law constant and a bias point x0
+proc fit::ekv {x} {
+    set half [expr {$x / 2.0}]
+    set soft [expr {$half > 30 ? $half : log(1 + exp($half))}]
+    return [expr {$soft * $soft}]
+}
+proc fit::ekv_rise {amplitude law inversion} {
+    variable pi
+    set points 64
     set sum 0.0
-    set points 128
     for {set i 0} {$i < $points} {incr i} {
-        set phase [expr {2 * $fit::pi * ($i + 0.5) / $points}]
-        set sum [expr {$sum + [interpolate $gates $readings [expr {$bias + $amplitude * cos($phase)}]]}]
+        set phase [expr {2 * $pi * ($i + 0.5) / $points}]
+        set sum [expr {$sum + [ekv [expr {$inversion + $amplitude * cos($phase) / $law}]]}]
     }
-    return [expr {$sum / $points}]
+    return [expr {$sum / $points / [ekv $inversion] - 1}]
 }
 
-# all block runs and the fit, in folder; returns a dict of model parameters and figures
-proc fit::run {header netlist folder} {
+# law constant that gives a rise at one amplitude, for a bias point
+proc fit::ekv_law {amplitude rise inversion} {
+    if {!($rise > 0)} { error "fit: detector rise $rise at [format %.4g $amplitude] V is not above zero" }
+    set low 1e-4
+    set high 10.0
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[ekv_rise $amplitude $middle $inversion] > $rise} { set low $middle } else { set high $middle }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# law and bias point through two readings; a second reading above the
+# exponential's own is held at the weak-inversion end
+proc fit::ekv_fit {first second} {
+    lassign $first low_amplitude low_rise
+    lassign $second high_amplitude high_rise
+    set deepest -20.0
+    set miss [expr {[ekv_rise $high_amplitude [ekv_law $low_amplitude $low_rise $deepest] $deepest] - $high_rise}]
+    if {$miss <= 0} {
+        return [list [ekv_law $low_amplitude $low_rise $deepest] $deepest]
+    }
+    set low $deepest
+    set high 20.0
+    if {[ekv_rise $high_amplitude [ekv_law $low_amplitude $low_rise $high] $high] - $high_rise > 0} {
+        error "fit: detector readings [list $first $second] need a law beyond strong inversion"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set miss [expr {[ekv_rise $high_amplitude [ekv_law $low_amplitude $low_rise $middle] $middle] - $high_rise}]
+        if {$miss > 0} { set low $middle } else { set high $middle }
+    }
+    set inversion [expr {0.5 * ($low + $high)}]
+    return [list [ekv_law $low_amplitude $low_rise $inversion] $inversion]
+}
+
+# all block runs and the fit, in folder; returns a dict of model parameters and
+# figures. Only the trim reads the detector, so a fit for a corner's rows may
+# leave its block runs out, and its model keeps the default law.
+proc fit::run {header netlist folder {detector 1}} {
     variable centre
     variable pi
     variable pad_capacitance
@@ -243,7 +374,6 @@ proc fit::run {header netlist folder} {
     variable tester_load
     variable reference_current
     variable tone
-    variable target_db
 
     set header [file normalize $header]
     set netlist [file normalize $netlist]
@@ -262,14 +392,13 @@ proc fit::run {header netlist folder} {
         set best 0
         set nearest 1e99
         for {set code 0} {$code < 16} {incr code} {
-            lassign [centre_values tank_$code.dat 4] out rail port gate
+            lassign [centre_values tank_$code.dat 3] out rail port
             set swing [sub $out $rail]
             set admittance [sub [div [c 1] $swing] [div [c 1] $coil]]
             set capacitance [expr {[lindex $admittance 1] / $omega}]
             dict set parameters tank_capacitance_$code $capacitance
             dict set parameters tank_conductance_$code [lindex $admittance 0]
             dict set figures follower_$code [magnitude [div $port $swing]]
-            dict set figures divider_$code [magnitude [div $gate $port]]
             # resonance with the coil's loss folded in
             set resonance [expr {1.0 / (2 * $pi * sqrt($tank_inductance * $capacitance))}]
             dict set figures resonance_$code $resonance
@@ -320,39 +449,49 @@ proc fit::run {header netlist folder} {
             }
         }
 
-        # detector: the reading at the target amplitude from the DC law, then the
-        # exponential law's constant that gives the same current ratio
-        set gates {}
-        set readings {}
-        foreach row [rows detector.dat 6] {
-            lappend gates [lindex $row 1]
-            lappend readings [lindex $row 3]
+        # CAP step at BIAS 0 on the transistors: the largest S21 is the largest reading
+        set scan_cap 0
+        set scan_s21 0.0
+        for {set code 0} {$code < 16} {incr code} {
+            set s21 [magnitude [centre_value scan_$code.dat 0 1]]
+            dict set figures scan_s21_db_$code [expr {20 * log10($s21)}]
+            if {$s21 > $scan_s21} {
+                set scan_s21 $s21
+                set scan_cap $code
+            }
         }
-        set amplitude [expr {pow(10, $target_db / 20.0) * $tone / 2}]
-        set divider [dict get $figures divider_$best]
-        set vdet [dict get $figures quiescent]
-        set pin [dict get $figures pin]
-        set mean [mean_reading $gates $readings [expr {$divider * $amplitude}]]
-        set ratio [expr {($vdet - $mean) / ($pin - $vdet)}]
-        set current [dict get $parameters detector_current]
-        set excess [expr {$ratio * ($current + $vdet / $tester_load) * (1 + $detector_load / $tester_load) / $current}]
+        dict set figures scan_cap $scan_cap
+
+        if {!$detector} {
+            return [list $parameters $figures]
+        }
+
+        # detector: transient block runs at the CAP step's level and 3 dB above
+        set low [expr {$scan_s21 * $tone / 2}]
+        set levels [list $low [expr {$low * pow(10, 3 / 20.0)}]]
+        set readings [detector_readings $header $netlist [pwd] detector $levels $resistance]
+        lassign [ekv_fit [list [lindex $levels 0] [lindex [dict get $readings rise] 0]] \
+            [list [lindex $levels 1] [lindex [dict get $readings rise] 1]]] law inversion
         dict set parameters detector_load $detector_load
-        dict set parameters detector_law [expr {$amplitude / [bessel_inverse [expr {1 + $excess}]]}]
-        dict set figures detector_ratio $ratio
-        set tester_supply [supply $header]
-        # reading against gain, for the datasheet
+        dict set parameters detector_law $law
+        dict set parameters detector_inversion $inversion
+        dict set figures detector_levels $levels
+        dict set figures detector_off [dict get $readings off]
+        dict set figures detector_on [dict get $readings on]
+        dict set figures detector_reading [dict get $readings reading]
+        dict set figures detector_swing [dict get $readings swing]
+
+        # reading against gain from the fitted law, for the datasheet
+        set supply [dict get $readings supply]
+        set off [dict get $readings off]
+        set share [expr {$detector_load / $tester_load}]
         set curve "# gain_db reading\n"
         for {set gain 6.0} {$gain <= 22.0} {set gain [expr {$gain + 0.5}]} {
-            set level [expr {pow(10, $gain / 20.0) * $tone / 2}]
-            set average [mean_reading $gates $readings [expr {$divider * $level}]]
-            append curve "$gain [expr {($vdet - $average) / ($tester_supply - $vdet)}]\n"
+            set rise [ekv_rise [expr {pow(10, $gain / 20.0) * $tone / 2}] $law $inversion]
+            set on [expr {($supply - (1 + $rise) * (($supply - $off) - $off * $share)) / (1 + $share)}]
+            append curve "$gain [expr {($off - $on) / ($supply - $off)}]\n"
         }
         write detector_curve.txt $curve
-        # the tester's reading divides by its supply, not by the rail
-        set reading [expr {($vdet - $mean) / ($tester_supply - $vdet)}]
-        dict set figures law_volts [expr {$amplitude / [bessel_inverse [expr {1 + $reading}]]}]
-        dict set figures detector_amplitude $amplitude
-        dict set figures detector_mean $mean
     } finally {
         cd $here
     }
@@ -446,9 +585,9 @@ proc fit::noise_gamma {header parameters figures folder} {
 }
 
 # block runs, fit and model card in folder; returns parameters and figures
-proc fit::model {header netlist folder} {
+proc fit::model {header netlist folder {detector 1}} {
     set folder [file normalize $folder]
-    lassign [run $header $netlist $folder] parameters figures
+    lassign [run $header $netlist $folder $detector] parameters figures
     set light [model_header $header [file join $folder model_header.spice]]
     dict set figures model_header $light
     set parameters [noise_gamma $light $parameters $figures $folder]

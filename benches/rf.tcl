@@ -16,7 +16,7 @@ set cap [dict get $picked cap]
 set bias [dict get $picked bias]
 
 # the corner's own model
-lassign [fit::model $header $netlist [file join $folder corner]] parameters figures
+lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
 
 # rows on the transistors at the picked codes
 set log [tester::judged [file join $root benches rf.sp] $header $netlist $cap $bias]
@@ -44,7 +44,20 @@ puts [format "inferred_gain_db = %.4f" $inferred]
 puts [format "tester_s21_db = %.4f" $tester]
 puts [format "trim_offset_db = %.4f" [expr {$inferred - $tester}]]
 puts [format "trim_error_db = %.4f" [expr {abs($inferred - $tester)}]]
-puts [format "law_volts = %.6f" [dict get $picked figures law_volts]]
+puts [format "law_volts = %.6f" [dict get $picked law_volts]]
+puts "calibration_cap = [dict get $picked calibration cap]"
+puts [format "calibration_s21_db = %.4f" [dict get $picked calibration s21_db]]
+
+# the drawn detector's reading at the picked codes, with RFOUT at the tone
+# that the extracted macro gives there at the tester condition
+set amplitude [expr {pow(10, $tester / 20.0) * $fit::tone / 2}]
+set reading [fit::detector_readings [dict get $picked header] $netlist [file join $folder tester] reading \
+    [list $amplitude] [dict get $picked parameters buffer_resistance]]
+set r [lindex [dict get $reading reading] 0]
+set transistor [trim::gain_db $r [dict get $picked law_volts] $fit::tone]
+puts [format "tester_reading = %.5f" $r]
+puts [format "tester_inferred_gain_db = %.4f" $transistor]
+puts [format "tester_trim_error_db = %.4f" [expr {abs($transistor - $tester)}]]
 puts [exec python3 [file join $root benches measure.py] rf]
 puts [exec python3 [file join $root benches measure.py] peaks \
     resonance_low_extracted_ghz=extracted_low.dat resonance_picked_extracted_ghz=extracted_picked.dat \

@@ -103,17 +103,19 @@ parameter real buffer_gain = 0.6 from (0:inf);
 parameter real buffer_resistance = 25 from (0:inf);
 parameter real buffer_cubic = 0 from [0:inf);
 
-// detector: weak-inversion law on RFOUT, referred through the coupling divider
+// detector: EKV law on RFOUT, referred through the coupling divider; x0 is
+// the quiescent gate voltage in units of the law, deep weak inversion below -5
 parameter real detector_current = 14u from [0:inf);
 parameter real detector_law = 40m from (0:inf);
+parameter real detector_inversion = -10;
 parameter real detector_load = 7.5k from (0:inf);
-parameter real detector_filter = 1p from [0:inf);
+parameter real detector_filter = 3p from [0:inf);
 
 // reference pin, a diode at its operating point
 parameter real reference_resistance = 25k from (0:inf);
 
 real level, vgs, vtank, drive, capacitance, conductance, gm, cgs, share, gamma, idd;
-real argument, coil_resistance, source_resistance;
+real argument, coil_resistance, source_resistance, detector_quiescent, detector_soft;
 
 // Each coil is a gyrator and a capacitor: a flux node whose voltage is the coil's
 // current over flux_scale. OpenVAF makes an implicit equation of ddt of a branch
@@ -205,11 +207,15 @@ analog begin
     I(RFOUT, VSS) <+ (V(RFOUT, VSS) - drive) / buffer_resistance;
     I(RFOUT, VSS) <+ white_noise(4 * `P_K * $temperature / buffer_resistance, "buffer");
 
-    // detector: mean current I0(a/law) times the quiescent one for a tone of amplitude a
-    argument = min(V(RFOUT, VSS) / detector_law, 40);
+    // detector: I = I_q F(x0 + v/law) / F(x0), F(x) = ln^2(1 + e^(x/2)), which is
+    // e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there
+    argument = min(V(RFOUT, VSS) / detector_law + detector_inversion, 80);
+    detector_quiescent = ln(1 + exp(detector_inversion / 2));
+    detector_soft = ln(1 + exp(argument / 2));
     I(VDD, VDET) <+ V(VDD, VDET) / detector_load;
     I(VDET, VSS) <+ ddt(detector_filter * V(VDET, VSS));
-    I(VDET, VSS) <+ (V(DET_EN, VSS) > level) * detector_current * exp(argument);
+    I(VDET, VSS) <+ (V(DET_EN, VSS) > level) * detector_current
+        * detector_soft * detector_soft / (detector_quiescent * detector_quiescent);
 end
 
 endmodule

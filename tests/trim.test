@@ -366,15 +366,15 @@ test option-3 {options in pairs} -body {
     pick tt -vdd
 } -returnCodes error -match glob -result {*options come in pairs*}
 
-# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (1 + 10) pF, 6 * 1.8 us
+# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (3 + 10) pF, 6 * 1.8 us
 set bias_wait [expr {6 * 13.7e3 * 23.2e-12}]
-set cap_wait [expr {6 * 8.2e3 * 11e-12}]
+set cap_wait [expr {6 * 8.2e3 * 13e-12}]
 set power_up_wait [expr {6 * 1.8e-6}]
 
 test wait-1 {default durations} -body {
     set waits [trim::waits]
     list [near [dict get $waits -bias_wait] 1.90704e-6 1e-18] \
-        [near [dict get $waits -detector_wait] 5.412e-7 1e-18] \
+        [near [dict get $waits -detector_wait] 6.396e-7 1e-18] \
         [near [dict get $waits -power_up_wait] 1.08e-5 1e-18]
 } -result {1 1 1}
 
@@ -479,6 +479,83 @@ test wait-7 {power-up wait follows a larger gate resistance} -setup {
 } -cleanup {
     set trim::gate_resistance $saved
 } -result 1
+
+# lot calibration: readings of a calibration part whose constant is known
+proc part::calibration {gain law} {
+    variable vdd
+    variable quiescent
+    variable source
+    set amplitude [expr {pow(10, $gain / 20.0) * $source / 2}]
+    set r [expr {[i0 [expr {$amplitude / $law}]] - 1}]
+    return [list $quiescent [expr {$quiescent - $r * ($vdd - $quiescent)}]]
+}
+
+test calibrate-1 {constant recovered at several gains} -body {
+    set result {}
+    foreach gain {12.5 13.4 15.0} {
+        lassign [part::calibration $gain $part::law] off on
+        lappend result [near [trim::calibrate $off $on $gain] $part::law 1e-9]
+    }
+    set result
+} -result {1 1 1}
+
+test calibrate-2 {lots 8% low and 3% high} -body {
+    set result {}
+    foreach factor {0.92 1.03} {
+        lassign [part::calibration 13.4 [expr {$part::law * $factor}]] off on
+        lappend result [near [trim::calibrate $off $on 13.4] [expr {$part::law * $factor}] 1e-9]
+    }
+    set result
+} -result {1 1}
+
+test calibrate-3 {a lot's constant moves the pick to the right code} -setup {
+    set saved $part::law
+    set part::law [expr {$saved * 0.92}]
+} -body {
+    lassign [part::calibration 13.4 $part::law] off on
+    set lot [trim::calibrate $off $on 13.4]
+    list [pick tt] [pick tt -law_volts $lot]
+} -cleanup {
+    set part::law $saved
+} -result {{5 1} {5 3}}
+
+test calibrate-4 {missing readings} -body {
+    set codes {}
+    foreach {off on s21} {{} 0.84 13.4 0.85 {} 13.4 0.85 0.84 {} 0.85 { } 13.4} {
+        catch {trim::calibrate $off $on $s21} message options
+        lappend codes [lindex [dict get $options -errorcode] 1]
+    }
+    set codes
+} -result {MISSING MISSING MISSING MISSING}
+
+test calibrate-5 {garbled readings} -body {
+    set codes {}
+    foreach {off on s21} {0.85x 0.84 13.4 nan 0.84 13.4 0.85 -0.1 13.4 1.2 0.84 13.4
+            0.85 0.84 13.4dB 0.85 0.84 nan 0.85 0.84 1e6} {
+        catch {trim::calibrate $off $on $s21} message options
+        lappend codes [lindex [dict get $options -errorcode] 1]
+    }
+    set codes
+} -result {GARBLED GARBLED GARBLED GARBLED GARBLED GARBLED GARBLED}
+
+test calibrate-6 {no tone in the reading} -body {
+    trim::calibrate 0.85 0.85 13.4
+} -returnCodes error -match glob -result {*calibration reading shows no tone: r 0 *}
+
+test calibrate-7 {a lot constant half as large again is refused} -body {
+    lassign [part::calibration 13.4 [expr {$part::law * 1.5}]] off on
+    catch {trim::calibrate $off $on 13.4} message options
+    list [dict get $options -errorcode] [string match {*lies more than 15% from the characterised*} $message]
+} -result {{TRIM CALIBRATION} 1}
+
+test calibrate-8 {options} -body {
+    set result {}
+    foreach arguments {{-vdd} {-law 0.04} {-vdd 0} {-source_volts x}} {
+        catch {trim::calibrate 0.85 0.84 13.4 {*}$arguments} message options
+        lappend result [lindex [dict get $options -errorcode] 1]
+    }
+    set result
+} -result {OPTION OPTION OPTION OPTION}
 
 # law constant off: listed, a miss does not fail the file
 set misses {}

@@ -1,11 +1,11 @@
 package require Tcl 8.6
 
 namespace eval trim {
-    # detector law constant (V), typ and 70 C
-    # The rf bench prints it at each tester condition as law_volts; this is the
-    # tt value on the extracted detector (doc/detector_law.md). It is 7% lower
-    # at ss and 2% higher at ff, which the trim error row carries.
+    # detector law constant (V), characterised at tt and 70 C
+    # Production calibrates it once per lot (trim::calibrate); this value only
+    # bounds a lot's constant, which may lie within calibration_window of it.
     variable law_volts 0.04765
+    variable calibration_window 0.15
 
     # gate isolation, worst corner
     variable gate_resistance 13.7e3
@@ -15,8 +15,8 @@ namespace eval trim {
     variable input_capacitance 1.2e-12
     # detector load, worst corner
     variable detector_load 8.2e3
-    # detector filter
-    variable filter_capacitance 1e-12
+    # detector filter, VDET's and the drain's
+    variable filter_capacitance 3e-12
     # tester load on VDET
     variable tester_capacitance 10e-12
     # cascode bias filter
@@ -149,6 +149,58 @@ proc trim::waits {{bias {}}} {
 # error with its case and the readings so far
 proc trim::fail {kind message readings} {
     return -code error -errorcode [list TRIM $kind] -level 2 -readings $readings "trim: $message"
+}
+
+# the lot's law constant from one part: the tester's readings at the CAP step's
+# code and BIAS 0, and S21 (dB) there from a network analyser
+proc trim::calibrate {off on s21_db args} {
+    variable law_volts
+    variable calibration_window
+    set options [dict create -vdd 1.08 -source_volts 11.247e-3]
+    if {[llength $args] % 2} {
+        fail OPTION "options come in pairs: $args" {}
+    }
+    foreach {name value} $args {
+        if {$name ni {-vdd -source_volts}} {
+            fail OPTION "unknown option $name" {}
+        }
+        if {![string is double -strict $value] || $value != $value || !($value > 0) || $value > 1e300} {
+            fail OPTION "option $name must be a finite number above zero: '$value'" {}
+        }
+        dict set options $name $value
+    }
+    set vdd [dict get $options -vdd]
+    set readings [list [list off $off] [list on $on] [list s21 $s21_db]]
+    foreach {name value} [list off $off on $on] {
+        if {[string trim $value] eq ""} {
+            fail MISSING "missing calibration reading, tone $name" $readings
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            fail GARBLED "garbled calibration reading '$value', tone $name: not a number" $readings
+        }
+        if {$value < 0 || $value >= $vdd} {
+            fail GARBLED "garbled calibration reading '$value', tone $name: outside 0 to VDD $vdd V" $readings
+        }
+    }
+    if {[string trim $s21_db] eq ""} {
+        fail MISSING "missing calibration S21" $readings
+    }
+    if {![string is double -strict $s21_db] || $s21_db != $s21_db || abs($s21_db) > 100} {
+        fail GARBLED "garbled calibration S21 '$s21_db' dB" $readings
+    }
+    set r [expr {($off - $on) / ($vdd - $off)}]
+    if {!($r > 0)} {
+        fail CALIBRATION "calibration reading shows no tone: r [format %.4g $r]\
+            (VDET off $off V, on $on V)" $readings
+    }
+    set amplitude [expr {pow(10, $s21_db / 20.0) * [dict get $options -source_volts] / 2}]
+    set law [expr {$amplitude / [bessel_i0_inverse [expr {1.0 + $r}]]}]
+    if {abs($law / $law_volts - 1) > $calibration_window} {
+        fail CALIBRATION "lot constant [format %.5g $law] V lies more than\
+            [format %.0f [expr {100 * $calibration_window}]]% from the characterised\
+            $law_volts V (r [format %.4g $r] at S21 $s21_db dB)" $readings
+    }
+    return $law
 }
 
 proc trim::run {reader waiter args} {
