@@ -81,10 +81,11 @@ XM3h PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd
 * plate hold, 200 kohm
 XR3 PLATE3 HOLD VSS rppd w=0.5u l=388u
 
-* fixed tank capacitance, 1.11 pF
+* fixed tank capacitance, 1.07 pF
 * Ltank is small so that the noise floor, not gain, sets M1's current, and
 * this MIM puts code 0 near 1.92 GHz at typ. It was sized on the extracted
-* bank, whose switches and wiring add 0.27 pF at code 0.
-XCFIXED OUT VSS cap_cmim w=27.2u l=27.2u
+* bank, whose switches and wiring add 0.27 pF at code 0, and on the drawn
+* buffer, whose gate wiring took the slow corner to 0.01% of the tune row.
+XCFIXED OUT VSS cap_cmim w=26.7u l=26.7u
 
 .ends trim_bank

@@ -194,7 +194,7 @@ stack [expr {$dummyx + 0.5}] [expr {$height - 1.7}] [expr {$dummyx + 8.5}] [expr
 
 # fixed tank capacitor, bottom plate to the VSS ring
 set fixedx 3.5
-set fixedsize 27.2
+set fixedsize 26.7
 set fixedhalf [expr {($fixedsize + 1.2) / 2.0}]
 place fixed $fixedx [expr {$ycentre - $fixedhalf}] cap_cmim w $fixedsize l $fixedsize
 set fixedcentre [expr {$fixedx + $fixedhalf}]

@@ -67,7 +67,8 @@ print(measure.window_mean(time, detector, 0.0, tone_on),
     # the procedure on the model with the same load
     tester::clear
     file mkdir [file join $folder loaded]
-    set loaded [trim::run [list tester::reading $model_header $card [file join $folder loaded] "{rfout_load}"] tester::wait]
+    set law [dict get $picked law_volts]
+    set loaded [trim::run [list tester::reading $model_header $card [file join $folder loaded] "{rfout_load}"] tester::wait -law_volts $law]
     set trim_cap [dict get $loaded cap]
     set trim_bias [dict get $loaded bias]
     if {$env(SIGNOFF_RFOUT_LOAD) == 50 && ($trim_cap != $cap || $trim_bias != $bias)} {
@@ -83,7 +84,8 @@ print(measure.window_mean(time, detector, 0.0, tone_on),
     puts [format "vdet_off_v = %.6f" $off]
     puts [format "vdet_on_v = %.6f" $on]
     puts [format "det_ratio = %.6f" $ratio]
-    puts [format "inferred_gain_db = %.4f" [trim::gain_db $ratio $trim::law_volts $fit::tone]]
+    puts [format "inferred_gain_db = %.4f" [trim::gain_db $ratio $law $fit::tone]]
+    puts [format "law_volts = %.6f" $law]
     puts [format "gain_db = %.4f" [expr {20 * log10(2 * $amplitude / $fit::tone)}]]
     puts [format "rfout_mv = %.4f" [expr {1e3 * $amplitude}]]
     puts "trim_cap_code = $trim_cap"
@@ -149,7 +151,7 @@ proc record {} {
     puts $handle "The detector senses RFOUT, which the source-follower buffer drives through an output resistance of a few tens of ohms, so its reading depends on the load on RFOUT.\n"
     puts $handle "Written by `make rfout-open` (scripts/rfout_open.tcl) from `signoff sim` on a copy of signoff/gnss_lna.toml with one command bench of its own, at typ's process and passives (tt, typical) and at the tester condition, 1.08 V and 70 C. Open means [format %g [expr {$open_ohms / 1e9}]] Gohm on RFOUT in place of the 50 ohm load. The codes are those the trim procedure picks on the model with RFOUT in 50 ohm, CAP $cap and BIAS $bias.\n"
     puts $handle "## The whole circuit on transistors\n"
-    puts $handle "lna_core, trim_bank and bias_dac are extracted (capacitance), and out_buffer and env_detector are schematics. The transient runs to [format %.0f [expr {$stop * 1e9}]] ns in trapezoidal steps of [format %.0f [expr {$step * 1e12}]] ps, with the -35 dBm 1.6 GHz tone from [format %.0f [expr {$tone_on * 1e9}]] ns. VDET off is the mean before the tone, and VDET on the mean over the last 20 ns, after the procedure's own detector wait of [format %.0f [expr {$settle * 1e9}]] ns (six time constants at the worst corner's detector load). r divides by the 1.08 V supply, as the tester does, and trim::gain_db infers the gain from r with the procedure's law constant of $trim::law_volts V. The gain and the RFOUT tone are the port-2 fundamental over the last 32 cycles.\n"
+    puts $handle "Every block is extracted (capacitance). The transient runs to [format %.0f [expr {$stop * 1e9}]] ns in trapezoidal steps of [format %.0f [expr {$step * 1e12}]] ps, with the -35 dBm 1.6 GHz tone from [format %.0f [expr {$tone_on * 1e9}]] ns. VDET off is the mean before the tone, and VDET on the mean over the last 20 ns, after the procedure's own detector wait of [format %.0f [expr {$settle * 1e9}]] ns (six time constants at the worst corner's detector load). r divides by the 1.08 V supply, as the tester does, and trim::gain_db infers the gain from r with the lot's law constant of [format %.5f [figure $loaded law_volts]] V, calibrated on the part itself (typ is its own lot's nominal part). The gain and the RFOUT tone are the port-2 fundamental over the last 32 cycles.\n"
     puts $handle "| RFOUT | VDET off (V) | VDET on (V) | r | Inferred gain (dB) | Gain into 50 ohm (dB) | RFOUT tone (mV) |"
     puts $handle "|---|---|---|---|---|---|---|"
     puts $handle [join $transistor_rows \n]
