@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := lna_core trim_bank bias_dac
+DRAWN := lna_core trim_bank bias_dac out_buffer env_detector
 
 # the posts and tests import skrf, so every target runs with the venv first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -63,7 +63,7 @@ crossings: venv
 	tclsh scripts/crossings.tcl
 
 .PHONY: detector-law
-detector-law: venv model
+detector-law: venv model layout
 	tclsh scripts/detector_law.tcl
 
 # datasheet curves from one rf run per corner; matplotlib only for this target
@@ -81,6 +81,10 @@ $(VENV)/plots-ready: $(VENV)/ready
 .PHONY: untrimmed
 untrimmed: venv model
 	tclsh scripts/untrimmed.tcl
+
+.PHONY: whole-step
+whole-step: venv model layout
+	tclsh scripts/whole_step.tcl
 
 .PHONY: mirror-gradient
 mirror-gradient: venv layout

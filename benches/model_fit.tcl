@@ -360,7 +360,7 @@ proc fit::ekv_fit {first second} {
 # all block runs and the fit, in folder; returns a dict of model parameters and
 # figures. Only the trim reads the detector, so a fit for a corner's rows may
 # leave its block runs out, and its model keeps the default law.
-proc fit::run {header netlist folder {detector 1}} {
+proc fit::run {header netlist folder {with_detector 1}} {
     variable centre
     variable pi
     variable pad_capacitance
@@ -462,7 +462,7 @@ proc fit::run {header netlist folder {detector 1}} {
         }
         dict set figures scan_cap $scan_cap
 
-        if {!$detector} {
+        if {!$with_detector} {
             return [list $parameters $figures]
         }
 
@@ -585,9 +585,9 @@ proc fit::noise_gamma {header parameters figures folder} {
 }
 
 # block runs, fit and model card in folder; returns parameters and figures
-proc fit::model {header netlist folder {detector 1}} {
+proc fit::model {header netlist folder {with_detector 1}} {
     set folder [file normalize $folder]
-    lassign [run $header $netlist $folder $detector] parameters figures
+    lassign [run $header $netlist $folder $with_detector] parameters figures
     set light [model_header $header [file join $folder model_header.spice]]
     dict set figures model_header $light
     set parameters [noise_gamma $light $parameters $figures $folder]

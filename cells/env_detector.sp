@@ -25,10 +25,6 @@ XRBIAS DBIAS GATE VSS rppd w=0.5u l=9.6u
 * Twice the plan's ratio: the divider then passes 97% of RFOUT to the gate,
 * which a trimmed part near 13.4 dB needs for a 0.1 reading.
 XCCOUPLE IN GATE cap_cmim w=93.3u l=93.3u
-* bottom plate on RFOUT, estimate
-CBOTTOM IN VSS 130f
-* gate wiring, estimate
-CGATE GATE VSS 10f
 
 * detector, 192 x 2.7 um: 14 uA at about 0.0035 uA per square
 * The trim reads gain through one law constant for every process, so the

@@ -1,0 +1,424 @@
+# env_detector layout
+# Run from the repository root (see the Makefile). Units are microns;
+# device origins are their centres.
+
+random seed 1
+drc off
+snap internal
+cellname rename (UNNAMED) env_detector
+load env_detector
+
+proc num {v} { return [format %.3f $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
+    paint $layer
+}
+
+# square cut of 0.2 at a centre (via1 to via4)
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# rectangle about a centre
+proc patch {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+# horizontal track, width 0.3
+proc htrack {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+# vertical strap, width 0.3
+proc vtrack {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
+
+# via stack between two metal levels (1 to 6), pads on the levels between
+proc stack {x y from to} {
+    set names {- m1 m2 m3 m4 m5 m6}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            patch m5 $x $y 0.82 0.82
+            patch via5 $x $y 0.62 0.62
+            patch m6 $x $y 1.8 1.8
+        } else {
+            patch [lindex $names $level] $x $y 0.5 0.5
+            cut via$level $x $y
+            patch [lindex $names [expr {$level + 1}]] $x $y 0.5 0.5
+        }
+    }
+}
+
+# substrate or well tap strip: diffusion, contacts and metal1
+proc tap {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# one device definition from a kit generator
+proc device {generator args} {
+    box values 0 0 0 0
+    magic::gencell $generator scratch {*}$args
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $name
+}
+
+proc place {name x y {orient ""}} {
+    box position [num $x]um [num $y]um
+    if {$orient eq ""} {
+        return [getcell $name child 0 0]
+    }
+    return [getcell $name $orient child 0 0]
+}
+
+# label on metal already drawn
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# from a single-finger gate pad up to metal4; a metal2 pad there would
+# crowd the device's own strips, so the gate pad is lengthened instead (M2.d)
+proc gatetap {x y} {
+    cut via2 $x $y
+    patch m3 $x $y 0.5 0.5
+    cut via3 $x $y
+    patch m4 $x $y 0.5 0.5
+}
+
+# devices
+# no generator vias: each unit's drains go to one of two metal2 tracks
+set unit [device sg13g2::sg13_lv_nmos w 2.7 l 0.13 nf 8 topc 1 botc 0 guard 0 \
+    conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set switch [device sg13g2::sg13_lv_nmos w 4 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set enable [device sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set sink [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set pmos [device sg13g2::sg13_lv_pmos w 4 l 0.5 nf 1 topc 1 botc 0 guard 0]
+set rbias [device sg13g2::rppd w 0.5 l 9.6 bar 0 guard 0]
+set rload [device sg13g2::rppd w 1 l 28 bar 0 guard 0]
+# the generator stops at 30 um unless told; MIM.g caps one MIM at 5625 um2,
+# so the 93.3 um square coupling capacitor is two halves of 46.65 x 93.3
+set chalf [device sg13g2::cap_cmim w 46.65 l 93.3 wmax 100 lmax 100]
+set cdrain [device sg13g2::cap_cmim w 36.5 l 36.5 wmax 75 lmax 75]
+set cfilter [device sg13g2::cap_cmim w 25.8 l 25.8 wmax 75 lmax 75]
+
+# ---------------------------------------------------------------
+# coupling capacitor, top plates IN, bottom plates GATE
+# ---------------------------------------------------------------
+set xc1 23.925
+set xc2 72.775
+set yc 47.25
+place $chalf $xc1 $yc
+place $chalf $xc2 $yc
+# bottom plates joined across the gap
+rect m5 47.85 0.0 48.85 94.5
+# top plates joined by TopMetal1 bridges
+foreach y {12.0 47.25 82.5} {
+    rect m6 46.0 [expr {$y - 2.0}] 50.6 [expr {$y + 2.0}]
+}
+
+# ---------------------------------------------------------------
+# detector and bias diode array
+# ---------------------------------------------------------------
+# Four rows of twelve 8-finger units, d the detector and b its diode,
+# mirrored in each row and swapped between row pairs: both devices share
+# one centroid. A dummy (x) ends every row.
+set rows {
+    {x d b b d d b b d d b b d x}
+    {x b d d b b d d b b d d b x}
+    {x b d d b b d d b b d d b x}
+    {x d b b d d b b d d b b d x}
+}
+set pitch 4.6
+set xa 103.5
+set y0 41.5
+# row centres; rows 2 and 4 are flipped, so rows share gate tracks and ties
+set rowy [list $y0 [expr {$y0 + 4.9}] [expr {$y0 + 9.0}] [expr {$y0 + 13.9}]]
+set rowflip {0 1 0 1}
+set xlast [expr {$xa + 13 * $pitch}]
+
+# unit geometry, unflipped: strips at -2.04 + 0.51 k, metal1 from -1.375
+# to 1.185, gate bar 1.395 to 1.555
+proc strip {x k} { return [expr {$x - 2.04 + 0.51 * $k}] }
+# local y of a row to the cell's y
+proc ly {row y} {
+    global rowy rowflip
+    set centre [lindex $rowy $row]
+    if {[lindex $rowflip $row]} { return [expr {$centre - $y}] }
+    return [expr {$centre + $y}]
+}
+proc lrect {row layer x1 y1 x2 y2} {
+    set a [ly $row $y1]
+    set b [ly $row $y2]
+    rect $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
+}
+
+# local tracks: drain 0.15, diode 0.7, gate 2.45; ties -2.3 to -1.8
+set drainy 0.15
+set diodey 0.7
+set gatey 2.45
+set xstrapgate 98.0
+set xstrapdiode 99.2
+set xstrapdrain [expr {$xlast + 4.3}]
+set xtieleft [expr {$xa - 3.19}]
+set xtieright [expr {$xlast + 3.19}]
+
+for {set row 0} {$row < 4} {incr row} {
+    set roles [lindex $rows $row]
+    set orient [expr {[lindex $rowflip $row] ? "v" : ""}]
+    set firstdrain 1e9
+    set lastgate -1e9
+    set lastdiode -1e9
+    for {set j 0} {$j < 14} {incr j} {
+        set role [lindex $roles $j]
+        set x [expr {$xa + $j * $pitch}]
+        place $unit $x [lindex $rowy $row] $orient
+        if {$role eq "x"} {
+            # dummy: gate, drains and sources on one metal1 sheet to the tie
+            lrect $row m1 [expr {$x - 2.17}] -1.8 [expr {$x + 2.17}] 1.555
+            continue
+        }
+        # sources down to the tie
+        for {set k 0} {$k <= 8} {incr k 2} {
+            set xs [strip $x $k]
+            lrect $row m1 [expr {$xs - 0.13}] -1.8 [expr {$xs + 0.13}] -1.375
+        }
+        if {$role eq "d"} {
+            # drains to the drain track, gate bar up to the gate track
+            for {set k 1} {$k <= 7} {incr k 2} {
+                set xs [strip $x $k]
+                cut via1 $xs [ly $row $drainy]
+                if {$xs < $firstdrain} { set firstdrain $xs }
+            }
+            lrect $row m1 [expr {$x - 0.15}] 1.395 [expr {$x + 0.15}] 1.9
+            cut via1 $x [ly $row 1.7]
+            lrect $row m2 [expr {$x - 0.15}] 1.55 [expr {$x + 0.15}] [expr {$gatey + 0.15}]
+            set lastgate $x
+        } else {
+            # diode: drains joined to the gate bar on metal1, and to the diode track
+            for {set k 1} {$k <= 7} {incr k 2} {
+                set xs [strip $x $k]
+                lrect $row m1 [expr {$xs - 0.13}] 1.15 [expr {$xs + 0.13}] 1.43
+                cut via1 $xs [ly $row $diodey]
+                if {$xs > $lastdiode} { set lastdiode $xs }
+            }
+        }
+    }
+    # drain track east to its strap, diode track west to its strap
+    htrack m2 [expr {$firstdrain - 0.15}] [expr {$xstrapdrain + 0.25}] [ly $row $drainy]
+    cut via2 $xstrapdrain [ly $row $drainy]
+    htrack m2 [expr {$xstrapdiode - 0.25}] [expr {$lastdiode + 0.15}] [ly $row $diodey]
+    cut via2 $xstrapdiode [ly $row $diodey]
+    # gate track, shared by the row pair, west to the gate strap
+    if {[lindex $rowflip $row]} {
+        htrack m2 [expr {$xstrapgate - 0.4}] [expr {max($lastgate, $previousgate) + 0.15}] [ly $row $gatey]
+        cut via2 $xstrapgate [ly $row $gatey]
+    }
+    set previousgate $lastgate
+}
+
+# substrate ring and the tie between the row pairs
+set ybottomtie [ly 0 -2.05]
+set ymiddletie [ly 1 -2.05]
+set ytoptie [ly 3 -2.05]
+foreach y [list $ybottomtie $ymiddletie $ytoptie] {
+    tap psd psc $xtieleft [expr {$y - 0.25}] [expr {$xtieright}] [expr {$y + 0.25}]
+}
+tap psd psc $xtieleft [expr {$ybottomtie - 0.25}] [expr {$xtieleft + 0.5}] [expr {$ytoptie + 0.25}]
+tap psd psc [expr {$xtieright - 0.5}] [expr {$ybottomtie - 0.25}] $xtieright [expr {$ytoptie + 0.25}]
+
+# straps: gate (wide, metal3) and diode on the west, drain on the east
+set gatebottom [expr {[ly 0 $gatey] - 0.4}]
+set yrbias 60.5
+rect m3 [expr {$xstrapgate - 0.4}] $gatebottom [expr {$xstrapgate + 0.4}] [expr {$yrbias + 0.25}]
+set ydiodeline 59.5
+vtrack m3 $xstrapdiode [expr {[ly 0 $diodey] - 0.25}] [expr {$ydiodeline + 0.15}]
+set ydrainstack 39.0
+rect m3 [expr {$xstrapdrain - 0.25}] [expr {$ydrainstack - 0.25}] \
+    [expr {$xstrapdrain + 0.25}] [expr {[ly 3 $drainy] + 0.25}]
+
+# gate strap to the coupling capacitor's bottom plates on metal5
+set ygatecap 48.5
+stack $xstrapgate $ygatecap 3 5
+rect m5 96.0 [expr {$ygatecap - 1.0}] [expr {$xstrapgate + 0.41}] [expr {$ygatecap + 1.0}]
+
+# ---------------------------------------------------------------
+# drain capacitor, under the drain strap
+# ---------------------------------------------------------------
+set xcdrain 151.0
+set ycdrain 18.85
+place $cdrain $xcdrain $ycdrain
+stack $xstrapdrain $ydrainstack 3 6
+rect m6 [expr {$xstrapdrain - 0.9}] 35.0 [expr {$xstrapdrain + 0.9}] [expr {$ydrainstack + 0.9}]
+# bottom plate up to the ring
+foreach x {140.0 150.0 160.0} {
+    rect m5 [expr {$x - 1.0}] 37.0 [expr {$x + 1.0}] [expr {$ybottomtie + 0.41}]
+    stack $x $ybottomtie 1 5
+}
+
+# ---------------------------------------------------------------
+# enable switch, east of the drain strap
+# ---------------------------------------------------------------
+set xswitch [expr {$xstrapdrain + 2.2}]
+set yswitch 47.5
+place $switch $xswitch $yswitch
+# source from the drain strap
+set ysource 46.0
+htrack m3 [expr {$xstrapdrain - 0.25}] [expr {$xswitch - 0.105}] $ysource
+cut via2 [expr {$xswitch - 0.255}] $ysource
+# drain east to the VDET line on metal4
+set xvdet [expr {$xswitch + 2.7}]
+set yswitchdrain 48.5
+htrack m3 [expr {$xswitch + 0.105}] [expr {$xvdet + 0.25}] $yswitchdrain
+cut via2 [expr {$xswitch + 0.255}] $yswitchdrain
+patch m4 $xvdet $yswitchdrain 0.5 0.5
+cut via3 $xvdet $yswitchdrain
+# gate up to the DET_EN line on metal4
+set xenableline [expr {$xswitch + 1.5}]
+set yswitchgate [expr {$yswitch + 2.125}]
+gatetap $xswitch $yswitchgate
+rect m2 [expr {$xswitch - 0.1}] [expr {$yswitch + 1.98}] [expr {$xswitch + 0.1}] [expr {$yswitch + 2.8}]
+htrack m4 [expr {$xswitch - 0.25}] [expr {$xenableline + 0.15}] $yswitchgate
+
+# ---------------------------------------------------------------
+# gate feed resistor, along the top of the array
+# ---------------------------------------------------------------
+set xrbias [expr {$xstrapgate + 5.04}]
+place $rbias $xrbias $yrbias 90
+set xrbiasdiode [expr {$xrbias + 5.04}]
+# head pads grown to the least metal2 area
+foreach x [list $xstrapgate $xrbiasdiode] { patch m2 $x $yrbias 0.5 0.5 }
+cut via2 $xstrapgate $yrbias
+# diode end to the diode strap and the turnaround output
+cut via2 $xrbiasdiode $yrbias
+vtrack m3 $xrbiasdiode [expr {$ydiodeline - 0.15}] [expr {$yrbias + 0.15}]
+htrack m3 [expr {$xstrapdiode - 0.15}] [expr {$xrbiasdiode + 0.15}] $ydiodeline
+
+# ---------------------------------------------------------------
+# bias branch: PMOS turnaround, enable cascode and NB sink
+# ---------------------------------------------------------------
+set yp 67.0
+set xpdiode 104.0
+set xpout 107.0
+place $pmos $xpdiode $yp
+place $pmos $xpout $yp
+rect nwell 101.8 62.6 109.2 69.8
+# well tap to VDD, under the pair; sources down to it
+set yntap 63.6
+tap nsd nsc 102.4 [expr {$yntap - 0.4}] 108.6 [expr {$yntap + 0.4}]
+foreach x [list $xpdiode $xpout] {
+    rect m1 [expr {$x + 0.29}] [expr {$yntap + 0.4}] [expr {$x + 0.59}] [expr {$yp - 2.025}]
+}
+# PBIAS: both gates, the diode's drain, on to the enable's drain
+set ypgate [expr {$yp + 2.125}]
+set xenable 111.5
+set xsink 114.5
+htrack m3 [expr {$xpdiode - 0.59}] [expr {$xenable - 0.205}] $ypgate
+foreach x [list $xpdiode $xpout] {
+    cut via2 $x $ypgate
+    rect m2 [expr {$x - 0.14}] [expr {$yp + 1.98}] [expr {$x + 0.14}] [expr {$yp + 2.8}]
+}
+cut via2 [expr {$xpdiode - 0.44}] [expr {$yp + 1.2}]
+vtrack m3 [expr {$xpdiode - 0.44}] [expr {$yp + 1.05}] [expr {$ypgate + 0.15}]
+# DBIAS: the output's drain down to the diode line
+cut via2 [expr {$xpout - 0.44}] [expr {$yp - 1.4}]
+vtrack m3 [expr {$xpout - 0.44}] [expr {$ydiodeline - 0.15}] [expr {$yp - 1.25}]
+
+# enable and sink flipped, gates at the bottom
+place $enable $xenable $yp v
+set ysinkcentre [expr {$yp + 0.3}]
+place $sink $xsink $ysinkcentre v
+# enable drain to PBIAS
+cut via2 [expr {$xenable - 0.255}] [expr {$yp + 0.7}]
+vtrack m3 [expr {$xenable - 0.255}] [expr {$yp + 0.55}] [expr {$ypgate + 0.15}]
+# SINK: enable source to sink drain
+set ysinknet [expr {$yp + 0.35}]
+htrack m3 [expr {$xenable + 0.105}] [expr {$xsink - 0.105}] $ysinknet
+cut via2 [expr {$xenable + 0.255}] $ysinknet
+cut via2 [expr {$xsink - 0.255}] $ysinknet
+# sink source up to its tie, the tie down to the ring
+set ybiastie [expr {$yp + 2.55}]
+tap psd psc 110.5 [expr {$ybiastie - 0.25}] 116.6 [expr {$ybiastie + 0.25}]
+rect m1 [expr {$xsink + 0.125}] [expr {$ysinkcentre + 0.5}] [expr {$xsink + 0.385}] [expr {$ybiastie - 0.25}]
+rect m1 116.0 [expr {$ytoptie - 0.25}] 116.6 [expr {$ybiastie + 0.25}]
+# enable gate to the DET_EN line on metal4
+set yenablegate [expr {$yp - 1.125}]
+gatetap $xenable $yenablegate
+rect m2 [expr {$xenable - 0.1}] [expr {$yp - 1.8}] [expr {$xenable + 0.1}] [expr {$yp - 0.98}]
+htrack m4 [expr {$xenable - 0.25}] [expr {$xenableline + 0.15}] $yenablegate
+vtrack m4 $xenableline [expr {$yswitchgate - 0.15}] [expr {$yenablegate + 0.15}]
+# sink gate: NB on metal3, down to its label
+set ysinkgate [expr {$ysinkcentre - 0.625}]
+cut via2 $xsink $ysinkgate
+rect m2 [expr {$xsink - 0.1}] [expr {$ysinkcentre - 1.3}] [expr {$xsink + 0.1}] [expr {$ysinkcentre - 0.48}]
+patch m3 $xsink $ysinkgate 0.3 0.5
+set ynb 62.0
+vtrack m3 $xsink $ynb [expr {$ysinkgate + 0.25}]
+
+# ---------------------------------------------------------------
+# filter capacitor and load resistor on VDET
+# ---------------------------------------------------------------
+set xcfilter 157.0
+set ycfilter 75.5
+place $cfilter $xcfilter $ycfilter
+# bottom plate down to the ring
+foreach x {150.0 160.0} {
+    rect m5 [expr {$x - 1.0}] [expr {$ytoptie - 0.41}] [expr {$x + 1.0}] [expr {$ycfilter - 13.0}]
+    stack $x $ytoptie 1 5
+}
+# load resistor on the east edge, VDET end at the bottom
+set xrload [expr {$xvdet + 1.0}]
+set yrloadvdet 58.8
+set yrloadvdd [expr {$yrloadvdet + 28.48}]
+place $rload $xrload [expr {$yrloadvdet + 14.24}]
+# VDET: switch drain, load, filter top plate
+set yfilterstack 60.5
+vtrack m4 $xvdet [expr {$yswitchdrain - 0.15}] [expr {$yfilterstack + 0.25}]
+stack $xrload $yrloadvdet 2 4
+htrack m4 $xvdet [expr {$xrload + 0.25}] $yrloadvdet
+stack $xvdet $yfilterstack 4 6
+# a wide overlap with the plate, or the joint is a neck under TM1.a
+rect m6 [expr {$xcfilter + 10.0}] [expr {$yfilterstack - 0.9}] [expr {$xvdet + 0.9}] [expr {$ycfilter - 10.5}]
+
+# VDD: well tap, pair sources, load resistor, one metal4 line over the top
+set xvdd 102.8
+set yvdd 91.5
+stack $xvdd $yntap 1 4
+vtrack m4 $xvdd [expr {$yntap - 0.25}] [expr {$yvdd + 0.15}]
+htrack m4 [expr {$xvdd - 0.15}] [expr {$xrload + 0.15}] $yvdd
+stack $xrload $yrloadvdd 2 4
+vtrack m4 $xrload [expr {$yrloadvdd - 0.25}] [expr {$yvdd + 0.15}]
+
+# ---------------------------------------------------------------
+# ports
+# ---------------------------------------------------------------
+pin IN m6 0.8 46.25 2.8 48.25 1
+pin VDET m4 [expr {$xvdet - 0.15}] 52.0 [expr {$xvdet + 0.15}] 53.0 2
+pin NB m3 [expr {$xsink - 0.15}] $ynb [expr {$xsink + 0.15}] [expr {$ynb + 1.0}] 3
+pin DET_EN m4 130.0 [expr {$yenablegate - 0.15}] 131.0 [expr {$yenablegate + 0.15}] 4
+pin VDD m4 [expr {$xvdd - 0.15}] [expr {$yvdd - 1.15}] [expr {$xvdd + 0.15}] [expr {$yvdd - 0.15}] 5
+pin VSS m1 $xtieleft 50.0 [expr {$xtieleft + 0.5}] 51.0 6
+
+select top cell
+puts "env_detector extent [box values]"
+file mkdir build/layout
+gds write build/layout/env_detector.gds
+
+# Magic leaves EXTBlock (111/0) out of rppd cells; the kit draws it over
+# the resistor's pSD, so KLayout copies that layer.
+set script [open build/layout/env_detector_extblock.py w]
+puts $script {import pya
+layout = pya.Layout()
+layout.read(gds)
+psd = layout.layer(14, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(cell.shapes(psd))
+layout.write(gds)}
+close $script
+exec klayout -b -r build/layout/env_detector_extblock.py -rd gds=build/layout/env_detector.gds >@ stdout 2>@ stderr
+quit -noprompt
