@@ -160,13 +160,7 @@ proc fit::tank_deck {header netlist} {
         append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
         append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
     }
-    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n"
-    # S21 at BIAS 0, the CAP step's view of the transistors
-    append text "alter irfout acmag=0\n"
-    for {set code 0} {$code < 16} {incr code} {
-        append text [codes $code 0] "sp lin 3 1.5e9 1.7e9\nwrdata scan_$code.dat s_2_1\n"
-    }
-    append text ".endc\n.end\n"
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
 }
 
 # input and transconductance at every BIAS code with OUT shorted, noise with it open
@@ -180,6 +174,9 @@ proc fit::bias_deck {header netlist cap} {
         append text "alter cshort capacitance=1u\nac lin 3 1.5e9 1.7e9\n"
         append text "wrdata input_$code.dat v(xboard.rfin) i(v.xboard.vrfin) i(vshort)\n"
         append text "alter cshort capacitance=1e-18\nnoise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9\nwrdata noise_$code.dat inoise_spectrum\n"
+        if {$code == 0} {
+            append text "sp lin 3 1.5e9 1.7e9\nwrdata transmission.dat s_2_1\n"
+        }
     }
     append text ".endc\n.end\n"
 }
@@ -449,25 +446,16 @@ proc fit::run {header netlist folder {with_detector 1}} {
             }
         }
 
-        # CAP step at BIAS 0 on the transistors: the largest S21 is the largest reading
-        set scan_cap 0
-        set scan_s21 0.0
-        for {set code 0} {$code < 16} {incr code} {
-            set s21 [magnitude [centre_value scan_$code.dat 0 1]]
-            dict set figures scan_s21_db_$code [expr {20 * log10($s21)}]
-            if {$s21 > $scan_s21} {
-                set scan_s21 $s21
-                set scan_cap $code
-            }
-        }
-        dict set figures scan_cap $scan_cap
+        # S21 at the tank's nearest code and BIAS 0
+        set transmission [magnitude [centre_value transmission.dat 0 1]]
+        dict set figures transmission_db [expr {20 * log10($transmission)}]
 
         if {!$with_detector} {
             return [list $parameters $figures]
         }
 
-        # detector: transient block runs at the CAP step's level and 3 dB above
-        set low [expr {$scan_s21 * $tone / 2}]
+        # detector: transient block runs at that tone on RFOUT and 3 dB above
+        set low [expr {$transmission * $tone / 2}]
         set levels [list $low [expr {$low * pow(10, 3 / 20.0)}]]
         set readings [detector_readings $header $netlist [pwd] detector $levels $resistance]
         lassign [ekv_fit [list [lindex $levels 0] [lindex [dict get $readings rise] 0]] \

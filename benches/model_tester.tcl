@@ -50,62 +50,69 @@ proc tester::clear {} {
     set waits {}
 }
 
-# the lot's calibration part at the tester condition: the CAP step's code at
-# BIAS 0, S21 there, and the drawn detector's readings at the tone that S21
-# puts on RFOUT. A mismatch sample's lot is calibrated on the nominal part of
-# its process; a nominal part is its own lot's calibration part.
-proc tester::calibration {header netlist folder parameters figures} {
+# S21 (dB) at a code pair on the transistors, and the drawn detector's
+# readings at the tone that S21 puts on RFOUT
+proc tester::transistor_reading {header netlist folder cap bias resistance} {
+    file mkdir $folder
+    sweeps extracted $header $netlist $folder point [list [list point.dat $cap $bias]]
+    set s21_db [centre_db [file join $folder point.dat]]
+    set readings [fit::detector_readings $header $netlist $folder detector \
+        [list [expr {pow(10, $s21_db / 20.0) * $fit::tone / 2}]] $resistance]
+    return [dict create s21_db $s21_db off [dict get $readings off] on [lindex [dict get $readings on] 0] \
+        reading [lindex [dict get $readings reading] 0]]
+}
+
+# the lot's calibration part at the tester condition, at the CAP step's code
+# and BIAS 0. A mismatch sample's lot is calibrated on the nominal part of its
+# process at the sample's own CAP; mismatch moves the tank far less than a
+# code step. A nominal part is its own lot's calibration part.
+proc tester::calibration {header netlist folder cap parameters figures} {
     set text [read [set channel [open $header]]]
     close $channel
-    if {![regsub -all -line {^(\.lib\s.*)_mismatch$} $text {\1} nominal]} {
-        set cap [dict get $figures scan_cap]
-        return [dict create part self cap $cap s21_db [dict get $figures scan_s21_db_$cap] \
-            off [dict get $figures detector_off] on [lindex [dict get $figures detector_on] 0]]
-    }
     set place [file join $folder calibration]
+    set resistance [dict get $parameters buffer_resistance]
+    if {![regsub -all -line {^(\.lib\s.*)_mismatch$} $text {\1} nominal]} {
+        if {$cap == [dict get $figures nominal_cap]} {
+            return [dict create part self cap $cap s21_db [dict get $figures transmission_db] \
+                off [dict get $figures detector_off] on [lindex [dict get $figures detector_on] 0]]
+        }
+        return [dict merge [dict create part self cap $cap] \
+            [transistor_reading $header $netlist $place $cap 0 $resistance]]
+    }
     file mkdir $place
     set nominal_header [file join $place header.spice]
     fit::write $nominal_header $nominal
-    set control ".control\nset num_threads=1\n"
-    for {set code 0} {$code < 16} {incr code} {
-        append control [fit::codes $code 0] "sp lin 3 1.5e9 1.7e9\nwrdata scan_$code.dat s_2_1\n"
-    }
-    append control ".endc\n.end\n"
-    set deck "[fit::deck_head "GNSS LNA calibration part, CAP step" $nominal_header $netlist]$fit::probes$control"
-    set here [pwd]
-    cd $place
-    try {
-        fit::write scan.sp $deck
-        fit::ngspice scan.sp scan.log
-        set cap 0
-        set best 0.0
-        for {set code 0} {$code < 16} {incr code} {
-            set s21 [fit::magnitude [fit::centre_value scan_$code.dat 0 1]]
-            if {$s21 > $best} {
-                set best $s21
-                set cap $code
-            }
-        }
-    } finally {
-        cd $here
-    }
-    set readings [fit::detector_readings $nominal_header $netlist $place detector \
-        [list [expr {$best * $fit::tone / 2}]] [dict get $parameters buffer_resistance]]
-    return [dict create part nominal cap $cap s21_db [expr {20 * log10($best)}] \
-        off [dict get $readings off] on [lindex [dict get $readings on] 0]]
+    return [dict merge [dict create part nominal cap $cap] \
+        [transistor_reading $nominal_header $netlist $place $cap 0 $resistance]]
 }
 
 # the production trim on the model fitted at the tester condition for this
 # corner's process and sample: 70 C, 1.08 V, RFOUT at 50 ohm, with the law
 # constant of the part's lot
 proc tester::trim {header netlist folder} {
+    variable waits
     set condition [file join $folder tester]
     file mkdir $condition
     set tester_header [fit::header $header [file join $condition header.spice] 70 1.08]
     lassign [fit::model $tester_header $netlist [file join $condition fit]] parameters figures
+    clear
+    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition 50]
+
+    # The CAP step reads no law, so a first pass with the characterised
+    # constant gives the calibration's code; its readings stay cached.
+    if {[catch {trim::run $reader tester::wait} first options]} {
+        if {[dict get $options -errorcode] ne {TRIM TARGET}} {
+            return -options $options $first
+        }
+        set cap [lindex [dict get $options -readings] end 0]
+    } else {
+        set cap [dict get $first cap]
+    }
+    set waits {}
+
     set completed 1
     set message ""
-    set calibration [calibration $tester_header $netlist $condition $parameters $figures]
+    set calibration [calibration $tester_header $netlist $condition $cap $parameters $figures]
     # A lot whose calibration fails is a reject. The benches then trim with the
     # characterised constant, so that every row is still judged, and
     # trim_completed says it failed.
@@ -118,8 +125,6 @@ proc tester::trim {header netlist folder} {
         set message $law
         set law $trim::law_volts
     }
-    clear
-    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition 50]
     # A part that reaches no BIAS code is a reject. The benches then judge it at
     # the last codes stepped, and trim_completed says it failed.
     if {[catch {trim::run $reader tester::wait -law_volts $law} result options]} {
