@@ -13,8 +13,8 @@ XMENABLE PBIAS DET_EN SINK VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 * turnaround 1:1, long for matching
 XMPDIODE PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMPOUT DBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* bias diode, 192 x 2.7 um: the detector's own size
-XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=192 ad=98.5p as=99.31p pd=591.4u ps=597.4u
+* bias diode, 48 x 10.8 um: the detector's own size
+XMDIODE DBIAS DBIAS VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=48 ad=98.5p as=101.7p pd=536.6u ps=558.8u
 
 * gate feed, 5 kohm: far above the gate's 0.2 kohm reactance
 * The gate rectifies about 20 nA with the tone on, which this resistor turns
@@ -26,13 +26,13 @@ XRBIAS DBIAS GATE VSS rppd w=0.5u l=9.6u
 * which a trimmed part near 13.4 dB needs for a 0.1 reading.
 XCCOUPLE IN GATE cap_cmim w=93.3u l=93.3u
 
-* detector, 192 x 2.7 um: 14 uA at about 0.0035 uA per square
+* detector, 48 x 10.8 um: 14 uA at about 0.0035 uA per square
 * The trim reads gain through one law constant for every process, so the
 * detector runs deep in weak inversion, where that constant is n UT alone.
 * At four times this density the constant moved 10% from ss to tt. Its
 * current is twice what that needs, so the tester's 1 uA on VDET takes a
 * smaller share of the reading.
-XMDETECT DRAIN GATE VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=192 ad=98.5p as=99.31p pd=591.4u ps=597.4u
+XMDETECT DRAIN GATE VSS VSS sg13_lv_nmos w=518.4u l=0.13u ng=48 ad=98.5p as=101.7p pd=536.6u ps=558.8u
 * drain RF ground, 2 pF
 * Without it the gate's tone reaches the drain through Cgd and the enable
 * switch, and drain-induced lowering adds about 7% to the reading.

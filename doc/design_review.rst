@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by hand calculation before design work, and two cases were added from a second
 reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
 tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
-gave rows 23 to 27. Each row gives the failing case, its severity, the fix now in the design (or the
+gave rows 23 to 27. Rows 28 to 31 came from reading the signed-off design and from runs on it.
+Each row gives the failing case, its severity, the fix now in the design (or the
 reason for none), and the test or run that covers it.
 
 .. list-table::
@@ -201,12 +202,10 @@ reason for none), and the test or run that covers it.
      - The detector near an inversion coefficient of 0.1 reads gain 1.7 dB low through the ideal
        law.
      - high
-     - The detector runs at a quarter of the former density. The effective constant is
-       characterised once at tt and 70 C (``make detector-law``, ``doc/detector_law.md``) and
-       typed into the procedure. It moves 8% from ss to tt, more than the plan's 0.1 dB, because
-       the slope factor itself moves with process (``doc/failures.md``); ss parts read 0.74 dB
-       high, which the trim error row carries. A transistor transient reads r 18% above the DC
-       law that gives the constant, which stays open in ``signoff/pending``.
+     - The detector runs at a quarter of the former density, and the procedure works with an
+       effective constant. It moves 8% from ss to tt, more than the plan's 0.1 dB, because the
+       slope factor itself moves with process (``doc/failures.md``), so each lot calibrates its
+       own constant (row 28).
      - ``detector_reading``, ``trim_error`` at every corner and sample, and the tcltests with the
        constant off.
    * - 26
@@ -220,3 +219,37 @@ reason for none), and the test or run that covers it.
      - medium
      - The bound is gate-source, gate-drain and drain-source of the trim switches, with swing.
      - ``switch_voltage`` and ``switch_junction``.
+   * - 28
+     - The model's detector and the procedure's constant came from the detector's DC curve, and the
+       transistor detector in a transient read 18 to 25% more, so a tester would stop one to three
+       BIAS codes early; the CI trim rows compared the model's reading with extracted S21 only.
+     - high
+     - The detector's drain is held at RF by a 2 pF MIM and its gate feed is 5 kohm, which takes
+       out the drain's swing and most of the gate's rectified offset. The model's detector is
+       fitted from transient block runs of the drawn detector at two tone levels, and the law
+       constant is calibrated once per lot on one part with a network analyser
+       (``doc/failures.md``, ``doc/detector_law.md``).
+     - ``tester_trim_error`` and ``tester_trim_error_mismatch`` at every corner and sample;
+       ``trim_error``; ``make detector-law``; the calibration tcltests.
+   * - 29
+     - Mref and its replica sit 31 um from M1's centroid, so a threshold gradient moves the mirror
+       ratio, and mismatch samples model none.
+     - medium
+     - Mref has 3 fingers and cannot be split in halves without changing the ratio, so we ran the
+       gradient instead: 1 mV per 100 um moves the ratio by at most 0.70% (slow_cold).
+     - ``make mirror-gradient`` (``doc/mirror_gradient.md``); ``mirror_ratio`` on the extracted
+       core.
+   * - 30
+     - The whole bench's gear steps read the tone 0.3 to 0.5 dB low, leaving the function row 0.10
+       dB of margin at slow_hot.
+     - medium
+     - Trapezoidal steps of 15 ps; halving the step moves the gain by 0.05 dB.
+     - ``function`` and ``function_typ``; ``make whole-step`` (``doc/whole_step.md``).
+   * - 31
+     - An in-situ DC step on the detector's gate calibrates the DC law, which the transistors exceed
+       at this tone, so a trim calibrated that way keeps most of its error.
+     - high
+     - No DC step: the lot's constant comes from the tone itself, read on one part of the lot
+       whose S21 a network analyser measures at the same codes, so the calibration reads the law
+       that the trim uses.
+     - ``tester_trim_error`` at every corner and sample; the calibration tcltests.

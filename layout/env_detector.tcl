@@ -91,7 +91,7 @@ proc gatetap {x y} {
 
 # devices
 # no generator vias: each unit's drains go to one of two metal2 tracks
-set unit [device sg13g2::sg13_lv_nmos w 2.7 l 0.13 nf 8 topc 1 botc 0 guard 0 \
+set unit [device sg13g2::sg13_lv_nmos w 10.8 l 0.13 nf 4 topc 1 botc 0 guard 0 \
     conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 set switch [device sg13g2::sg13_lv_nmos w 4 l 0.13 nf 1 topc 1 botc 0 guard 0]
 set enable [device sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0 guard 0]
@@ -123,26 +123,24 @@ foreach y {12.0 47.25 82.5} {
 # ---------------------------------------------------------------
 # detector and bias diode array
 # ---------------------------------------------------------------
-# Four rows of twelve 8-finger units, d the detector and b its diode,
-# mirrored in each row and swapped between row pairs: both devices share
+# Two rows of twelve 4-finger units, d the detector and b its diode,
+# mirrored in each row and swapped between the rows: both devices share
 # one centroid. A dummy (x) ends every row.
 set rows {
     {x d b b d d b b d d b b d x}
     {x b d d b b d d b b d d b x}
-    {x b d d b b d d b b d d b x}
-    {x d b b d d b b d d b b d x}
 }
-set pitch 4.6
-set xa 103.5
-set y0 41.5
-# row centres; rows 2 and 4 are flipped, so rows share gate tracks and ties
-set rowy [list $y0 [expr {$y0 + 4.9}] [expr {$y0 + 9.0}] [expr {$y0 + 13.9}]]
-set rowflip {0 1 0 1}
+set pitch 2.56
+set xa 102.48
+set y0 45.55
+# row centres; the second row is flipped, so both share the gate track
+set rowy [list $y0 [expr {$y0 + 13.0}]]
+set rowflip {0 1}
 set xlast [expr {$xa + 13 * $pitch}]
 
-# unit geometry, unflipped: strips at -2.04 + 0.51 k, metal1 from -1.375
-# to 1.185, gate bar 1.395 to 1.555
-proc strip {x k} { return [expr {$x - 2.04 + 0.51 * $k}] }
+# unit geometry, unflipped: strips at -1.02 + 0.51 k, metal1 from -5.425
+# to 5.235, gate bar 5.445 to 5.605
+proc strip {x k} { return [expr {$x - 1.02 + 0.51 * $k}] }
 # local y of a row to the cell's y
 proc ly {row y} {
     global rowy rowflip
@@ -156,17 +154,17 @@ proc lrect {row layer x1 y1 x2 y2} {
     rect $layer $x1 [expr {min($a, $b)}] $x2 [expr {max($a, $b)}]
 }
 
-# local tracks: drain 0.15, diode 0.7, gate 2.45; ties -2.3 to -1.8
+# local tracks: drain 0.15, diode 0.7, gate 6.5; ties -6.35 to -5.85
 set drainy 0.15
 set diodey 0.7
-set gatey 2.45
+set gatey 6.5
 set xstrapgate 98.0
 set xstrapdiode 99.2
-set xstrapdrain [expr {$xlast + 4.3}]
-set xtieleft [expr {$xa - 3.19}]
-set xtieright [expr {$xlast + 3.19}]
+set xstrapdrain [expr {$xlast + 3.28}]
+set xtieleft [expr {$xa - 2.17}]
+set xtieright [expr {$xlast + 2.17}]
 
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < 2} {incr row} {
     set roles [lindex $rows $row]
     set orient [expr {[lindex $rowflip $row] ? "v" : ""}]
     set firstdrain 1e9
@@ -178,30 +176,30 @@ for {set row 0} {$row < 4} {incr row} {
         place $unit $x [lindex $rowy $row] $orient
         if {$role eq "x"} {
             # dummy: gate, drains and sources on one metal1 sheet to the tie
-            lrect $row m1 [expr {$x - 2.17}] -1.8 [expr {$x + 2.17}] 1.555
+            lrect $row m1 [expr {$x - 1.15}] -5.85 [expr {$x + 1.15}] 5.605
             continue
         }
         # sources down to the tie
-        for {set k 0} {$k <= 8} {incr k 2} {
+        for {set k 0} {$k <= 4} {incr k 2} {
             set xs [strip $x $k]
-            lrect $row m1 [expr {$xs - 0.13}] -1.8 [expr {$xs + 0.13}] -1.375
+            lrect $row m1 [expr {$xs - 0.13}] -5.85 [expr {$xs + 0.13}] -5.425
         }
         if {$role eq "d"} {
             # drains to the drain track, gate bar up to the gate track
-            for {set k 1} {$k <= 7} {incr k 2} {
+            for {set k 1} {$k <= 3} {incr k 2} {
                 set xs [strip $x $k]
                 cut via1 $xs [ly $row $drainy]
                 if {$xs < $firstdrain} { set firstdrain $xs }
             }
-            lrect $row m1 [expr {$x - 0.15}] 1.395 [expr {$x + 0.15}] 1.9
-            cut via1 $x [ly $row 1.7]
-            lrect $row m2 [expr {$x - 0.15}] 1.55 [expr {$x + 0.15}] [expr {$gatey + 0.15}]
+            lrect $row m1 [expr {$x - 0.15}] 5.445 [expr {$x + 0.15}] 5.95
+            cut via1 $x [ly $row 5.75]
+            lrect $row m2 [expr {$x - 0.15}] 5.6 [expr {$x + 0.15}] [expr {$gatey + 0.15}]
             set lastgate $x
         } else {
             # diode: drains joined to the gate bar on metal1, and to the diode track
-            for {set k 1} {$k <= 7} {incr k 2} {
+            for {set k 1} {$k <= 3} {incr k 2} {
                 set xs [strip $x $k]
-                lrect $row m1 [expr {$xs - 0.13}] 1.15 [expr {$xs + 0.13}] 1.43
+                lrect $row m1 [expr {$xs - 0.13}] 5.2 [expr {$xs + 0.13}] 5.48
                 cut via1 $xs [ly $row $diodey]
                 if {$xs > $lastdiode} { set lastdiode $xs }
             }
@@ -212,7 +210,7 @@ for {set row 0} {$row < 4} {incr row} {
     cut via2 $xstrapdrain [ly $row $drainy]
     htrack m2 [expr {$xstrapdiode - 0.25}] [expr {$lastdiode + 0.15}] [ly $row $diodey]
     cut via2 $xstrapdiode [ly $row $diodey]
-    # gate track, shared by the row pair, west to the gate strap
+    # gate track, shared by the two rows, west to the gate strap
     if {[lindex $rowflip $row]} {
         htrack m2 [expr {$xstrapgate - 0.4}] [expr {max($lastgate, $previousgate) + 0.15}] [ly $row $gatey]
         cut via2 $xstrapgate [ly $row $gatey]
@@ -220,28 +218,26 @@ for {set row 0} {$row < 4} {incr row} {
     set previousgate $lastgate
 }
 
-# substrate ring and the tie between the row pairs
-set ybottomtie [ly 0 -2.05]
-set ymiddletie [ly 1 -2.05]
-set ytoptie [ly 3 -2.05]
-foreach y [list $ybottomtie $ymiddletie $ytoptie] {
-    tap psd psc $xtieleft [expr {$y - 0.25}] [expr {$xtieright}] [expr {$y + 0.25}]
-}
+# substrate ring; the bottom tie runs on east to the drain capacitor's straps
+set ybottomtie [ly 0 -6.1]
+set ytoptie [ly 1 -6.1]
+tap psd psc $xtieleft [expr {$ybottomtie - 0.25}] 161.0 [expr {$ybottomtie + 0.25}]
+tap psd psc $xtieleft [expr {$ytoptie - 0.25}] $xtieright [expr {$ytoptie + 0.25}]
 tap psd psc $xtieleft [expr {$ybottomtie - 0.25}] [expr {$xtieleft + 0.5}] [expr {$ytoptie + 0.25}]
 tap psd psc [expr {$xtieright - 0.5}] [expr {$ybottomtie - 0.25}] $xtieright [expr {$ytoptie + 0.25}]
 
 # straps: gate (wide, metal3) and diode on the west, drain on the east
-set gatebottom [expr {[ly 0 $gatey] - 0.4}]
-set yrbias 60.5
+set ygatecap 48.5
+set gatebottom [expr {min([ly 0 $gatey], $ygatecap) - 0.4}]
+set yrbias 67.7
 rect m3 [expr {$xstrapgate - 0.4}] $gatebottom [expr {$xstrapgate + 0.4}] [expr {$yrbias + 0.25}]
-set ydiodeline 59.5
+set ydiodeline 66.7
 vtrack m3 $xstrapdiode [expr {[ly 0 $diodey] - 0.25}] [expr {$ydiodeline + 0.15}]
 set ydrainstack 39.0
 rect m3 [expr {$xstrapdrain - 0.25}] [expr {$ydrainstack - 0.25}] \
-    [expr {$xstrapdrain + 0.25}] [expr {[ly 3 $drainy] + 0.25}]
+    [expr {$xstrapdrain + 0.25}] [expr {[ly 1 $drainy] + 0.25}]
 
 # gate strap to the coupling capacitor's bottom plates on metal5
-set ygatecap 48.5
 stack $xstrapgate $ygatecap 3 5
 rect m5 96.0 [expr {$ygatecap - 1.0}] [expr {$xstrapgate + 0.41}] [expr {$ygatecap + 1.0}]
 
@@ -253,8 +249,8 @@ set ycdrain 18.85
 place $cdrain $xcdrain $ycdrain
 stack $xstrapdrain $ydrainstack 3 6
 rect m6 [expr {$xstrapdrain - 0.9}] 35.0 [expr {$xstrapdrain + 0.9}] [expr {$ydrainstack + 0.9}]
-# bottom plate up to the ring
-foreach x {140.0 150.0 160.0} {
+# bottom plate up to the bottom tie
+foreach x {144.0 152.0 160.0} {
     rect m5 [expr {$x - 1.0}] 37.0 [expr {$x + 1.0}] [expr {$ybottomtie + 0.41}]
     stack $x $ybottomtie 1 5
 }
@@ -262,7 +258,7 @@ foreach x {140.0 150.0 160.0} {
 # ---------------------------------------------------------------
 # enable switch, east of the drain strap
 # ---------------------------------------------------------------
-set xswitch [expr {$xstrapdrain + 2.2}]
+set xswitch 169.8
 set yswitch 47.5
 place $switch $xswitch $yswitch
 # source from the drain strap
@@ -300,14 +296,14 @@ htrack m3 [expr {$xstrapdiode - 0.15}] [expr {$xrbiasdiode + 0.15}] $ydiodeline
 # ---------------------------------------------------------------
 # bias branch: PMOS turnaround, enable cascode and NB sink
 # ---------------------------------------------------------------
-set yp 67.0
+set yp 74.2
 set xpdiode 104.0
 set xpout 107.0
 place $pmos $xpdiode $yp
 place $pmos $xpout $yp
-rect nwell 101.8 62.6 109.2 69.8
+rect nwell 101.8 69.8 109.2 77.0
 # well tap to VDD, under the pair; sources down to it
-set yntap 63.6
+set yntap 70.8
 tap nsd nsc 102.4 [expr {$yntap - 0.4}] 108.6 [expr {$yntap + 0.4}]
 foreach x [list $xpdiode $xpout] {
     rect m1 [expr {$x + 0.29}] [expr {$yntap + 0.4}] [expr {$x + 0.59}] [expr {$yp - 2.025}]
@@ -355,7 +351,7 @@ set ysinkgate [expr {$ysinkcentre - 0.625}]
 cut via2 $xsink $ysinkgate
 rect m2 [expr {$xsink - 0.1}] [expr {$ysinkcentre - 1.3}] [expr {$xsink + 0.1}] [expr {$ysinkcentre - 0.48}]
 patch m3 $xsink $ysinkgate 0.3 0.5
-set ynb 62.0
+set ynb 69.2
 vtrack m3 $xsink $ynb [expr {$ysinkgate + 0.25}]
 
 # ---------------------------------------------------------------
@@ -364,11 +360,10 @@ vtrack m3 $xsink $ynb [expr {$ysinkgate + 0.25}]
 set xcfilter 157.0
 set ycfilter 75.5
 place $cfilter $xcfilter $ycfilter
-# bottom plate down to the ring
-foreach x {150.0 160.0} {
-    rect m5 [expr {$x - 1.0}] [expr {$ytoptie - 0.41}] [expr {$x + 1.0}] [expr {$ycfilter - 13.0}]
-    stack $x $ytoptie 1 5
-}
+# bottom plate west to the ring's corner
+set xfilterground [expr {$xtieright - 0.25}]
+stack $xfilterground $ytoptie 1 5
+rect m5 [expr {$xfilterground - 1.0}] [expr {$ytoptie - 1.0}] [expr {$xcfilter - 11.5}] [expr {$ytoptie + 1.0}]
 # load resistor on the east edge, VDET end at the bottom
 set xrload [expr {$xvdet + 1.0}]
 set yrloadvdet 58.8

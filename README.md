@@ -2,7 +2,7 @@
 
 snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C. Its codes are static pins driven by the SoC, so the macro holds no logic of its own.
 
-lna_core, trim_bank and bias_dac are drawn in Magic from the kit's device generators and simulated from their extracted layouts; out_buffer and env_detector stay schematic with wire-load estimates. A Verilog-A model (`models/gnss_lna.va`, compiled by OpenVAF) is fitted from block runs at every corner, and the production trim procedure (`trim/trim.tcl`) runs on it at the tester condition; the picked codes are then applied to the extracted blocks. `doc/datasheet.md` gives every figure with its source.
+All five blocks are drawn in Magic from the kit's device generators and simulated from their extracted layouts. A Verilog-A model (`models/gnss_lna.va`, compiled by OpenVAF) is fitted from block runs at every corner, its detector from transient runs of the drawn detector, and the production trim procedure (`trim/trim.tcl`) runs on it at the tester condition with the law constant of the part's lot; the picked codes are then applied to the extracted blocks, and the drawn detector's own transient reading at those codes is held to the gain it infers. `doc/datasheet.md` gives every figure with its source.
 
 The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes are static pins, and the SoC's register file that drives them is not part of it.
 
@@ -35,9 +35,9 @@ The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 o
 
 ## Trim
 
-The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, characterised at tt and 70 C (`make detector-law`, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part. Its tcltests (`tests/trim.test`) offer it synthetic parts; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
+The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, the detector law's, which follows the detector's slope factor and so moves with process. It is calibrated once per lot (`trim::calibrate`): on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0, and the reading there gives the lot's constant, which the procedure then uses for every part of the lot. A constant more than 15% from the characterised tt value fails the lot (`doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part, and the calibration on a missing or garbled reading or S21. Its tcltests (`tests/trim.test`) offer it synthetic parts and calibration readings; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
 
-In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, runs the procedure on it, and judges the extracted blocks at the picked codes at its own corner. `make bias-sweep` (`doc/bias_sweep.md`) records gain against BIAS code at the tester condition at fixed codes (the 14 dB crossing falls at BIAS 3 for ss, tt and ff, with steps of 0.19 to 0.42 dB, and NF at BIAS 0 is 2.45 to 2.53 dB), and `make untrimmed` (`doc/untrimmed.md`) the spread that the trim takes out.
+In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, calibrates its lot, runs the procedure on the model, and judges the extracted blocks at the picked codes at its own corner. A nominal part is its own lot's calibration part, and a mismatch sample is trimmed with the constant of its process's nominal part. The rf bench also drives the drawn detector alone at RFOUT with the tone that the extracted macro gives at the picked codes, through the buffer's fitted output resistance, and holds the gain that its reading infers to extracted S21 (own row tester_trim_error).
 
 ## Results
 
@@ -95,7 +95,7 @@ make signoff     # the layouts, then signoff run on every configuration in signo
 
 Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the trim procedure's tcltests, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
 
-These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence` and `plots` (which also installs matplotlib into the venv).
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv).
 
 ## Layout of the repository
 
@@ -118,11 +118,11 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | Bench | Content |
 |---|---|
 | tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source |
-| rf | model fit and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15 |
+| rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient reading at the picked codes |
 | codes | .sp from 0.1 to 10 GHz at all 128 codes |
 | mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
-| whole | model fit and trim, then a 600 ns transient with the tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on |
-| iip3 | model fit and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
+| whole | model fit, calibration and trim, then a 600 ns trapezoidal transient at 15 ps with the tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on |
+| iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
 
 ## Planted faults
 
@@ -130,4 +130,4 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 |---|---|---|
 | trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
 | lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |
-| env_detector's coupling capacitor typed ten times too small | `tests/faults/detector_coupling.patch` | trim_error in `signoff/gnss_lna.toml` (the detector reads low, so the trim climbs codes or finds none) |
+| env_detector's coupling capacitor drawn and netlisted ten times too small | `tests/faults/detector_coupling.patch` | trim_error in `signoff/gnss_lna.toml` (the lot's constant falls outside its window, so the lot is refused, and the characterised constant then reads the part low) |

@@ -90,7 +90,7 @@ Each of these cost a DRC or LVS run while drawing the three blocks.
 
 ## The detector's law constant spread 8 to 10% over process
 Cause: the trim turns the reading into gain through one constant, and the detector's effective n UT at the tester condition is 8.2% lower at ss than at tt and 2.6% higher at ff. The slope factor itself moves with process, so going deeper into weak inversion (a quarter of the current density) only took the spread from 9.1 to 6.7%. An ss part then reads 0.74 dB high and trims low.
-Fix: none in the detector's physics. The trim error row carries it (0.55 dB at slow_hot), and the detector's current was doubled at the same density, with its load moved from the core's rail to the VDD pin, so that neither the tester's 1 uA on VDET nor the rail's feed drop takes a share of the reading. The reading of a trimmed ss part rose from 0.092 to 0.104.
+Fix: the detector's current was doubled at the same density, with its load moved from the core's rail to the VDD pin, so that neither the tester's 1 uA on VDET nor the rail's feed drop takes a share of the reading. The spread itself is taken out in production: the constant is calibrated once per lot (`trim::calibrate`). The tester runs the CAP step on one part, a network analyser measures that part's S21 at the picked CAP and BIAS 0 at the tester condition, and the reading there gives the lot's constant, which the procedure uses for every part of the lot. A constant more than 15% from the characterised tt value fails the lot. On the drawn detector the lots' constants sit 7.7% below tt at ss and 2.5% above at ff (`doc/detector_law.md`), and the own row tester_trim_error holds the result on transistors.
 
 ## The model's transients stalled or read the detector low
 Cause: the input-referred noise was a voltage source of zero value, and the coils were branches with ddt of their current; OpenVAF makes implicit equations of both, and ngspice stopped with "timestep too small" on them at some codes. With gear steps of 40 ps the model's tanks were also damped enough to read the detector 20% low and to move the CAP pick by one code.
@@ -100,6 +100,14 @@ Fix: the noise rides on a 1 mohm gate resistor, each coil is a gyrator with a ca
 Cause: alterparam and reset rebuild the extracted circuit, 1.7 s each, so the 24 block runs took 55 s.
 Fix: the block runs change codes by altering the code pins' pull resistors, and one fit takes 21 s.
 
-## The detector reads higher in a transient than its DC law says
-Cause: the model's detector law and the procedure's constant come from the detector's DC transfer curve, averaged over a tone's phase. In a transient of the extracted blocks at typ and the tester condition (`doc/rfout_open.md`), the detector reads r = 0.107 for a 28.2 mV tone on RFOUT, where the DC law gives 0.091: 18% more, or 0.7 dB of inferred gain. About a third of it is the DC sweep itself, in which VDET falls as the current rises and drain-induced barrier lowering flattens the curve (holding VDET during the sweep gives 0.096). The rest has not been traced; a likely part is the detector's drain, which the gate's RF reaches through Cgd and which only the enable switch separates from the filtered VDET.
-Fix: not made. It stays in `signoff/pending`; the next steps are a filter capacitor on the detector's drain, the DC sweep with VDET held, and the procedure's constant taken from a transistor transient at tt and 70 C.
+## The detector read higher in a transient than its DC law said
+Cause: the model's detector law and the procedure's constant came from the detector's DC transfer curve, averaged over a tone's phase, while a transient of the detector reads r about 18% higher at typ and the tester condition, so a real tester would have trimmed 0.7 to 1.6 dB low. Scratch runs of the schematic detector alone at tt, 70 C and 1.08 V, driven at RFOUT through 31 ohm, traced three parts. First, the detector is quasi-static at 1.6 GHz: driven with an ideal tone on its gate and a fixed drain, its mean transient current equals the phase average of its DC curve to 0.01%. Second, its drain had no RF ground, so the gate's tone reached it through Cgd and the enable switch, and drain-induced lowering added about 7% to r. Third, the DC sweep let VDET fall as the current rose, which flattens the curve that a filtered drain never sees within a tone's period. A smaller part is a gate offset: the gate rectifies about 20 nA with the tone on, which the 20 kohm gate feed turned into 0.1 mV, 2% of r, settling over about 0.3 us through the coupling MIM.
+Fix: a 2 pF MIM holds the detector's drain at RF, the gate feed is 5 kohm (the offset falls to a quarter and settles in about 0.1 us), and the model's detector is fitted from transient block runs of the drawn detector at two tone levels, never from a DC curve.
+
+## The whole bench read the tone low
+Cause: gear steps of 15 ps damp the tank, and the whole-circuit gain came out 0.4 dB below the trapezoidal one at slow_hot, where the function row had 0.10 dB of margin.
+Fix: trapezoidal steps of 15 ps; halving the step moves the gain by 0.05 dB (`doc/whole_step.md`).
+
+## The drawn buffer took the tank to the edge of the tune row
+Cause: the extracted out_buffer adds 0.3 pF of wiring, most of it on the follower's source, which OUT sees through the follower's gate, and CAP 0 fell to 1.8401 GHz at slow_hot against the 1.84 GHz row.
+Fix: the fixed tank MIM went from 27.2 to 26.7 um (1.11 to 1.07 pF), which puts CAP 0 at 1.855 GHz at slow_hot and CAP 15 at 1.346 GHz at fast_cold.
