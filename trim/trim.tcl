@@ -4,7 +4,7 @@ namespace eval trim {
     # detector law constant (V), characterised at tt and 70 C
     # Production calibrates it once per lot (trim::calibrate); this value only
     # bounds a lot's constant, which may lie within calibration_window of it.
-    variable law_volts 0.04452
+    variable law_volts 0.04474
     variable calibration_window 0.15
 
     # gate isolation, worst corner
