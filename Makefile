@@ -41,13 +41,28 @@ build/layout/%.gds: layout/%.tcl cells/%.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
 
 # every configuration, whole; only SIGNOFF PASS is signed off
+# The blocks' own configurations are short, so they run beside gnss_lna and
+# print after it.
+BLOCKS := $(filter-out signoff/gnss_lna.toml,$(CONFIGS))
+
 signoff: venv layout model
 	@mkdir -p build
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(BLOCKS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	echo "== signoff run signoff/gnss_lna.toml"; \
+	signoff run signoff/gnss_lna.toml | tee build/signoff-gnss_lna.log; \
+	wait; \
+	for config in $(BLOCKS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
-	done
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	for config in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
+	    { echo "$$config: no SIGNOFF PASS or OPEN" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 # records outside CI
 .PHONY: package

@@ -15,8 +15,14 @@ set picked [tester::trim $header $netlist $folder]
 set cap [dict get $picked cap]
 set bias [dict get $picked bias]
 
-# the corner's own model
-lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
+# The corner's own model serves the model rows, which are judged at the
+# corners alone, so a mismatch sample leaves it out.
+set text [read [set channel [open $header]]]
+close $channel
+set sample [regexp -line {^\.lib\s.*_mismatch$} $text]
+if {!$sample} {
+    lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
+}
 
 # rows on the transistors at the picked codes
 set log [tester::judged [file join $root benches rf.sp] $header $netlist $cap $bias]
@@ -26,8 +32,10 @@ if {![regexp -line {^idd_ma = (\S+)$} $log -> idd]} { error "rf: judged.log prin
 set pairs [list [list extracted_low.dat 0 $bias] [list extracted_picked.dat $cap $bias] [list extracted_high.dat 15 $bias]]
 tester::sweeps extracted $header $netlist $folder extracted $pairs
 tester::sweeps extracted [dict get $picked header] $netlist $folder tester [list [list tester_picked.dat $cap $bias]]
-set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] [list model_high.dat 15 $bias]]
-tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
+if {!$sample} {
+    set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] [list model_high.dat 15 $bias]]
+    tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
+}
 
 # figures
 puts "trim_completed = [dict get $picked completed]"
@@ -35,11 +43,13 @@ puts "cap_code = $cap"
 puts "bias_code = $bias"
 puts "idd_ma = $idd"
 set extracted [tester::centre_db extracted_picked.dat]
-set model [tester::centre_db model_picked.dat]
 set tester [tester::centre_db tester_picked.dat]
 set inferred [dict get $picked gain_db]
-puts [format "model_s21_db = %.4f" $model]
-puts [format "model_error_db = %.4f" [expr {abs($model - $extracted)}]]
+if {!$sample} {
+    set model [tester::centre_db model_picked.dat]
+    puts [format "model_s21_db = %.4f" $model]
+    puts [format "model_error_db = %.4f" [expr {abs($model - $extracted)}]]
+}
 puts [format "inferred_gain_db = %.4f" $inferred]
 puts [format "tester_s21_db = %.4f" $tester]
 puts [format "trim_offset_db = %.4f" [expr {$inferred - $tester}]]
@@ -59,7 +69,10 @@ puts [format "tester_reading = %.5f" $r]
 puts [format "tester_inferred_gain_db = %.4f" $transistor]
 puts [format "tester_trim_error_db = %.4f" [expr {abs($transistor - $tester)}]]
 puts [exec python3 [file join $root benches measure.py] rf]
-puts [exec python3 [file join $root benches measure.py] peaks \
-    resonance_low_extracted_ghz=extracted_low.dat resonance_picked_extracted_ghz=extracted_picked.dat \
-    resonance_high_extracted_ghz=extracted_high.dat resonance_low_model_ghz=model_low.dat \
-    resonance_picked_model_ghz=model_picked.dat resonance_high_model_ghz=model_high.dat]
+set peaks [list resonance_low_extracted_ghz=extracted_low.dat resonance_picked_extracted_ghz=extracted_picked.dat \
+    resonance_high_extracted_ghz=extracted_high.dat]
+if {!$sample} {
+    lappend peaks resonance_low_model_ghz=model_low.dat resonance_picked_model_ghz=model_picked.dat \
+        resonance_high_model_ghz=model_high.dat
+}
+puts [exec python3 [file join $root benches measure.py] peaks {*}$peaks]

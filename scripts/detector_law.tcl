@@ -55,7 +55,8 @@ proc record {} {
     foreach step $steps {
         set r [figure $values reading_step_[format %.0f [expr {$step * 1e12}]]]
         set inferred [trim::gain_db $r $constant $fit::tone]
-        set change [expr {$previous eq {} ? "" : [format %+.3f [expr {$inferred - $previous}]]}]
+        set change ""
+        if {$previous ne {}} { set change [format %+.3f [expr {$inferred - $previous}]] }
         lappend step_rows [format "| %.0f | %.5f | %.3f | %s |" [expr {$step * 1e12}] $r $inferred $change]
         set previous $inferred
     }
@@ -63,7 +64,7 @@ proc record {} {
     set handle [open doc/detector_law.md w]
     puts $handle "# Detector law\n"
     puts $handle "The trim turns the detector's reading r into gain through one constant, the amplitude on RFOUT per unit of the Bessel argument that makes I0(a/law) - 1 equal r. The constant follows the detector's slope factor, which moves with process, so production calibrates it once per lot: on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0 at the tester condition (70 C, 1.08 V), and the reading taken there gives the lot's constant. A constant more than [format %.0f [expr {100 * $trim::calibration_window}]]% from the characterised tt value, [format %.4f $constant] V, fails the lot.\n"
-    puts $handle "Written by `make detector-law` (scripts/detector_law.tcl). The first table comes from `signoff sim signoff/gnss_lna.toml rf` at slow_hot, typ and fast_cold, with every block extracted. Each run calibrates its lot on its own nominal part: the CAP step's code is the one of largest extracted S21 at BIAS 0, and the reading is the drawn detector's transient reading with RFOUT driven at the tone that S21 puts there, through the buffer's fitted output resistance. The model, fitted at the tester condition, is then trimmed with the lot's constant, and the last column is the own row tester_trim_error: the gain inferred from the drawn detector's transient reading at the picked codes against extracted S21 there. The error column is what the characterised constant alone would have given a part of that lot.\n"
+    puts $handle "Written by `make detector-law` (scripts/detector_law.tcl). The first table comes from `signoff sim signoff/gnss_lna.toml rf` at slow_hot, typ and fast_cold, with every block extracted. Each run calibrates its lot on its own nominal part: the CAP step runs on the model fitted at the tester condition, extracted S21 is taken at that CAP and BIAS 0, and the reading is the drawn detector's transient reading with RFOUT driven at the tone that S21 puts there, through the buffer's fitted output resistance. The model, fitted at the tester condition, is then trimmed with the lot's constant, and the last column is the own row tester_trim_error: the gain inferred from the drawn detector's transient reading at the picked codes against extracted S21 there. The error column is what the characterised constant alone would have given a part of that lot.\n"
     puts $handle "| Process | Passives | Calibration CAP | Calibration S21 (dB) | Lot constant (V) | Error with the characterised constant (dB) | Picked CAP | Picked BIAS | tester_trim_error (dB) |\n|---|---|---|---|---|---|---|---|---|"
     puts $handle [join $rows \n]
     puts $handle "\nThe reading's time step comes from a command bench of its own on a copy of signoff/gnss_lna.toml at typ's process and passives and the tester condition: the drawn detector alone, driven at RFOUT through $output_ohms ohm into 50 ohm with the tone of a [format %.0f $gain_db] dB part ([format %.1f [expr {$amplitude * 1e3}]] mV), in trapezoidal steps. The benches use 20 ps, where halving the step moves the inferred gain by under 0.05 dB.\n"

@@ -41,48 +41,54 @@ In CI each of the rf, whole and iip3 benches fits the model at the tester condit
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` in one `make test` (SIGNOFF PASS), after the trim, with lna_core, trim_bank and bias_dac extracted (capacitance) and out_buffer and env_detector as schematics. `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
+All figures come from `signoff run signoff/gnss_lna.toml` in one `.ci/run` on a clean clone (SIGNOFF PASS), after the trim, with every block extracted (capacitance). `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| S21 at 1.6 GHz | at least 13 dB | 13.62 dB | slow_hot |
-| NF at 1.6 GHz | at most 3.0 dB | 2.32 dB | slow_hot |
-| NF at BIAS 0 | at most 3.0 dB | 2.45 dB | slow_hot |
-| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.37 dB | fast_cold |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.101 | fast_cold |
-| Gain peak offset from 1.6 GHz | within 3% | -1.00% | slow_hot |
-| Tank resonance at CAP 15 | at most 1.36 GHz | 1.347 GHz | fast_cold |
-| Tank resonance at CAP 0 | at least 1.84 GHz | 1.858 GHz | slow_hot |
-| Whole-circuit gain, transient | at least 13 dB | 13.10 dB (14.75 dB at typ) | slow_hot |
+| S21 at 1.6 GHz | at least 13 dB | 14.22 dB | slow_hot |
+| NF at 1.6 GHz | at most 3.0 dB | 2.12 dB | slow_hot |
+| NF at BIAS 0 | at most 3.0 dB | 2.46 dB | slow_hot |
+| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.50 dB | fast_cold |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.109 | fast_cold |
+| Gain peak offset from 1.6 GHz | within 3% | -1.07% | slow_hot |
+| Tank resonance at CAP 15 | at most 1.36 GHz | 1.346 GHz | fast_cold |
+| Tank resonance at CAP 0 | at least 1.84 GHz | 1.855 GHz | slow_hot |
+| Whole-circuit gain, transient | at least 13 dB | 14.05 dB (15.02 dB at typ) | slow_hot |
 | Supply current at 1.2 V, detector on, the typical part's pick | at most 10 mA | 3.30 mA (CAP 5, BIAS 3) | typ |
-| Model S21 against extracted S21 | at most 0.5 dB | 0.14 dB (0.20 dB over the samples) | typ |
-| S21, NF and peak over ten mismatch samples | as above | 15.06 dB, 1.91 dB, -0.36% | typ |
+| Model S21 against extracted S21 | at most 0.5 dB | 0.16 dB | slow_hot |
+| S21, NF and peak over ten mismatch samples | as above | 15.17 dB, 1.85 dB, -0.47% | typ |
 | Stretch: NF at typ | at most 2.5 dB | 1.83 dB | typ |
-| Stretch: IIP3 on the model | at least -10 dBm | -15.69 dBm, missed | slow_cold |
+| Stretch: IIP3 on the model | at least -10 dBm | -15.64 dBm, missed | slow_cold |
 
 Our own rows, from the same run:
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| trim_completed, the trim on the model finds a BIAS code reaching 14 dB | at least 1 | 1 | every corner and sample |
-| trim_error, gain inferred from the reading against extracted S21 at the tester condition | at most 0.7 dB | 0.56 dB | slow_hot, slow_cold |
-| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.104 | slow_hot |
+| trim_completed, the trim on the model finds a BIAS code reaching 14 dB | at least 1 | 1 | every corner |
+| trim_error, gain inferred from the model's reading with the lot's constant against extracted S21 at the tester condition | at most 0.7 dB | 0.11 dB | slow_hot, slow_cold |
+| tester_trim_error, the same from the drawn detector's transient reading | at most 0.7 dB | 0.006 dB | fast_cold |
+| tester_trim_error_mismatch, the same over ten mismatch samples | at most 0.7 dB | 0.023 dB | typ |
+| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.120 | slow_hot |
 | switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.319 V | fast_cold |
 | switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.40 V | typ |
-| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.101 | fast_cold |
+| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.109 | fast_cold |
 | mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% | typ |
 
-The trim error and the detector reading bind at the slow corners. The detector law's constant is 8% lower at ss than at tt, so an ss part reads 0.74 dB high and trims to 13.6 dB (`doc/failures.md`).
+The lots' constants are 0.04131 V at ss, 0.04474 V at tt and 0.04584 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.023 dB of extracted S21 at every corner and sample.
 
-Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same `make test`, on the extracted layouts:
+Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same run, on the extracted layouts:
 
-| Block | Size (um) | Row | Limit | Over the corners |
+| Block | Area (um2) | Row | Limit | Over the corners |
 |---|---|---|---|---|
-| lna_core | 314 x 284 | mirror ratio with VCAS at 0.85 V | 38.8 to 41.2 | 39.2 to 40.9 |
-| trim_bank | 198 x 100 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.62 to 2.76 |
-| bias_dac | 156 x 121 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
+| lna_core | 89,170 | mirror ratio with VCAS at 0.85 V | 38.8 to 41.2 | 39.2 to 40.9 |
+| trim_bank | 19,750 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.66 to 2.80 |
+| bias_dac | 18,823 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
+| out_buffer | 8,108 | voltage gain into 50 ohm at 1.6 GHz | at least 0.44 | 0.466 to 0.505 |
+| env_detector | 16,462 | reading r of a 27.7 mV tone on IN | 0.095 to 0.25 | 0.118 to 0.205 |
 
-![lna_core](doc/lna_core_layout.png) ![trim_bank](doc/trim_bank_layout.png) ![bias_dac](doc/bias_dac_layout.png)
+A threshold gradient of 1 mV per 100 um along lna_core's rows moves the mirror ratio by at most 0.70% (`make mirror-gradient`, `doc/mirror_gradient.md`), because Mref and its replica sit 31 um from M1's centroid.
+
+![lna_core](doc/lna_core_layout.png) ![trim_bank](doc/trim_bank_layout.png) ![bias_dac](doc/bias_dac_layout.png) ![out_buffer](doc/out_buffer_layout.png) ![env_detector](doc/env_detector_layout.png)
 
 ## Building and testing
 
@@ -95,7 +101,7 @@ make signoff     # the layouts, then signoff run on every configuration in signo
 
 Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the trim procedure's tcltests, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
 
-These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv).
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv). The records of `package`, `bias-sweep`, `crossings`, `s11-bias` and `trim-sequence` were written before out_buffer and env_detector were drawn and before the lot calibration, on schematics of those two blocks and the former 1.11 pF fixed tank MIM, and have not been run again since; each names the netlists it used.
 
 ## Layout of the repository
 

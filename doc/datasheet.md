@@ -23,41 +23,52 @@ RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH indu
 
 ## Production trim
 
-The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is lowest, and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` waits after power-up (10.8 us), steps CAP from 0 to 15 at BIAS 0 with a 0.54 us wait after each step, keeps the code of the largest reading r = (VDET off - VDET on)/(VDD - VDET off), then steps BIAS up from 0 with a 1.9 us wait after each step and keeps the first code whose inferred gain reaches 14 dB. The reading becomes gain through one constant, the detector law characterised at tt and 70 C (0.04765 V, `doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom. RFOUT must be terminated: with RFOUT open the reading infers about 4.2 dB too much gain, and a typical part trims to BIAS 0 at 13.0 dB (`doc/rfout_open.md`). A transient of the whole sequence from power-up on the schematics (`doc/trim_sequence.md`) reads every code within 0.02 to 0.14 dB of its settled reading and picks the same codes; a slow part of the detector's settling, about 300 ns, outlasts the 0.54 us wait after a CAP step.
+The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is lowest, and applies -35 dBm at 1.6 GHz. The reading is r = (VDET off - VDET on)/(VDD - VDET off), tone off against tone on, and it becomes gain through the detector law's constant, which follows the detector's slope factor and moves with process (7 to 8% from ss to tt). Each lot therefore calibrates its own constant on one part. The tester's steps, in order:
 
-In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample, and the picked codes are applied to the extracted blocks at that corner's own supply and temperature.
+| Step | What the tester does | Where |
+|---|---|---|
+| 1 | Once per lot, on one part: power up, run the CAP step below, and with a network analyser measure S21 at 1.6 GHz at the picked CAP and BIAS 0. The lot's constant is the RFOUT amplitude that S21 implies over I0⁻¹(1 + r) of the reading taken there. A constant more than 15% from the characterised 0.04474 V fails the lot. | `trim::calibrate` |
+| 2 | On every part: power up and wait 10.8 us, read VDET with the tone off (the quiescent reading). | `trim::run` |
+| 3 | Step CAP from 0 to 15 at BIAS 0, waiting 0.64 us after each step, read VDET with the tone off and on, and keep the code of the largest r. | `trim::run` |
+| 4 | Step BIAS up from 0, waiting 1.9 us after each step, and keep the first code whose gain, inferred from r with the lot's constant, reaches 14 dB. | `trim::run`, `-law_volts` |
+| 5 | Write the CAP and BIAS codes into the SoC's register file for life. | |
 
-| Corner | Process, passives | Picked CAP | Picked BIAS | Inferred gain (dB) | Extracted S21 at the tester condition (dB) |
-|---|---|---|---|---|---|
-| typ | tt, typical | 5 | 3 | 14.10 | 14.12 |
-| slow_hot, slow_cold | ss, wcs | 4 | 1 | 14.17 | 13.62 |
-| fast_cold | ff, bcs | 6 | 3 | 14.03 | 14.20 |
-| typ, ten mismatch samples | tt, typical | 5 | 2 to 4 | | |
+The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom; the calibration fails on a missing or garbled reading or S21, a reading that shows no tone, and a constant outside its window. RFOUT must be terminated: with RFOUT open the reading infers about 4.2 dB too much gain (`doc/rfout_open.md`).
+
+In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample. Each nominal corner part is its own lot's calibration part, and each mismatch sample is trimmed with the constant of the nominal part of its process, measured at the sample's own CAP. The picked codes are applied to the extracted blocks at that corner's own supply and temperature, and the drawn detector's transient reading at the picked codes is held to extracted S21 (tester_trim_error).
+
+| Corner | Process, passives | Lot constant (V) | Picked CAP | Picked BIAS | Gain inferred on the model (dB) | Gain inferred from the drawn detector (dB) | Extracted S21 at the tester condition (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | tt, typical | 0.04474 | 5 | 3 | 14.01 | 14.08 | 14.09 |
+| slow_hot, slow_cold | ss, wcs | 0.04131 | 4 | 3 | 14.11 | 14.22 | 14.22 |
+| fast_cold | ff, bcs | 0.04584 | 6 | 3 | 14.23 | 14.22 | 14.23 |
+| typ, ten mismatch samples | tt, typical | 0.04474 | 5 | 2 to 4 | | | |
 
 ## Trimmed results
 
-All figures in this section come from the `signoff run signoff/gnss_lna.toml` of one `make test` (SIGNOFF PASS), after the trim above. "Extracted" means lna_core, trim_bank and bias_dac simulated from their extracted layouts (capacitance), with out_buffer and env_detector as schematics with wire-load estimates. "Model" means the Verilog-A model.
+All figures in this section come from the `signoff run signoff/gnss_lna.toml` of one `.ci/run` on a clean clone (SIGNOFF PASS), after the trim above. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 13 | 15.16 | 13.62 | 14.75 | 15.91 | extracted, .sp |
-| NF at 1.6 GHz (dB) | at most 3.0 | 1.83 | 2.32 | 1.69 | 1.52 | extracted, .noise |
-| NF at BIAS 0 (dB) | at most 3.0 | 2.11 | 2.45 | 1.78 | 1.75 | extracted, .noise |
-| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -14.33 | -13.84 | -14.21 | -13.37 | extracted, .sp |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.131 | 1.167 | 1.161 | 1.101 | extracted, .sp |
-| Least mu over all 128 codes | above 1 | 1.131 | 1.167 | 1.161 | 1.101 | extracted, .sp |
-| Gain peak offset from 1.6 GHz (%) | within 3 | -0.34 | -1.00 | -0.97 | +0.95 | extracted, .sp |
-| Whole-circuit gain, transient (dB) | at least 13 | 14.75 | 13.10 | 14.21 | 15.77 | extracted, transient |
-| Supply current at 1.2 V, detector on (mA) | at most 10 at typ | 3.30 | 2.86 | 2.76 | 3.51 | extracted, operating point |
-| Model S21 against extracted S21 (dB) | at most 0.5 | 0.14 | 0.03 | 0.01 | 0.07 | model and extracted |
-| Trim error, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.03 | 0.56 | 0.56 | 0.17 | model and extracted |
-| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.163 | 0.104 | 0.235 | 0.254 | extracted, transient |
+| S21 at 1.6 GHz (dB) | at least 13 | 15.15 | 14.22 | 15.31 | 15.97 | extracted, .sp |
+| NF at 1.6 GHz (dB) | at most 3.0 | 1.83 | 2.12 | 1.55 | 1.53 | extracted, .noise |
+| NF at BIAS 0 (dB) | at most 3.0 | 2.12 | 2.46 | 1.79 | 1.75 | extracted, .noise |
+| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -14.29 | -14.49 | -15.23 | -13.50 | extracted, .sp |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
+| Least mu over all 128 codes | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
+| Gain peak offset from 1.6 GHz (%) | within 3 | -0.46 | -1.07 | -1.01 | +0.83 | extracted, .sp |
+| Whole-circuit gain, transient (dB) | at least 13 | 15.02 | 14.05 | 15.11 | 15.92 | extracted, transient |
+| Supply current, detector on (mA) | at most 10 at typ | 3.30 | 3.06 | 2.96 | 3.51 | extracted, operating point |
+| Model S21 against extracted S21 (dB) | at most 0.5 | 0.14 | 0.16 | 0.13 | 0.09 | model and extracted |
+| Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.07 | 0.11 | 0.11 | 0.00 | model and extracted |
+| Trim error on the drawn detector, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.004 | 0.003 | 0.003 | 0.006 | extracted, transient |
+| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.161 | 0.120 | 0.271 | 0.246 | extracted, transient |
 | Stretch: NF at typ (dB) | at most 2.5 | 1.83 | | | | extracted, .noise |
-| Stretch: IIP3 (dBm) | at least -10 | -14.66 | -14.35 | -15.69 | -15.07 | model two-tone, cubic from schematic compression |
+| Stretch: IIP3 (dBm) | at least -10 | -13.95 | -14.23 | -15.64 | -14.10 | model two-tone, cubic from schematic compression |
 
-Over ten fixed-seed mismatch samples at typ, S21 is 15.06 to 15.49 dB, NF 1.77 to 1.91 dB, the gain peak -0.36 to -0.25%, the model error at most 0.20 dB and the trim error at most 0.14 dB. The tank reaches 1.347 GHz at CAP 15 (fast_cold) and 1.858 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
+Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.15 dB and on the drawn detector at most 0.023 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
 
-The whole-circuit gain comes from a gear transient of the extracted blocks and reads 0.5 dB below the AC S21 at slow_hot with the same codes. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing. On the schematic the cubic term alone gives -12.8 to -14.7 dBm, and the model's two-tone is 0.3 to 0.9 dB lower because the model's gain, fitted on the extracted blocks, is higher than the schematic's.
+The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. Halving the step raises it by about 0.05 dB at slow_hot (`doc/whole_step.md`), so the figures above are that much low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
 
 ## Untrimmed spread
 
@@ -65,27 +76,25 @@ With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, ext
 
 ## Model
 
-`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, and the detector as the weak-inversion law on RFOUT, I = I_q exp(v/law), whose mean is I_q I0(a/law) for a tone of amplitude a. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code. Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output, the noise at every BIAS code, and the detector's DC transfer curve averaged over a tone's phase.
+`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, and the detector on RFOUT. The detector follows the EKV interpolation I = I_q F(x0 + v/law)/F(x0), with F(x) = ln²(1 + e^(x/2)), which is e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there and less where the bias point x0 nears moderate inversion. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code.
+
+Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output, the noise at every BIAS code, S21 at BIAS 0 and the tank code nearest 1.6 GHz, and the drawn detector's reading in a trapezoidal transient at 20 ps steps. That transient drives the detector alone at RFOUT, through the buffer's fitted output resistance into 50 ohm, first with the tone that S21 puts on RFOUT and then 3 dB above it, and the two readings fix law and x0. At the tester condition they come out as law 37.0 mV and x0 -4.2 at ss, 38.9 mV and -3.3 at tt, and 39.1 mV and -2.9 at ff. Only the trim reads the detector, so the fit for a corner's own rows leaves these runs out.
 
 | Gain peak (GHz), model against extracted | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| CAP 0 | 1.908 / 1.915 | 1.851 / 1.855 | 1.853 / 1.857 | 1.970 / 1.978 |
-| Picked code | 1.596 / 1.595 | 1.586 / 1.584 | 1.587 / 1.584 | 1.616 / 1.615 |
-| CAP 15 | 1.284 / 1.281 | 1.231 / 1.228 | 1.231 / 1.227 | 1.345 / 1.341 |
-
-The detector law's constant is 0.04375 V at ss, 0.04765 V at tt and 0.04888 V at ff at the tester condition, so the one constant reads an ss part 0.74 dB high and an ff part 0.22 dB low. That spread is most of the trim error above.
-
-The law comes from the detector's DC transfer curve. A transient of the extracted blocks at typ and the tester condition (`doc/rfout_open.md`) reads r = 0.107 for the tone that the DC law reads as 0.091, so on a real tester a part would trim about 0.7 dB lower than the model's trim shows. This is open in `signoff/pending` and in `doc/failures.md`.
+| CAP 0 | 1.905 / 1.911 | 1.849 / 1.854 | 1.852 / 1.856 | 1.967 / 1.974 |
+| Picked code | 1.594 / 1.593 | 1.585 / 1.583 | 1.586 / 1.584 | 1.614 / 1.613 |
+| CAP 15 | 1.283 / 1.280 | 1.230 / 1.226 | 1.230 / 1.226 | 1.343 / 1.340 |
 
 ## Curves
 
-These plots come from `make plots`, which runs the rf bench once at each corner through `signoff sim` and draws from its run folders: S21 and S11 (extracted, at the picked codes), NF against frequency (extracted), the tank's resonance against CAP code (from the model fit's tank capacitance, fitted on the extracted bank), the detector's reading against gain at the tester condition for ss, tt and ff (extracted DC transfer, quasi-static) with the procedure's law, and the supply current against BIAS code (extracted, operating point, at each corner's own supply).
+These plots come from `make plots`, which runs the rf bench once at each corner through `signoff sim` and draws from its run folders: S21 and S11 (extracted, at the picked codes), NF against frequency (extracted), the tank's resonance against CAP code (from the model fit's tank capacitance, fitted on the extracted bank), the detector's reading against gain at the tester condition for ss, tt and ff (the model's law fitted from the drawn detector's transient runs) with the procedure's law at the characterised constant, and the supply current against BIAS code (extracted, operating point, at each corner's own supply).
 
 ![S-parameters](s_parameters.png) ![Noise figure](noise_figure.png) ![Tank](tank.png)
 
 ![Detector](detector.png) ![Supply current](supply.png)
 
-![lna_core](lna_core_layout.png) ![trim_bank](trim_bank_layout.png) ![bias_dac](bias_dac_layout.png)
+![lna_core](lna_core_layout.png) ![trim_bank](trim_bank_layout.png) ![bias_dac](bias_dac_layout.png) ![out_buffer](out_buffer_layout.png) ![env_detector](env_detector_layout.png)
 
 ## Run time
 

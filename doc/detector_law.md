@@ -1,11 +1,20 @@
 # Detector law
 
-Written by `make detector-law` (scripts/detector_law.tcl) from `signoff sim signoff/gnss_lna.toml rf` at the slow_hot, typ and fast_cold corners. Each run fits the model at the tester condition (70 C, 1.08 V) for its process and passives, with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, and prints law_volts. That is the RFOUT amplitude per unit of the Bessel argument that makes I0(a/law_volts) - 1 equal the reading at the 14 dB target, where the reading divides by the tester's supply. The reading comes from the detector's DC transfer curve, averaged over one period of the tone (the detector's drain is filtered, so its mean current is the mean of its quasi-static current).
+The trim turns the detector's reading r into gain through one constant, the amplitude on RFOUT per unit of the Bessel argument that makes I0(a/law) - 1 equal r. The constant follows the detector's slope factor, which moves with process, so production calibrates it once per lot: on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0 at the tester condition (70 C, 1.08 V), and the reading taken there gives the lot's constant. A constant more than 15% from the characterised tt value, 0.0447 V, fails the lot.
 
-The trim procedure uses one constant, the tt value, 0.0476 V. A process whose own constant differs reads its gain wrong by the amount in the last column, which the trim error row carries.
+Written by `make detector-law` (scripts/detector_law.tcl). The first table comes from `signoff sim signoff/gnss_lna.toml rf` at slow_hot, typ and fast_cold, with every block extracted. Each run calibrates its lot on its own nominal part: the CAP step's code is the one of largest extracted S21 at BIAS 0, and the reading is the drawn detector's transient reading with RFOUT driven at the tone that S21 puts there, through the buffer's fitted output resistance. The model, fitted at the tester condition, is then trimmed with the lot's constant, and the last column is the own row tester_trim_error: the gain inferred from the drawn detector's transient reading at the picked codes against extracted S21 there. The error column is what the characterised constant alone would have given a part of that lot.
 
-| Process | Passives | law_volts (V) | Inferred gain error (dB) |
+| Process | Passives | Calibration CAP | Calibration S21 (dB) | Lot constant (V) | Error with the characterised constant (dB) | Picked CAP | Picked BIAS | tester_trim_error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss | wcs | 4 | 13.15 | 0.04131 | +0.69 | 4 | 3 | 0.003 |
+| tt | typ | 5 | 12.99 | 0.04474 | -0.00 | 5 | 3 | 0.004 |
+| ff | bcs | 6 | 13.16 | 0.04584 | -0.21 | 6 | 3 | 0.006 |
+
+The reading's time step comes from a command bench of its own on a copy of signoff/gnss_lna.toml at typ's process and passives and the tester condition: the drawn detector alone, driven at RFOUT through 31 ohm into 50 ohm with the tone of a 14 dB part (28.2 mV), in trapezoidal steps. The benches use 20 ps, where halving the step moves the inferred gain by under 0.05 dB.
+
+| Step (ps) | r | Inferred gain, characterised constant (dB) | Change from the step before (dB) |
 |---|---|---|---|
-| ss | wcs | 0.04375 | +0.74 |
-| tt | typ | 0.04765 | +0.00 |
-| ff | bcs | 0.04888 | -0.22 |
+| 40 | 0.09935 | 13.901 |  |
+| 20 | 0.10159 | 13.995 | 0.095 |
+| 10 | 0.10207 | 14.015 | 0.02 |
+| 5 | 0.10170 | 14.000 | -0.015 |
