@@ -35,7 +35,7 @@ lappend rows "| typ, 10 mismatch samples | [join $values { | }] |"
 
 set handle [open doc/untrimmed.md w]
 puts $handle "# Untrimmed spread\n"
-puts $handle "Written by `make untrimmed` (scripts/untrimmed.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics. Every run holds CAP 4 and BIAS 4, near the typical part's trimmed codes, at each corner's own supply and temperature, so the table shows the spread that the trim takes out. The mismatch row draws ten fixed seeds at typ.\n"
+puts $handle "Written by `make untrimmed` (scripts/untrimmed.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with every block extracted. Every run holds CAP 4 and BIAS 4, near the typical part's trimmed codes, at each corner's own supply and temperature, so the table shows the spread that the trim takes out. The mismatch row draws ten fixed seeds at typ.\n"
 puts $handle "| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least mu | Peak offset (%) |\n|---|---|---|---|---|---|"
 puts $handle [join $rows \n]
 close $handle

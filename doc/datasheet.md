@@ -72,7 +72,7 @@ The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. Halvin
 
 ## Untrimmed spread
 
-With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, extracted), S21 spans 12.86 to 15.59 dB (fast_cold misses 13 dB), the gain peak -0.9 to +6.9% (fast_cold misses the 3% window), and worst S11 -9.8 to -15.8 dB. Ten mismatch samples at typ move S21 by 0.84 dB and the gain peak by 0.15%. The trim takes out the tank's 7.8% spread from ss with wcs MIM to ff with bcs MIM, which no single code can cover.
+With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, extracted), S21 spans 12.93 to 15.55 dB (fast_cold misses 13 dB), the gain peak -1.06 to +6.72% (fast_cold misses the 3% window), and worst S11 -9.9 to -15.8 dB. Ten mismatch samples at typ move S21 by 0.66 dB and the gain peak by 0.14%. The trim takes out the tank's spread from ss with wcs MIM to ff with bcs MIM, which no single code can cover.
 
 ## Model
 

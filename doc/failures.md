@@ -111,3 +111,7 @@ Fix: trapezoidal steps of 15 ps; halving the step moves the gain by 0.05 dB (`do
 ## The drawn buffer took the tank to the edge of the tune row
 Cause: the extracted out_buffer adds 0.3 pF of wiring, most of it on the follower's source, which OUT sees through the follower's gate, and CAP 0 fell to 1.8401 GHz at slow_hot against the 1.84 GHz row.
 Fix: the fixed tank MIM went from 27.2 to 26.7 um (1.11 to 1.07 pF), which puts CAP 0 at 1.855 GHz at slow_hot and CAP 15 at 1.346 GHz at fast_cold.
+
+## The drawn detector made every transient slow
+Cause: extraction splits a transistor into its fingers, and the detector and its diode at 192 fingers of 2.7 um each came out as 459 devices. A detector block run took about 100 s, the rf bench 7 to 10 minutes a corner, and CI went past its 30 minutes.
+Fix: both devices are 48 fingers of 10.8 um, at the same W/L, which extracts as 123 devices. The reading rose by 3% at every corner, which the lot calibration takes up.
