@@ -2,7 +2,7 @@
 
 The trim turns the detector's reading r into gain through one constant, the amplitude on RFOUT per unit of the Bessel argument that makes I0(a/law) - 1 equal r. The constant follows the detector's slope factor, which moves with process, so production calibrates it once per lot: on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0 at the tester condition (70 C, 1.08 V), and the reading taken there gives the lot's constant. A constant more than 15% from the characterised tt value, 0.0447 V, fails the lot.
 
-Written by `make detector-law` (scripts/detector_law.tcl). The first table comes from `signoff sim signoff/gnss_lna.toml rf` at slow_hot, typ and fast_cold, with every block extracted. Each run calibrates its lot on its own nominal part: the CAP step's code is the one of largest extracted S21 at BIAS 0, and the reading is the drawn detector's transient reading with RFOUT driven at the tone that S21 puts there, through the buffer's fitted output resistance. The model, fitted at the tester condition, is then trimmed with the lot's constant, and the last column is the own row tester_trim_error: the gain inferred from the drawn detector's transient reading at the picked codes against extracted S21 there. The error column is what the characterised constant alone would have given a part of that lot.
+Written by `make detector-law` (scripts/detector_law.tcl). The first table comes from `signoff sim signoff/gnss_lna.toml rf` at slow_hot, typ and fast_cold, with every block extracted. Each run calibrates its lot on its own nominal part: the CAP step runs on the model fitted at the tester condition, extracted S21 is taken at that CAP and BIAS 0, and the reading is the drawn detector's transient reading with RFOUT driven at the tone that S21 puts there, through the buffer's fitted output resistance. The model, fitted at the tester condition, is then trimmed with the lot's constant, and the last column is the own row tester_trim_error: the gain inferred from the drawn detector's transient reading at the picked codes against extracted S21 there. The error column is what the characterised constant alone would have given a part of that lot.
 
 | Process | Passives | Calibration CAP | Calibration S21 (dB) | Lot constant (V) | Error with the characterised constant (dB) | Picked CAP | Picked BIAS | tester_trim_error (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -15,6 +15,6 @@ The reading's time step comes from a command bench of its own on a copy of signo
 | Step (ps) | r | Inferred gain, characterised constant (dB) | Change from the step before (dB) |
 |---|---|---|---|
 | 40 | 0.09935 | 13.901 |  |
-| 20 | 0.10159 | 13.995 | 0.095 |
-| 10 | 0.10207 | 14.015 | 0.02 |
+| 20 | 0.10159 | 13.995 | +0.095 |
+| 10 | 0.10207 | 14.015 | +0.020 |
 | 5 | 0.10170 | 14.000 | -0.015 |
