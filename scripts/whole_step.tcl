@@ -3,7 +3,8 @@ source [file join [file dirname [info script]] sweep.tcl]
 
 set name whole_step
 set corner slow_hot
-set steps {7.5 3.75}
+# 3.75 ps runs past the 30 minutes that signoff sim allows a bench
+set steps {7.5}
 set folder build/review/$name
 file mkdir $folder
 
@@ -52,14 +53,17 @@ foreach {step pipe} $pipes {
 set rows {}
 set previous {}
 foreach {step gain} $gains {
-    set change [expr {$previous eq {} ? "" : [format %+.3f [expr {$gain - $previous}]]}]
+    set change {}
+    if {$previous ne {}} {
+        set change [format %+.3f [expr {$gain - $previous}]]
+    }
     lappend rows [format "| %s | %.3f | %s |" $step $gain $change]
     set previous $gain
 }
 set handle [open doc/$name.md w]
 puts $handle "# Time step of the whole bench\n"
 puts $handle "The whole bench runs every block as extracted transistors in a 600 ns trapezoidal transient and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
-puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration.\n"
+puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration. A run at 3.75 ps exceeds the 30 minutes that `signoff sim` allows a bench and is not recorded.\n"
 puts $handle "| Step (ps) | Gain (dB) | Change from the step before (dB) |\n|---|---|---|"
 puts $handle [join $rows \n]
 close $handle

@@ -106,7 +106,7 @@ Fix: a 2 pF MIM holds the detector's drain at RF, the gate feed is 5 kohm (the o
 
 ## The whole bench read the tone low
 Cause: gear steps of 15 ps damp the tank, and the whole-circuit gain came out 0.4 dB below the trapezoidal one at slow_hot, where the function row had 0.10 dB of margin.
-Fix: trapezoidal steps of 15 ps; halving the step moves the gain by 0.05 dB (`doc/whole_step.md`).
+Fix: trapezoidal steps of 15 ps. Halving the step raises the gain by 0.055 dB at slow_hot, which we state as the step error beside the figure; a run at 3.75 ps exceeds the time that `signoff sim` allows a bench (`doc/whole_step.md`).
 
 ## The drawn buffer took the tank to the edge of the tune row
 Cause: the extracted out_buffer adds 0.3 pF of wiring, most of it on the follower's source, which OUT sees through the follower's gate, and CAP 0 fell to 1.8401 GHz at slow_hot against the 1.84 GHz row.
