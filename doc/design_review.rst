@@ -113,8 +113,8 @@ reason for none), and the test or run that covers it.
      - The run-time table summed wrongly and left out the faults and fits.
      - medium
      - The table is redone; each bench's time is recorded in the datasheet.
-     - The datasheet's run-time table, from a ``.ci/run`` on a clean clone (19.8 minutes, 96 CPU
-       minutes on 8 cores).
+     - The datasheet's run-time table, from a ``.ci/run`` on a clean clone (29.4 minutes on 8
+       cores).
    * - 13
      - The noise table was at typ, while nf_lowest_bias at slow_hot and BIAS 0 binds.
      - low

@@ -98,13 +98,14 @@ These plots come from `make plots`, which runs the rf bench once at each corner 
 
 ## Run time
 
-Seconds of wall-clock time per corner in a `.ci/run` on a clean clone with an empty HOME, with up to eight runs at once on 8 cores. Its figures equal those above. The whole run took 19.8 minutes (96 CPU minutes), of which the gnss_lna spec check took 15.6 minutes and its two planted faults 2.9 minutes.
+Seconds of wall-clock time per corner in a `.ci/run` on a clean clone with an empty HOME, with up to eight runs at once on 8 cores, read from the first and last files that each run wrote. Its figures equal those above. The whole run took 29.4 minutes, of which the gnss_lna spec check took 22.6 minutes and its two planted faults 6.1 minutes; the five block configurations ran beside it, the longest (env_detector) for about 2.5 minutes. The gnss_lna benches ran for 137 minutes summed over their runs.
 
 | Bench | Content | Seconds per corner |
 |---|---|---|
-| rf | model fit and trim at the tester condition, model fit at the corner, .sp and .noise at the picked codes, gain peaks at CAP 0, picked and 15 | 59 to 217 |
-| whole | model fit and trim, then a 600 ns transient of every block as transistors | 600 to 839 |
-| iip3 | model fit and trim, model fit at the corner, four 160 ns schematic compression runs, a 300 ns model two-tone | 140 to 297 |
-| codes | .sp from 0.1 to 10 GHz at all 128 codes | 92 to 310 |
-| mirror | operating points at every BIAS code at 1.08 and 1.32 V | 18 to 28 |
-| tune | AC at CAP 0 and CAP 15 | 6 to 10 |
+| rf | model fit and trim at the tester condition, the lot's calibration and the drawn detector's transient readings, model fit at the corner, .sp and .noise at the picked codes, gain peaks at CAP 0, picked and 15 | 167 to 362 |
+| rf, mismatch samples | the same without the model fit at the corner | 123 to 194 |
+| whole | model fit and trim, then a 600 ns transient of every block as transistors | 755 to 805 |
+| iip3 | model fit and trim, model fit at the corner, four 160 ns schematic compression runs, a 300 ns model two-tone | 173 to 357 |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes | 121 to 522 |
+| mirror | operating points at every BIAS code at 1.08 and 1.32 V | 16 to 30 |
+| tune | AC at CAP 0 and CAP 15 | 13 to 34 |
