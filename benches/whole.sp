@@ -5,7 +5,7 @@ GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
 * -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude
 .param tone=11.247m tone_on=100n stop=600n
 * Trapezoidal: gear at this step damped the tank and read the tone 0.4 dB low.
-* Halving the step to 7.5 ps raises the gain by 0.055 dB at slow_hot (doc/whole_step.md).
+* 15 ps reads 0.07 dB below 3.75 ps at slow_hot, where halving moves it 0.018 dB (doc/whole_step.md).
 .option method=trap reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}

@@ -243,8 +243,8 @@ reason for none), and the test or run that covers it.
      - The whole bench's gear steps read the tone 0.3 to 0.5 dB low, leaving the function row 0.10
        dB of margin at slow_hot.
      - medium
-     - Trapezoidal steps of 15 ps; halving the step raises the gain by 0.055 dB at slow_hot, the
-       step error stated beside the figure.
+     - Trapezoidal steps of 15 ps, 0.07 dB below the converged gain at slow_hot (3.75 ps, where
+       halving moves it 0.018 dB), the step error stated beside the figure.
      - ``function`` and ``function_typ``; ``make whole-step`` (``doc/whole_step.md``).
    * - 31
      - An in-situ DC step on the detector's gate calibrates the DC law, which the transistors exceed

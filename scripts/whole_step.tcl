@@ -3,8 +3,7 @@ source [file join [file dirname [info script]] sweep.tcl]
 
 set name whole_step
 set corner slow_hot
-# 3.75 ps runs past the 30 minutes that signoff sim allows a bench
-set steps {7.5}
+set steps {7.5 3.75}
 set folder build/review/$name
 file mkdir $folder
 
@@ -31,6 +30,8 @@ foreach step $steps {
     close $channel
     append configuration "\n\[\[bench\]\]\nname = \"step_$label\"\ndeck = \"$folder/whole_$label.sp\"\n"
     append configuration "post = \"python3 benches/measure.py whole 11.247e-3 100e-9 600e-9\"\n"
+    # 3.75 ps runs past the default 30 minutes of a bench
+    append configuration "minutes = 120\n"
 }
 set channel [open $folder/steps.toml w]
 puts -nonewline $channel $configuration
@@ -63,7 +64,7 @@ foreach {step gain} $gains {
 set handle [open doc/$name.md w]
 puts $handle "# Time step of the whole bench\n"
 puts $handle "The whole bench runs every block as extracted transistors in a 600 ns trapezoidal transient and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
-puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration. A run at 3.75 ps exceeds the 30 minutes that `signoff sim` allows a bench and is not recorded.\n"
+puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration.\n"
 puts $handle "| Step (ps) | Gain (dB) | Change from the step before (dB) |\n|---|---|---|"
 puts $handle [join $rows \n]
 close $handle

@@ -68,7 +68,7 @@ All figures in this section come from the `signoff run signoff/gnss_lna.toml` of
 
 Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.15 dB and on the drawn detector at most 0.023 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
 
-The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. Halving the step to 7.5 ps raises it by 0.055 dB at slow_hot, from 14.052 to 14.107 dB (`make whole-step`, `doc/whole_step.md`), so the figures above are about that much low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
+The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. At slow_hot, 7.5 ps gives 14.107 dB and 3.75 ps 14.125 dB against 14.052 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
 
 ## Untrimmed spread
 

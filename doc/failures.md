@@ -106,7 +106,7 @@ Fix: a 2 pF MIM holds the detector's drain at RF, the gate feed is 5 kohm (the o
 
 ## The whole bench read the tone low
 Cause: gear steps of 15 ps damp the tank, and the whole-circuit gain came out 0.4 dB below the trapezoidal one at slow_hot, where the function row had 0.10 dB of margin.
-Fix: trapezoidal steps of 15 ps. Halving the step raises the gain by 0.055 dB at slow_hot, which we state as the step error beside the figure; a run at 3.75 ps exceeds the time that `signoff sim` allows a bench (`doc/whole_step.md`).
+Fix: trapezoidal steps of 15 ps, with the step error stated beside the figure. At slow_hot 7.5 ps raises the gain by 0.055 dB and 3.75 ps by 0.018 dB more, so 15 ps reads 0.07 dB low (`doc/whole_step.md`); 7.5 ps in CI would double the whole bench's time.
 
 ## The drawn buffer took the tank to the edge of the tune row
 Cause: the extracted out_buffer adds 0.3 pF of wiring, most of it on the follower's source, which OUT sees through the follower's gate, and CAP 0 fell to 1.8401 GHz at slow_hot against the 1.84 GHz row.
