@@ -36,7 +36,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 rules: venv layout
 	$(PYTHON) scripts/rules.py $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl cells/%.sp
+build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.sp
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
 

@@ -2,81 +2,14 @@
 # Run from the repository root (see the Makefile). Units are microns;
 # device origins are their centres.
 
+# a path from the root: Magic reads this script on stdin, so info script is empty
+source layout/draw.tcl
+
 random seed 1
 drc off
 snap internal
 cellname rename (UNNAMED) bias_dac
 load bias_dac
-
-proc num {v} { return [format %.3f $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
-    paint $layer
-}
-
-# square cut of 0.2 at a centre (via1 to via4)
-proc cut {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# rectangle about a centre
-proc patch {layer x y w h} {
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
-
-# horizontal track, width 0.3
-proc htrack {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
-# vertical strap, width 0.3
-proc vtrack {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
-
-# via stack between two metal levels (1 to 6), pads on the levels between
-proc stack {x y from to} {
-    set names {- m1 m2 m3 m4 m5 m6}
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 5} {
-            patch m5 $x $y 0.82 0.82
-            patch via5 $x $y 0.62 0.62
-            patch m6 $x $y 1.8 1.8
-        } else {
-            patch [lindex $names $level] $x $y 0.5 0.5
-            cut via$level $x $y
-            patch [lindex $names [expr {$level + 1}]] $x $y 0.5 0.5
-        }
-    }
-}
-
-# substrate or well tap strip: diffusion, contacts and metal1
-proc tap {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# one device definition from a kit generator
-proc device {generator args} {
-    box values 0 0 0 0
-    magic::gencell $generator scratch {*}$args
-    set name [instance list celldef scratch]
-    select cell scratch
-    delete
-    return $name
-}
-
-proc place {name x y {orient ""}} {
-    box position [num $x]um [num $y]um
-    if {$orient eq ""} {
-        return [getcell $name child 0 0]
-    }
-    return [getcell $name $orient child 0 0]
-}
-
-proc port_label {name layer x y} {
-    patch $layer $x $y 0.3 0.3
-    box values [num [expr {$x - 0.1}]]um [num [expr {$y - 0.1}]]um [num [expr {$x + 0.1}]]um [num [expr {$y + 0.1}]]um
-    label $name c $layer
-    port make
-}
 
 # devices
 set lower [device sg13g2::sg13_lv_nmos w 2 l 2 nf 1 topc 0 botc 1]
@@ -233,7 +166,7 @@ for {set s 0} {$s <= $topfingers} {incr s} {
 # VCAS: top gates and drains
 rect m1 [expr {$xstack - $tophalf}] [expr {$ytop + 0.195}] [expr {$xstack + $tophalf}] [expr {$ytop + 0.8}]
 set yvcas [expr {$ytop + 0.55}]
-stack $xstack $yvcas 1 6
+pad_stack $xstack $yvcas 1 6
 
 # NB diode: source down to the ring, drain joined to the gate
 set xnb 110.5
@@ -407,23 +340,23 @@ place $cap62 112.0 $yc62
 # bottom plates up to the ring
 foreach x {0.0 29.0 40.0 70.0 85.0 120.0} {
     rect m5 [expr {$x - 1.0}] -16.5 [expr {$x + 1.0}] -2.5
-    stack $x -3.0 1 5
+    pad_stack $x -3.0 1 5
 }
 # REF top plate from the REF track
-stack 20.0 $y_ref 3 6
+pad_stack 20.0 $y_ref 3 6
 rect m6 19.0 -17.0 21.0 [expr {$y_ref + 0.9}]
 # VCAS top plate from the stack, and from the string's end below the
 # VDD strap, up the left edge and under the small capacitors
 rect m6 [expr {$xstack - 1.0}] -17.0 [expr {$xstack + 1.0}] [expr {$yvcas + 0.9}]
 set xvcasstack [expr {$xleft - 1.5}]
-stack $xvcasstack $yvcasend 2 6
+pad_stack $xvcasstack $yvcasend 2 6
 rect m3 $xvcasstack [expr {$yvcasend - 0.15}] $xleft [expr {$yvcasend + 0.15}]
 rect m6 [expr {$xvcasstack - 1.0}] [expr {$yvcasend - 0.9}] [expr {$xvcasstack + 1.0}] -75.0
 rect m6 [expr {$xvcasstack - 1.0}] -77.0 90.0 -75.0
 # NB: filter resistor end to its capacitor on metal4
 cut via3 $xrnb $ynbend
 htrack m4 60.0 [expr {$xrnb + 0.25}] $ynbend
-stack 60.0 $ynbend 4 6
+pad_stack 60.0 $ynbend 4 6
 rect m6 59.0 -17.0 61.0 [expr {$ynbend + 0.9}]
 
 # ---------------------------------------------------------------
@@ -443,18 +376,5 @@ port_label VSS m1 -4.0 10.0
 select top cell
 gds write build/layout/bias_dac.gds
 
-# Magic leaves EXTBlock (111/0) out of rppd cells; the kit draws it over
-# the resistor's pSD, so KLayout copies that layer.
-set script [open build/layout/bias_dac_extblock.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.read(gds)
-psd = layout.layer(14, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(extblock).insert(cell.shapes(psd))
-layout.write(gds)}
-close $script
-exec klayout -b -r build/layout/bias_dac_extblock.py -rd gds=build/layout/bias_dac.gds >@ stdout 2>@ stderr
+extblock_over_psd bias_dac
 quit -noprompt

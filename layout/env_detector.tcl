@@ -2,83 +2,14 @@
 # Run from the repository root (see the Makefile). Units are microns;
 # device origins are their centres.
 
+# a path from the root: Magic reads this script on stdin, so info script is empty
+source layout/draw.tcl
+
 random seed 1
 drc off
 snap internal
 cellname rename (UNNAMED) env_detector
 load env_detector
-
-proc num {v} { return [format %.3f $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
-    paint $layer
-}
-
-# square cut of 0.2 at a centre (via1 to via4)
-proc cut {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# rectangle about a centre
-proc patch {layer x y w h} {
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
-
-# horizontal track, width 0.3
-proc htrack {layer x1 x2 y} { rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
-# vertical strap, width 0.3
-proc vtrack {layer x y1 y2} { rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
-
-# via stack between two metal levels (1 to 6), pads on the levels between
-proc stack {x y from to} {
-    set names {- m1 m2 m3 m4 m5 m6}
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 5} {
-            patch m5 $x $y 0.82 0.82
-            patch via5 $x $y 0.62 0.62
-            patch m6 $x $y 1.8 1.8
-        } else {
-            patch [lindex $names $level] $x $y 0.5 0.5
-            cut via$level $x $y
-            patch [lindex $names [expr {$level + 1}]] $x $y 0.5 0.5
-        }
-    }
-}
-
-# substrate or well tap strip: diffusion, contacts and metal1
-proc tap {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# one device definition from a kit generator
-proc device {generator args} {
-    box values 0 0 0 0
-    magic::gencell $generator scratch {*}$args
-    set name [instance list celldef scratch]
-    select cell scratch
-    delete
-    return $name
-}
-
-proc place {name x y {orient ""}} {
-    box position [num $x]um [num $y]um
-    if {$orient eq ""} {
-        return [getcell $name child 0 0]
-    }
-    return [getcell $name $orient child 0 0]
-}
-
-# label on metal already drawn
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 # from a single-finger gate pad up to metal4; a metal2 pad there would
 # crowd the device's own strips, so the gate pad is lengthened instead (M2.d)
@@ -238,7 +169,7 @@ rect m3 [expr {$xstrapdrain - 0.25}] [expr {$ydrainstack - 0.25}] \
     [expr {$xstrapdrain + 0.25}] [expr {[ly 1 $drainy] + 0.25}]
 
 # gate strap to the coupling capacitor's bottom plates on metal5
-stack $xstrapgate $ygatecap 3 5
+pad_stack $xstrapgate $ygatecap 3 5
 rect m5 96.0 [expr {$ygatecap - 1.0}] [expr {$xstrapgate + 0.41}] [expr {$ygatecap + 1.0}]
 
 # ---------------------------------------------------------------
@@ -247,12 +178,12 @@ rect m5 96.0 [expr {$ygatecap - 1.0}] [expr {$xstrapgate + 0.41}] [expr {$ygatec
 set xcdrain 151.0
 set ycdrain 18.85
 place $cdrain $xcdrain $ycdrain
-stack $xstrapdrain $ydrainstack 3 6
+pad_stack $xstrapdrain $ydrainstack 3 6
 rect m6 [expr {$xstrapdrain - 0.9}] 35.0 [expr {$xstrapdrain + 0.9}] [expr {$ydrainstack + 0.9}]
 # bottom plate up to the bottom tie
 foreach x {144.0 152.0 160.0} {
     rect m5 [expr {$x - 1.0}] 37.0 [expr {$x + 1.0}] [expr {$ybottomtie + 0.41}]
-    stack $x $ybottomtie 1 5
+    pad_stack $x $ybottomtie 1 5
 }
 
 # ---------------------------------------------------------------
@@ -362,7 +293,7 @@ set ycfilter 75.5
 place $cfilter $xcfilter $ycfilter
 # bottom plate west to the ring's corner
 set xfilterground [expr {$xtieright - 0.25}]
-stack $xfilterground $ytoptie 1 5
+pad_stack $xfilterground $ytoptie 1 5
 rect m5 [expr {$xfilterground - 1.0}] [expr {$ytoptie - 1.0}] [expr {$xcfilter - 11.5}] [expr {$ytoptie + 1.0}]
 # load resistor on the east edge, VDET end at the bottom
 set xrload [expr {$xvdet + 1.0}]
@@ -372,19 +303,19 @@ place $rload $xrload [expr {$yrloadvdet + 14.24}]
 # VDET: switch drain, load, filter top plate
 set yfilterstack 60.5
 vtrack m4 $xvdet [expr {$yswitchdrain - 0.15}] [expr {$yfilterstack + 0.25}]
-stack $xrload $yrloadvdet 2 4
+pad_stack $xrload $yrloadvdet 2 4
 htrack m4 $xvdet [expr {$xrload + 0.25}] $yrloadvdet
-stack $xvdet $yfilterstack 4 6
+pad_stack $xvdet $yfilterstack 4 6
 # a wide overlap with the plate, or the joint is a neck under TM1.a
 rect m6 [expr {$xcfilter + 10.0}] [expr {$yfilterstack - 0.9}] [expr {$xvdet + 0.9}] [expr {$ycfilter - 10.5}]
 
 # VDD: well tap, pair sources, load resistor, one metal4 line over the top
 set xvdd 102.8
 set yvdd 91.5
-stack $xvdd $yntap 1 4
+pad_stack $xvdd $yntap 1 4
 vtrack m4 $xvdd [expr {$yntap - 0.25}] [expr {$yvdd + 0.15}]
 htrack m4 [expr {$xvdd - 0.15}] [expr {$xrload + 0.15}] $yvdd
-stack $xrload $yrloadvdd 2 4
+pad_stack $xrload $yrloadvdd 2 4
 vtrack m4 $xrload [expr {$yrloadvdd - 0.25}] [expr {$yvdd + 0.15}]
 
 # ---------------------------------------------------------------
@@ -402,18 +333,5 @@ puts "env_detector extent [box values]"
 file mkdir build/layout
 gds write build/layout/env_detector.gds
 
-# Magic leaves EXTBlock (111/0) out of rppd cells; the kit draws it over
-# the resistor's pSD, so KLayout copies that layer.
-set script [open build/layout/env_detector_extblock.py w]
-puts $script {import pya
-layout = pya.Layout()
-layout.read(gds)
-psd = layout.layer(14, 0)
-extblock = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        cell.shapes(extblock).insert(cell.shapes(psd))
-layout.write(gds)}
-close $script
-exec klayout -b -r build/layout/env_detector_extblock.py -rd gds=build/layout/env_detector.gds >@ stdout 2>@ stderr
+extblock_over_psd env_detector
 quit -noprompt

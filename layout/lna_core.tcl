@@ -1,84 +1,13 @@
 # lna_core layout
 # Run from the repository root; writes build/layout/lna_core.gds.
 
+# a path from the root: Magic reads this script on stdin, so info script is empty
+source layout/draw.tcl
+
 random seed 4021
 drc off
 load lna_core -silent
 box values 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc place {device name x y parameters} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$device $name {*}$parameters doports 0
-}
-
-# substrate tie strip
-proc tap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# Metal stack from metal m$from to m$to over one rectangle, vias inset
-# by 0.06 so that every cut keeps its end-cap enclosure.
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    }
-}
-
-# Magic writes rppd without its EXTBlock (111/0), which the kit's rules and
-# extraction need; the blocks go into a small GDS cell that Magic reads
-# read-only and copies into its output unchanged.
-proc record {type datatype {data ""}} {
-    return [binary format Scc [expr {[string length $data] + 4}] $type $datatype]$data
-}
-proc text {string} {
-    if {[string length $string] % 2} { append string "\0" }
-    return $string
-}
-proc extblock {file name rectangles} {
-    set date [binary format S12 {1970 1 1 0 0 0 1970 1 1 0 0 0}]
-    set gds [record 0x00 0x02 [binary format S 600]]
-    append gds [record 0x01 0x02 $date] [record 0x02 0x06 [text $name]]
-    # user unit 1e-3, database unit 1e-9 m
-    append gds [record 0x03 0x05 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A54]]
-    append gds [record 0x05 0x02 $date] [record 0x06 0x06 [text $name]]
-    foreach {x1 y1 x2 y2} $rectangles {
-        set points {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-        }
-        append gds [record 0x08 0x00] [record 0x0D 0x02 [binary format S 111]]
-        append gds [record 0x0E 0x02 [binary format S 0]] [record 0x10 0x03 [binary format I10 $points]]
-        append gds [record 0x11 0x00]
-    }
-    append gds [record 0x07 0x00] [record 0x04 0x00]
-    set channel [open $file wb]
-    puts -nonewline $channel $gds
-    close $channel
-    gds readonly true
-    gds read $file
-    gds readonly false
-    load lna_core
-    box values 0 0 0 0
-    getcell $name child 0 0 parent 0 0
-}
 
 # ---------------------------------------------------------------------------
 # Transistor rows
@@ -89,7 +18,6 @@ proc extblock {file name rectangles} {
 
 set mos {w 4 l 0.13 guard 0 conn_gates 1}
 set dummy {w 4 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-proc width {fingers} { return [expr {0.51 * $fingers + 0.3}] }
 
 set fingers 112   ;# M1 and M2
 set gap 0.21   ;# between neighbours in a row
@@ -105,14 +33,14 @@ set east_dummy [expr {$mirror_end + $gap}]
 set ring_east [expr {$east_dummy + [width 2] + 2.27}]
 
 foreach {row suffix} [list $row1 1 $row2 2] {
-    place sg13_lv_nmos dummy_west$suffix $west_dummy $row $dummy
-    place sg13_lv_nmos dummy_middle$suffix $middle_dummy $row $dummy
-    place sg13_lv_nmos dummy_east$suffix $east_dummy $row $dummy
+    generate sg13_lv_nmos dummy_west$suffix $west_dummy $row $dummy
+    generate sg13_lv_nmos dummy_middle$suffix $middle_dummy $row $dummy
+    generate sg13_lv_nmos dummy_east$suffix $east_dummy $row $dummy
 }
-place sg13_lv_nmos m1 $main $row1 [concat $mos nf $fingers]
-place sg13_lv_nmos m2 $main $row2 [concat $mos nf $fingers]
-place sg13_lv_nmos mref $mirror $row1 [concat $mos nf 3]
-place sg13_lv_nmos mrep $mirror $row2 [concat $mos nf 3]
+generate sg13_lv_nmos m1 $main $row1 [concat $mos nf $fingers]
+generate sg13_lv_nmos m2 $main $row2 [concat $mos nf $fingers]
+generate sg13_lv_nmos mref $mirror $row1 [concat $mos nf 3]
+generate sg13_lv_nmos mrep $mirror $row2 [concat $mos nf 3]
 
 # Dummies: one sheet of metal1 over each shorts gate, source and drain,
 # and reaches the tie strip between the rows.
@@ -155,12 +83,12 @@ set top 16.0
 set west -6.0
 
 # SRC, with its exit to the west edge below the gate strap
-stack 3 4 $sheet_west -4.6 $sheet_east [expr {$row1 + 2.25}]
-stack 3 4 $west -4.6 $sheet_west -1.8
+sheet_stack 3 4 $sheet_west -4.6 $sheet_east [expr {$row1 + 2.25}]
+sheet_stack 3 4 $west -4.6 $sheet_west -1.8
 # CASCODE, from M1's drains to M2's sources
 rect m3 $sheet_west [expr {$row1 + 2.49}] $sheet_east [expr {$row2 + 2.25}]
 # OUT, to the north edge
-stack 3 4 $sheet_west [expr {$row2 + 2.49}] $sheet_east $top
+sheet_stack 3 4 $sheet_west [expr {$row2 + 2.49}] $sheet_east $top
 # X, from Mref's drain to the replica's source
 rect m3 $small_west [expr {$row1 + 2.49}] $small_east [expr {$row2 + 2.25}]
 
@@ -176,12 +104,12 @@ set strap_east [expr {$strap_west + 1.5}]
 # the lower one fills the room under the SRC sheet, for less gate resistance
 rect m2 $west [expr {$row1 - 4.3}] $bar_east [expr {$row1 + 0.25}]
 rect m2 $west [expr {$row1 + 4.49}] $bar_east [expr {$row1 + 5.94}]
-stack 2 3 $west [expr {$row1 - 1.5}] -1.6 [expr {$row1 + 5.94}]
+sheet_stack 2 3 $west [expr {$row1 - 1.5}] -1.6 [expr {$row1 + 5.94}]
 
 # VCAS: both buses of M2 and the replica, joined at the west edge, up to topmetal1
 rect m2 $west [expr {$row2 - 1.2}] $small_bar_east [expr {$row2 + 0.25}]
 rect m2 $west [expr {$row2 + 4.49}] $small_bar_east [expr {$row2 + 5.94}]
-stack 2 5 $west [expr {$row2 - 1.2}] -1.6 [expr {$row2 + 5.94}]
+sheet_stack 2 5 $west [expr {$row2 - 1.2}] -1.6 [expr {$row2 + 5.94}]
 rect m6 $west [expr {$row2 - 1.2}] -1.6 [expr {$row2 + 5.94}]
 rect via5 [expr {$west + 0.4}] [expr {$row2 - 0.8}] -2.0 [expr {$row2 + 5.54}]
 
@@ -198,7 +126,7 @@ rect via2 [expr {$strap_west + 0.06}] [expr {$row1 + 4.55}] [expr {$strap_east -
 # ---------------------------------------------------------------------------
 set degeneration_x [expr {$mirror - 0.57}]
 set degeneration_y -5.255
-place rppd rdegeneration $degeneration_x $degeneration_y {w 5 l 1.4 guard 0 bar 0}
+generate rppd rdegeneration $degeneration_x $degeneration_y {w 5 l 1.4 guard 0 bar 0}
 # upper head to the DEGENERATION sheet
 set head_low [expr {$degeneration_y + 1.885}]
 set head_high [expr {$degeneration_y + 2.255}]
@@ -214,13 +142,13 @@ rect m1 [expr {$degeneration_x + 0.02}] -5.8 [expr {$degeneration_x + 4.98}] [ex
 set ring_west -1.0
 set ring_south -6.4
 set ring_north 14.6
-tap $ring_west $ring_south [expr {$ring_west + 0.6}] $ring_north
-tap [expr {$ring_east - 0.6}] $ring_south $ring_east $ring_north
-tap $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
-tap $ring_west [expr {$ring_north - 0.6}] $ring_east $ring_north
-tap $ring_west 5.6 $ring_east 6.6
+substrate_tap $ring_west $ring_south [expr {$ring_west + 0.6}] $ring_north
+substrate_tap [expr {$ring_east - 0.6}] $ring_south $ring_east $ring_north
+substrate_tap $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
+substrate_tap $ring_west [expr {$ring_north - 0.6}] $ring_east $ring_north
+substrate_tap $ring_west 5.6 $ring_east 6.6
 # ring to the VSS plane of the MIM field
-stack 1 5 $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
+sheet_stack 1 5 $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
 
 # ---------------------------------------------------------------------------
 # MIM field: metal5 bottom plates on VSS, topmetal1 top plates on VCAS and RAIL
@@ -236,11 +164,11 @@ set cap {guard 0 wmax 0 lmax 0}
 # VCAS units on the RAIL units' pitch, so that no bare metal5 is wider than
 # the 30 um that would need slits
 for {set i 0} {$i < 4} {incr i} {
-    place cap_cmim cvcas$i $west [expr {$field_top - ($i + 1) * $rail_pitch + 6.0}] [concat $cap w 52 l 52]
+    generate cap_cmim cvcas$i $west [expr {$field_top - ($i + 1) * $rail_pitch + 6.0}] [concat $cap w 52 l 52]
 }
 for {set i 0} {$i < 4} {incr i} {
     for {set j 0} {$j < 4} {incr j} {
-        place cap_cmim crail$i$j [expr {$rail_west + $i * $rail_pitch}] \
+        generate cap_cmim crail$i$j [expr {$rail_west + $i * $rail_pitch}] \
             [expr {$field_top - ($j + 1) * $rail_pitch}] [concat $cap w 64 l 64]
     }
 }
@@ -259,15 +187,15 @@ rect m6 [expr {$rail_west + 0.8}] [expr {$field_bottom + 0.8}] [expr {$rail_east
 # ---------------------------------------------------------------------------
 set feed_x 120.0
 set feed_y -3.0
-place rppd rfeed $feed_x $feed_y {w 100 l 0.5 guard 0 bar 0}
+generate rppd rfeed $feed_x $feed_y {w 100 l 0.5 guard 0 bar 0}
 set feed_east [expr {$feed_x + 100.0}]
 # lower head down to the RAIL plates
-stack 3 5 [expr {$feed_x + 0.07}] [expr {$feed_y - 2.5}] [expr {$feed_east - 0.07}] [expr {$feed_y + 0.375}]
+sheet_stack 3 5 [expr {$feed_x + 0.07}] [expr {$feed_y - 2.5}] [expr {$feed_east - 0.07}] [expr {$feed_y + 0.375}]
 rect via2 [expr {$feed_x + 0.2}] [expr {$feed_y + 0.065}] [expr {$feed_east - 0.2}] [expr {$feed_y + 0.315}]
 rect via5 [expr {$feed_x + 0.2}] [expr {$feed_y - 2.4}] [expr {$feed_east - 0.2}] [expr {$feed_y - 0.5}]
 rect m6 $feed_x [expr {$field_top - 0.8}] $feed_east [expr {$feed_y + 0.2}]
 # upper head up to the VDD strap
-stack 3 5 [expr {$feed_x + 0.07}] [expr {$feed_y + 0.985}] [expr {$feed_east - 0.07}] [expr {$feed_y + 4.5}]
+sheet_stack 3 5 [expr {$feed_x + 0.07}] [expr {$feed_y + 0.985}] [expr {$feed_east - 0.07}] [expr {$feed_y + 4.5}]
 rect via2 [expr {$feed_x + 0.2}] [expr {$feed_y + 1.045}] [expr {$feed_east - 0.2}] [expr {$feed_y + 1.295}]
 rect via5 [expr {$feed_x + 0.2}] [expr {$feed_y + 2.3}] [expr {$feed_east - 0.2}] [expr {$feed_y + 4.4}]
 rect m6 $feed_x [expr {$feed_y + 1.9}] $feed_east $top
@@ -275,21 +203,21 @@ rect m6 $feed_x [expr {$feed_y + 1.9}] $feed_east $top
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-pin GATE m3 $west 0.0 [expr {$west + 1.0}] 4.0
-pin SRC m4 $west -4.4 [expr {$west + 1.0}] -2.0
-pin OUT m4 30.0 [expr {$top - 1.0}] 34.0 $top
-pin REF m3 $strap_west 2.0 $strap_east 6.0
-pin VCAS m6 $west 8.0 -1.6 12.0
-pin RAIL m6 [expr {$feed_x + 40.0}] -7.0 [expr {$feed_x + 60.0}] -4.0
-pin VDD m6 [expr {$feed_x + 40.0}] [expr {$top - 4.0}] [expr {$feed_x + 60.0}] $top
-pin VSS m5 [expr {$west + 2.0}] $field_bottom [expr {$west + 40.0}] [expr {$field_bottom + 5.0}]
+next_pin GATE m3 $west 0.0 [expr {$west + 1.0}] 4.0
+next_pin SRC m4 $west -4.4 [expr {$west + 1.0}] -2.0
+next_pin OUT m4 30.0 [expr {$top - 1.0}] 34.0 $top
+next_pin REF m3 $strap_west 2.0 $strap_east 6.0
+next_pin VCAS m6 $west 8.0 -1.6 12.0
+next_pin RAIL m6 [expr {$feed_x + 40.0}] -7.0 [expr {$feed_x + 60.0}] -4.0
+next_pin VDD m6 [expr {$feed_x + 40.0}] [expr {$top - 4.0}] [expr {$feed_x + 60.0}] $top
+next_pin VSS m5 [expr {$west + 2.0}] $field_bottom [expr {$west + 40.0}] [expr {$field_bottom + 5.0}]
 
 # EXTBlock as the pSD that the generator draws round each resistor
 set degeneration_block [list [expr {$degeneration_x - 0.18}] [expr {$degeneration_y - 0.18}] \
     [expr {$degeneration_x + 5.18}] [expr {$degeneration_y + 2.44}]]
 set feed_block [list [expr {$feed_x - 0.18}] [expr {$feed_y - 0.18}] \
     [expr {$feed_x + 100.18}] [expr {$feed_y + 1.54}]]
-extblock build/layout/lna_core_extblock.gds lna_core_extblock [concat $degeneration_block $feed_block]
+extblock lna_core build/layout/lna_core_extblock.gds lna_core_extblock [concat $degeneration_block $feed_block]
 
 select top cell
 gds write build/layout/lna_core.gds

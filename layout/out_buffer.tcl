@@ -1,47 +1,13 @@
 # out_buffer layout
 # Run from the repository root; writes build/layout/out_buffer.gds.
 
+# a path from the root: Magic reads this script on stdin, so info script is empty
+source layout/draw.tcl
+
 random seed 6083
 drc off
 load out_buffer -silent
 box values 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc place {device name x y parameters} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$device $name {*}$parameters doports 0
-}
-
-# substrate tie strip
-proc tap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# Metal stack from metal m$from to m$to over one rectangle, vias inset
-# by 0.06; TopVia1 needs 0.4 of Metal5 and TopMetal1 round it.
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level == 5 ? 0.4 : 0.06}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
 
 # ---------------------------------------------------------------------------
 # Transistor row
@@ -52,7 +18,6 @@ proc stack {from to x1 y1 x2 y2} {
 
 set mos {w 4 l 0.13 guard 0 conn_gates 1}
 set dummy {w 4 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-proc width {fingers} { return [expr {0.51 * $fingers + 0.3}] }
 proc strip {x0 k} { return [expr {$x0 + 0.15 + 0.51 * $k}] }
 
 set follower_fingers 60
@@ -67,20 +32,20 @@ set tail_end [expr {$tail + [width $tail_fingers]}]
 set east_dummy [expr {$tail_end + $gap}]
 set row_end [expr {$east_dummy + [width 2]}]
 
-place sg13_lv_nmos dummy_west $west_dummy $row $dummy
-place sg13_lv_nmos follower $follower $row [concat $mos nf $follower_fingers]
-place sg13_lv_nmos tail $tail $row [concat $mos nf $tail_fingers]
-place sg13_lv_nmos dummy_east $east_dummy $row $dummy
+generate sg13_lv_nmos dummy_west $west_dummy $row $dummy
+generate sg13_lv_nmos follower $follower $row [concat $mos nf $follower_fingers]
+generate sg13_lv_nmos tail $tail $row [concat $mos nf $tail_fingers]
+generate sg13_lv_nmos dummy_east $east_dummy $row $dummy
 
 # ties: a ring round the row
 set ring_west -1.0
 set ring_east [expr {$row_end + 1.0}]
 set ring_south -1.6
 set ring_north 6.34
-tap $ring_west $ring_south [expr {$ring_west + 0.6}] $ring_north
-tap [expr {$ring_east - 0.6}] $ring_south $ring_east $ring_north
-tap $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
-tap $ring_west [expr {$ring_north - 0.6}] $ring_east $ring_north
+substrate_tap $ring_west $ring_south [expr {$ring_west + 0.6}] $ring_north
+substrate_tap [expr {$ring_east - 0.6}] $ring_south $ring_east $ring_north
+substrate_tap $ring_west $ring_south $ring_east [expr {$ring_south + 0.6}]
+substrate_tap $ring_west [expr {$ring_north - 0.6}] $ring_east $ring_north
 
 # dummies: one sheet of metal1 over gate, source and drain, down to the ring
 foreach x [list $west_dummy $east_dummy] {
@@ -118,7 +83,7 @@ set array_west [expr {($ring_west + $ring_east) / 2.0 - $unit}]
 set array_east [expr {$array_west + 2 * $unit}]
 for {set i 0} {$i < 2} {incr i} {
     for {set j 0} {$j < 2} {incr j} {
-        place cap_cmim c$i$j [expr {$array_west + $i * $unit}] [expr {$array_bottom + $j * $unit}] \
+        generate cap_cmim c$i$j [expr {$array_west + $i * $unit}] [expr {$array_bottom + $j * $unit}] \
             {w 40 l 40 wmax 75 lmax 75 guard 0}
     }
 }
@@ -132,8 +97,8 @@ rect m6 [expr {$array_west + 0.8}] $array_bottom [expr {$array_east - 0.8}] [exp
 # ---------------------------------------------------------------------------
 set src_west [expr {[strip $follower 0] - 0.3}]
 set src_east [expr {[strip $tail $tail_fingers] + 0.3}]
-stack 3 4 $src_west -3.5 $src_east [expr {$row + 2.25}]
-stack 4 5 $src_west $array_top $src_east [expr {$ring_south + 0.6}]
+sheet_stack 3 4 $src_west -3.5 $src_east [expr {$row + 2.25}]
+sheet_stack 4 5 $src_west $array_top $src_east [expr {$ring_south + 0.6}]
 
 # ---------------------------------------------------------------------------
 # VDD: metal3 over the follower's drains, up to a TopMetal1 strap north of
@@ -143,7 +108,7 @@ set north 12.0
 set vdd_west $src_west
 set vdd_east [expr {[strip $follower [expr {$follower_fingers - 1}]] + 0.3}]
 rect m3 $vdd_west [expr {$row + 2.49}] $vdd_east 10.0
-stack 3 6 $vdd_west 6.6 $vdd_east 10.0
+sheet_stack 3 6 $vdd_west 6.6 $vdd_east 10.0
 rect m6 $vdd_west 6.6 $vdd_east $north
 
 # ---------------------------------------------------------------------------
@@ -152,7 +117,7 @@ rect m6 $vdd_west 6.6 $vdd_east $north
 set vss_west [expr {[strip $tail 0] - 0.3}]
 set vss_east $src_east
 rect m3 $vss_west [expr {$row + 2.49}] $vss_east $ring_north
-stack 1 3 $vss_west [expr {$ring_north - 0.6}] $vss_east $ring_north
+sheet_stack 1 3 $vss_west [expr {$ring_north - 0.6}] $vss_east $ring_north
 # and east to the block's edge
 rect m3 $vss_east [expr {$row + 2.49}] $array_east $ring_north
 
@@ -175,11 +140,11 @@ rect m2 $nb_strap $bus_low [expr {$nb_strap + 0.8}] $bus_high
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-pin IN m2 $array_west $bus_low [expr {$array_west + 1.0}] [expr {$row + 0.295}]
-pin RFOUT m6 [expr {$array_west + 31.2}] $array_bottom [expr {$array_east - 31.2}] [expr {$array_bottom + 2.0}]
-pin NB m2 [expr {$array_east - 1.0}] $bus_low $array_east [expr {$row + 0.295}]
-pin VDD m6 $vdd_west [expr {$north - 2.0}] $vdd_east $north
-pin VSS m3 [expr {$array_east - 1.0}] [expr {$row + 2.49}] $array_east $ring_north
+next_pin IN m2 $array_west $bus_low [expr {$array_west + 1.0}] [expr {$row + 0.295}]
+next_pin RFOUT m6 [expr {$array_west + 31.2}] $array_bottom [expr {$array_east - 31.2}] [expr {$array_bottom + 2.0}]
+next_pin NB m2 [expr {$array_east - 1.0}] $bus_low $array_east [expr {$row + 0.295}]
+next_pin VDD m6 $vdd_west [expr {$north - 2.0}] $vdd_east $north
+next_pin VSS m3 [expr {$array_east - 1.0}] [expr {$row + 2.49}] $array_east $ring_north
 
 select top cell
 puts "out_buffer extent [box values]"

@@ -1,40 +1,13 @@
+# a path from the root: Magic reads this script on stdin, so info script is empty
+source layout/draw.tcl
+
 random seed 20241
 cellname create trim_bank
 load trim_bank
 
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc place {name x y device args} {
-    box position [um $x] [um $y]
-    magic::gencell sg13g2::$device $name {*}$args
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 proc tag {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
     label $name c $layer
-}
-
-# via stack over one rectangle, metal from the lower to the upper level
-proc stack {x1 y1 x2 y2 lower upper} {
-    for {set level $lower} {$level <= $upper} {incr level} {
-        rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set level $lower} {$level < $upper} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
 }
 
 # outline and centre; the gate filters sit east of the switch column
@@ -114,10 +87,10 @@ for {set row 0} {$row < 4} {incr row} {
         set x [expr {$arrayx + $column * $columnpitch}]
         set y $rowbottom($row)
         if {$bit eq "D"} {
-            place dummy $x $y cap_cmim w 13.4 l 13.4
+            generate_with_ports dummy $x $y cap_cmim w 13.4 l 13.4
             continue
         }
-        place unit${bit}_${row}_${column} $x $y cap_cmim w 13.4 l 13.4
+        generate_with_ports unit${bit}_${row}_${column} $x $y cap_cmim w 13.4 l 13.4
         # bottom plate tab into the channel, onto the track of its bit
         set centre [expr {$x + $unit / 2.0}]
         if {$row == 0 || $row == 1} {set side lower} else {set side upper}
@@ -190,18 +163,18 @@ set dummyx [expr {[centrex 0] - 4.5}]
 rect m5 $dummyx [expr {$rowbottom(3) + $unit - 0.5}] [expr {$dummyx + 9.0}] [expr {$height - 0.3}]
 rect m6 $dummyx [expr {[centrey 3] + 6.0}] [expr {$dummyx + 9.0}] [expr {$height - 3.0}]
 rect via5 [expr {$dummyx + 1.0}] [expr {$rowbottom(3) + $unit + 1.0}] [expr {$dummyx + 8.0}] [expr {$height - 4.0}]
-stack [expr {$dummyx + 0.5}] [expr {$height - 1.7}] [expr {$dummyx + 8.5}] [expr {$height - 0.3}] 1 5
+cut_stack [expr {$dummyx + 0.5}] [expr {$height - 1.7}] [expr {$dummyx + 8.5}] [expr {$height - 0.3}] 1 5
 
 # fixed tank capacitor, bottom plate to the VSS ring
 set fixedx 3.5
 set fixedsize 26.7
 set fixedhalf [expr {($fixedsize + 1.2) / 2.0}]
-place fixed $fixedx [expr {$ycentre - $fixedhalf}] cap_cmim w $fixedsize l $fixedsize
+generate_with_ports fixed $fixedx [expr {$ycentre - $fixedhalf}] cap_cmim w $fixedsize l $fixedsize
 set fixedcentre [expr {$fixedx + $fixedhalf}]
 foreach offset {-10.0 4.0} {
     set y [expr {$ycentre + $offset}]
     rect m5 0.3 $y [expr {$fixedx + 1.0}] [expr {$y + 6.0}]
-    stack 0.4 [expr {$y + 0.1}] 1.6 [expr {$y + 5.9}] 1 5
+    cut_stack 0.4 [expr {$y + 0.1}] 1.6 [expr {$y + 5.9}] 1 5
 }
 
 # OUT: TopMetal2 from the west edge to the array centre, landing only on the
@@ -232,7 +205,7 @@ set slot 0
 foreach bit $order {
     set y [expr {$ycentre + (7 - $slot) * $switchpitch}]
     # 18 fingers of 5 um; the inner strips are drains
-    place switch$slot $switchx [expr {$y - 2.87}] sg13_lv_nmos w 5 l 0.13 nf 18 guard 0 conn_gates 1 viasrc 0 viadrn 0
+    generate_with_ports switch$slot $switchx [expr {$y - 2.87}] sg13_lv_nmos w 5 l 0.13 nf 18 guard 0 conn_gates 1 viasrc 0 viadrn 0
     # plate bus: Metal2 over the drains, Metal3 west to the bit bus.  The
     # generator's Metal2 on every strip doubled the drain to source coupling.
     rect m2 149.3 [expr {$y + 0.9}] [expr {[strip 17] + 0.2}] [expr {$y + 2.1}]
@@ -253,7 +226,7 @@ foreach bit $order {
     rect m1 149.8 [expr {$y - 1.2}] [expr {[strip 0] + 0.1}] [expr {$y - 0.4}]
     # gate: top bar east to its gate bus
     rect m2 [expr {$switchcentre + 4.4}] [expr {$y + 2.62}] [expr {$capx($bit) + $buswidth - 0.2}] [expr {$y + 2.82}]
-    stack [expr {$capx($bit) + 0.3}] [expr {$y + 2.57}] [expr {$capx($bit) + $buswidth - 0.3}] [expr {$y + 2.87}] 2 4
+    cut_stack [expr {$capx($bit) + 0.3}] [expr {$y + 2.57}] [expr {$capx($bit) + $buswidth - 0.3}] [expr {$y + 2.87}] 2 4
     lappend plates($bit) $y
     lappend gates($bit) $y
     incr slot
@@ -286,7 +259,7 @@ proc headpad {x} {
 # jumpers alternate between the ends, the first at the given end
 proc resistor {name x y length count first} {
     global hints pitch
-    place $name $x $y rppd w 0.5 l $length nx $count bar 0 guard 0
+    generate_with_ports $name $x $y rppd w 0.5 l $length nx $count bar 0 guard 0
     set top [expr {$y + $length + 0.86}]
     # EXTBlock, which Magic does not write for rppd
     lappend hints [format %.3f [expr {$x - 0.18}]] [format %.3f [expr {$y - 0.18}]] \
@@ -310,7 +283,7 @@ foreach bit {0 1 2 3} {
     set x [segment $groupx 0]
     rect m2 [expr {$x - 0.18}] [expr {$top - 0.375}] [expr {$x + 0.18}] [expr {$level + 0.25}]
     rect m2 $busx($bit) [expr {$level - 0.25}] [expr {$x + 0.18}] [expr {$level + 0.25}]
-    stack [expr {$busx($bit) + 0.2}] [expr {$level - 0.15}] [expr {$busx($bit) + $buswidth - 0.2}] [expr {$level + 0.15}] 2 4
+    cut_stack [expr {$busx($bit) + 0.2}] [expr {$level - 0.15}] [expr {$busx($bit) + $buswidth - 0.2}] [expr {$level + 0.15}] 2 4
     lappend plates($bit) $level
     # hold end
     set x [segment $groupx 4]
@@ -334,7 +307,7 @@ set x [segment $topx 1]
 set vddlevel [expr {$ycentre - 44.0}]
 rect m1 [expr {$x - 0.23}] [expr {$vddlevel - 0.3}] [expr {$x + 0.23}] [expr {$banky + 0.335}]
 headpad $x
-stack [expr {$x - 0.4}] [expr {$vddlevel - 0.3}] [expr {$x + 0.4}] [expr {$vddlevel + 0.3}] 1 4
+cut_stack [expr {$x - 0.4}] [expr {$vddlevel - 0.3}] [expr {$x + 0.4}] [expr {$vddlevel + 0.3}] 1 4
 rect m4 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] [expr {$vddlevel + 0.4}]
 # VSS end down to the ring
 set x [segment $bottomx 1]
@@ -367,16 +340,16 @@ foreach bit {0 1 2 3} {
     set top [resistor gate$bit $x [expr {$level + 1.0}] 38 1 bottom]
     # GATE end
     rect m2 [expr {$centre - 0.18}] [expr {$level - 0.3}] [expr {$centre + 0.18}] [expr {$level + 1.375}]
-    stack [expr {$centre - 0.2}] [expr {$level - 0.2}] [expr {$centre + 0.2}] [expr {$level + 0.2}] 2 5
+    cut_stack [expr {$centre - 0.2}] [expr {$level - 0.2}] [expr {$centre + 0.2}] [expr {$level + 0.2}] 2 5
     # CAP end
     rect m2 [expr {$centre - 0.18}] [expr {$top - 0.375}] [expr {$centre + 0.18}] [expr {$top + 0.7}]
-    stack [expr {$centre - 0.2}] [expr {$top + 0.25}] [expr {$centre + 0.2}] [expr {$top + 0.6}] 2 4
+    cut_stack [expr {$centre - 0.2}] [expr {$top + 0.25}] [expr {$centre + 0.2}] [expr {$top + 0.6}] 2 4
     rect m4 [expr {$centre - 0.5}] [expr {$top + 0.15}] [expr {$centre + 0.5}] $height
     set capend($bit) $centre
     # MIM, bottom plate east to the ring
-    place gatecap$bit $mimx [expr {$level - 4.6}] cap_cmim w 8 l 8
+    generate_with_ports gatecap$bit $mimx [expr {$level - 4.6}] cap_cmim w 8 l 8
     rect m5 [expr {$mimx + 8.7}] [expr {$level - 3.0}] [expr {$width - 0.3}] [expr {$level + 3.0}]
-    stack [expr {$width - 1.6}] [expr {$level - 2.9}] [expr {$width - 0.4}] [expr {$level + 2.9}] 1 5
+    cut_stack [expr {$width - 1.6}] [expr {$level - 2.9}] [expr {$width - 0.4}] [expr {$level + 2.9}] 1 5
     # top plate west to a TopVia1 pad
     rect m6 [expr {$padx - 0.3}] [expr {$level - 1.05}] [expr {$mimx + 1.5}] [expr {$level + 1.05}]
     rect m5 $padx [expr {$level - 0.75}] [expr {$padx + 1.5}] [expr {$level + 0.75}]

@@ -108,7 +108,7 @@ These make targets write the records in `doc/` and run outside CI: `package`, `b
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block, and `gnss_lna.sp`, the top netlist with the lumped inductors and the wiring estimates between blocks |
-| `layout/` | one Magic Tcl script per drawn block, and `picture.py`, which draws the PNGs in `doc/` |
+| `layout/` | one Magic Tcl script per drawn block, `draw.tcl` with the drawing procedures they source, and `picture.py`, which draws the PNGs in `doc/` |
 | `models/` | the lumped inductor with the series loss that sets its Q at 1.6 GHz, and the macro's Verilog-A model |
 | `trim/trim.tcl` | the production trim procedure, for the tester or the model |
 | `benches/` | plain ngspice decks, the board fixture with the package model (and its copy around the model), the command benches (`rf.tcl`, `whole.tcl`, `iip3.tcl`), the model fit from block runs (`model_fit.tcl`), the tester on the model (`model_tester.tcl`), and `measure.py` and `linearity.py`, which turn output files into figures |
