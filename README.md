@@ -11,7 +11,7 @@ The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes ar
  --o-------||--------^^^^^------ RFIN --+------------ M1 gate      M1 source -- Ls 2.2 nH (Q 10) -- VSSIN
    off-chip application network         |             M2 cascode, gate VCAS
                                         |             OUT ------------ Ltank 2.8 nH (Q 10) -- RAIL
- IREF 20 uA -- bias_dac -- rppd --------+             +-- trim_bank   CAP[3:0], fixed 1.11 pF
+ IREF 20 uA -- bias_dac -- rppd --------+             +-- trim_bank   CAP[3:0], fixed 1.07 pF
                BIAS[2:0]  REF: Mref + replica cascode +-- out_buffer -- RFOUT --o port 2, 50 ohm
                VCAS: two-diode stack, MIM              |                   |
                NB: tail and detector bias             |   env_detector ---+   DET_EN
