@@ -172,8 +172,8 @@ def tone_amplitude(time, values, hertz, stop, cycles):
 
 # benches
 
-def rf_figures(folder):
-    wide = read_wide(os.path.join(folder, "rf_wide.s2p"))
+def rf_figures(folder, every_figure=True):
+    """A mismatch sample's run writes the band sweep and the NF at 1.6 GHz alone."""
     band = read_touchstone(os.path.join(folder, "rf_band.s2p"))
     f = band.f
     inband = (f >= 1.5e9 - 1) & (f <= 1.7e9 + 1)
@@ -183,11 +183,12 @@ def rf_figures(folder):
     figures = {
         "s21_db": value_at(f, s21, CENTRE_HZ),
         "s11_max_db": float(np.max(decibels(band.s[inband, 0, 0]))),
-        "mu_min": float(np.min(mu_factor(wide))),
         "peak_error_pct": 100 * (peak_frequency(f, s21) / CENTRE_HZ - 1),
+        "nf_db": noise_file_figure(os.path.join(folder, "rf_noise.dat")),
     }
-    for name, path in (("nf_db", "rf_noise.dat"), ("nf_lowest_bias_db", "rf_noise_lowest.dat")):
-        figures[name] = noise_file_figure(os.path.join(folder, path))
+    if every_figure:
+        figures["mu_min"] = float(np.min(mu_factor(read_wide(os.path.join(folder, "rf_wide.s2p")))))
+        figures["nf_lowest_bias_db"] = noise_file_figure(os.path.join(folder, "rf_noise_lowest.dat"))
     return figures
 
 
@@ -226,16 +227,11 @@ def tune_figures(folder):
 
 
 def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
-    time, (port, detector, supply, current) = read_wrdata(os.path.join(folder, "whole.dat"), 4)
-    quiet = (tone_on - 20e-9, tone_on)
-    detector_off = window_mean(time, detector, *quiet)
-    detector_on = window_mean(time, detector, stop - 20e-9, stop)
-    supply_volts = window_mean(time, supply, *quiet)
+    time, (port, current) = read_wrdata(os.path.join(folder, "whole.dat"), 2)
     return {
         # port-2 fundamental against the source's open-circuit amplitude, as S21 counts it
         "gain_db": 20 * math.log10(2 * tone_amplitude(time, port, CENTRE_HZ, stop, cycles) / source_volts),
         "idd_ma": -1e3 * window_mean(time, current, tone_on - 50e-9, tone_on),
-        "det_ratio": (detector_off - detector_on) / (supply_volts - detector_off),
     }
 
 
@@ -266,6 +262,8 @@ def main(arguments):
     bench = arguments[0] if arguments else ""
     if bench == "rf":
         figures = rf_figures(folder)
+    elif bench == "rf_sample":
+        figures = rf_figures(folder, every_figure=False)
     elif bench == "codes":
         figures = codes_figures(folder)
     elif bench == "tune":
@@ -279,7 +277,7 @@ def main(arguments):
         figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
         figures.update(switch_figures(folder, float(arguments[2])))
     else:
-        raise MeasureError("usage: measure.py rf | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP")
+        raise MeasureError("usage: measure.py rf | rf_sample | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP")
     print_figures(figures)
 
 

@@ -192,12 +192,18 @@ proc tester::centre_db {path} {
     expr {20 * log10([fit::magnitude [fit::centre_value $path 0 1]])}
 }
 
-# a bench deck at the picked codes on this corner's netlist, run in the current folder
-proc tester::judged {deck header netlist cap bias} {
+# a bench deck at the picked codes on this corner's netlist, run in the current folder;
+# settings give values to the deck's .csparam lines
+proc tester::judged {deck header netlist cap bias {settings {}}} {
     set text [read [set channel [open $deck]]]
     close $channel
     if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+} $text ".param cap_code=$cap bias_code=$bias" text]} {
         error "tester: $deck sets no codes"
+    }
+    dict for {name value} $settings {
+        if {![regsub -line "^\\.csparam $name=\\S+\$" $text ".csparam $name=$value" text]} {
+            error "tester: $deck has no .csparam $name"
+        }
     }
     fit::write judged.sp [join [linsert [split $text \n] 1 ".include $header" ".include $netlist"] \n]
     return [fit::ngspice judged.sp judged.log]

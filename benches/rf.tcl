@@ -24,28 +24,30 @@ if {!$sample} {
     lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
 }
 
-# rows on the transistors at the picked codes
-set log [tester::judged [file join $root benches rf.sp] $header $netlist $cap $bias]
+# rows on the transistors at the picked codes; a mismatch sample runs only
+# what its rows read
+set log [tester::judged [file join $root benches rf.sp] $header $netlist $cap $bias \
+    [dict create every_figure [expr {!$sample}]]]
 if {![regexp -line {^idd_ma = (\S+)$} $log -> idd]} { error "rf: judged.log prints no idd_ma" }
 
 # resonances at CAP 0, the picked code and CAP 15, and S21 at the tester condition
-set pairs [list [list extracted_low.dat 0 $bias] [list extracted_picked.dat $cap $bias] [list extracted_high.dat 15 $bias]]
-tester::sweeps extracted $header $netlist $folder extracted $pairs
-tester::sweeps extracted [dict get $picked header] $netlist $folder tester [list [list tester_picked.dat $cap $bias]]
 if {!$sample} {
+    set pairs [list [list extracted_low.dat 0 $bias] [list extracted_picked.dat $cap $bias] [list extracted_high.dat 15 $bias]]
+    tester::sweeps extracted $header $netlist $folder extracted $pairs
     set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] [list model_high.dat 15 $bias]]
     tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
 }
+tester::sweeps extracted [dict get $picked header] $netlist $folder tester [list [list tester_picked.dat $cap $bias]]
 
 # figures
 puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
 puts "idd_ma = $idd"
-set extracted [tester::centre_db extracted_picked.dat]
 set tester [tester::centre_db tester_picked.dat]
 set inferred [dict get $picked gain_db]
 if {!$sample} {
+    set extracted [tester::centre_db extracted_picked.dat]
     set model [tester::centre_db model_picked.dat]
     puts [format "model_s21_db = %.4f" $model]
     puts [format "model_error_db = %.4f" [expr {abs($model - $extracted)}]]
@@ -68,11 +70,22 @@ set transistor [trim::gain_db $r [dict get $picked law_volts] $fit::tone]
 puts [format "tester_reading = %.5f" $r]
 puts [format "tester_inferred_gain_db = %.4f" $transistor]
 puts [format "tester_trim_error_db = %.4f" [expr {abs($transistor - $tester)}]]
-puts [exec python3 [file join $root benches measure.py] rf]
-set peaks [list resonance_low_extracted_ghz=extracted_low.dat resonance_picked_extracted_ghz=extracted_picked.dat \
-    resonance_high_extracted_ghz=extracted_high.dat]
+
+# the drawn detector's reading at the corner's own condition, with RFOUT at
+# the tone that the extracted macro gives there at the picked codes
 if {!$sample} {
-    lappend peaks resonance_low_model_ghz=model_low.dat resonance_picked_model_ghz=model_picked.dat \
-        resonance_high_model_ghz=model_high.dat
+    set amplitude [expr {pow(10, $extracted / 20.0) * $fit::tone / 2}]
+    set reading [fit::detector_readings $header $netlist [file join $folder corner] reading \
+        [list $amplitude] [dict get $parameters buffer_resistance]]
+    puts [format "detector_reading = %.5f" [lindex [dict get $reading reading] 0]]
 }
-puts [exec python3 [file join $root benches measure.py] peaks {*}$peaks]
+
+if {$sample} {
+    puts [exec python3 [file join $root benches measure.py] rf_sample]
+} else {
+    puts [exec python3 [file join $root benches measure.py] rf]
+    puts [exec python3 [file join $root benches measure.py] peaks resonance_low_extracted_ghz=extracted_low.dat \
+        resonance_picked_extracted_ghz=extracted_picked.dat resonance_high_extracted_ghz=extracted_high.dat \
+        resonance_low_model_ghz=model_low.dat resonance_picked_model_ghz=model_picked.dat \
+        resonance_high_model_ghz=model_high.dat]
+}

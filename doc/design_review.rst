@@ -108,7 +108,8 @@ reason for none), and the test or run that covers it.
      - medium
      - The planted fault is a coupling capacitor typed ten times too small, and trim_error catches
        a slip in either direction.
-     - ``tests/faults/detector_coupling.patch`` in the faults check, aimed at ``trim_error``.
+     - ``tests/faults/detector_coupling.patch`` in the faults check, aimed at ``trim_error_typ``,
+       the same row at the typical corner alone.
    * - 12
      - The run-time table summed wrongly and left out the faults and fits.
      - medium
@@ -143,7 +144,8 @@ reason for none), and the test or run that covers it.
      - The detector has its own bias branch: a 5 uA copy from NB, turned around, into a diode of
        the detector's finger width and length at a quarter of its width, which feeds the detector
        gate through the rppd.
-     - whole.det_ratio, and the detector's own row in ``signoff/gnss_lna.toml``.
+     - The detector's own row in ``signoff/gnss_lna.toml``, ``detector_reading``: the drawn
+       detector's reading at each corner in the rf bench.
    * - 17
      - With the whole macro's ground behind 0.3 nH, the output loop's current flows through the
        inductance that degenerates M1: mu 0.51 at 7.5 GHz and S11 -5.9 dB at typ.

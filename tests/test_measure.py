@@ -129,52 +129,44 @@ def test_noise_figure_refused(value):
 
 # transient figures
 
-def write_whole(folder, amplitude, before, after, supply=1.2, current=8e-3, tone_on=100e-9, stop=600e-9):
+def write_whole(folder, amplitude, current=8e-3, tone_on=50e-9, stop=100e-9):
     time = np.arange(0, stop + 1e-15, 10e-12)
     tone = np.where(time >= tone_on, amplitude * np.sin(2 * np.pi * 1.6e9 * (time - tone_on) + 0.3), 0.0)
     port = tone + 0.2 * amplitude * np.sin(2 * np.pi * 3.2e9 * time) + 0.01
-    detector = np.where(time >= tone_on, after + (before - after) * np.exp(-(time - tone_on) / 20e-9), before)
-    columns = [time, port, time, detector, time, np.full_like(time, supply), time, np.full_like(time, -current)]
+    columns = [time, port, time, np.full_like(time, -current)]
     np.savetxt(folder / "whole.dat", np.column_stack(columns))
 
 
 def test_whole_known_signal(tmp_path):
-    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87)
-    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+    write_whole(tmp_path, amplitude=25e-3)
+    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 50e-9, 100e-9)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 25e-3 / 11.247e-3), abs=0.01)
     assert figures["idd_ma"] == pytest.approx(8.0, rel=1e-6)
-    assert figures["det_ratio"] == pytest.approx(0.03 / 0.3, rel=1e-3)
 
 
 def test_whole_half_amplitude(tmp_path):
-    write_whole(tmp_path, amplitude=12.5e-3, before=0.9, after=0.87)
-    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+    write_whole(tmp_path, amplitude=12.5e-3)
+    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 50e-9, 100e-9)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 12.5e-3 / 11.247e-3), abs=0.01)
 
 
-def test_whole_reading_that_rises(tmp_path):
-    write_whole(tmp_path, amplitude=25e-3, before=0.87, after=0.9)
-    figures = measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
-    assert figures["det_ratio"] == pytest.approx(-0.03 / 0.33, rel=1e-3)
-
-
 def test_whole_window_outside_run(tmp_path):
-    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87, stop=300e-9)
+    write_whole(tmp_path, amplitude=25e-3, stop=60e-9)
     with pytest.raises(measure.MeasureError):
-        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+        measure.whole_figures(str(tmp_path), 11.247e-3, 50e-9, 100e-9)
 
 
 def test_whole_missing_column(tmp_path):
-    write_whole(tmp_path, amplitude=25e-3, before=0.9, after=0.87)
+    write_whole(tmp_path, amplitude=25e-3)
     data = np.loadtxt(tmp_path / "whole.dat")
-    np.savetxt(tmp_path / "whole.dat", data[:, :6])
+    np.savetxt(tmp_path / "whole.dat", data[:, :3])
     with pytest.raises(measure.MeasureError):
-        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+        measure.whole_figures(str(tmp_path), 11.247e-3, 50e-9, 100e-9)
 
 
 def test_whole_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.whole_figures(str(tmp_path), 11.247e-3, 100e-9, 600e-9)
+        measure.whole_figures(str(tmp_path), 11.247e-3, 50e-9, 100e-9)
 
 
 # tune

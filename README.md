@@ -37,7 +37,7 @@ The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 o
 
 The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, the detector law's, which follows the detector's slope factor and so moves with process. It is calibrated once per lot (`trim::calibrate`): on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0, and the reading there gives the lot's constant, which the procedure then uses for every part of the lot. A constant more than 15% from the characterised tt value fails the lot (`doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part, and the calibration on a missing or garbled reading or S21. Its tcltests (`tests/trim.test`) offer it synthetic parts and calibration readings; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
 
-In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, calibrates its lot, runs the procedure on the model, and judges the extracted blocks at the picked codes at its own corner. A nominal part is its own lot's calibration part, and a mismatch sample is trimmed with the constant of its process's nominal part. The rf bench also drives the drawn detector alone at RFOUT with the tone that the extracted macro gives at the picked codes, through the buffer's fitted output resistance, and holds the gain that its reading infers to extracted S21 (own row tester_trim_error).
+In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, calibrates its lot, runs the procedure on the model, and judges the extracted blocks at the picked codes at its own corner. A nominal part is its own lot's calibration part, and a mismatch sample is trimmed with the constant of its process's nominal part. The rf bench also drives the drawn detector alone at RFOUT with the tone that the extracted macro gives at the picked codes, through the buffer's fitted output resistance, and holds the gain that its reading infers to extracted S21 (own row tester_trim_error). At each corner it drives the drawn detector the same way at the corner's own supply and temperature, with the tone that the extracted macro gives there, for the own row detector_reading.
 
 ## Results
 
@@ -124,10 +124,10 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | Bench | Content |
 |---|---|
 | tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source |
-| rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient reading at the picked codes |
+| rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient readings at the picked codes, at the tester condition and at the corner; a mismatch sample runs only the trim, S21 across the band, .noise at 1.6 GHz and the tester-condition reading, which its rows read |
 | codes | .sp from 0.1 to 10 GHz at all 128 codes |
 | mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
-| whole | model fit, calibration and trim, then a 600 ns trapezoidal transient at 15 ps with the tone on at 100 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, detector reading after 500 ns of settling, trim switch voltages with the tone on |
+| whole | model fit, calibration and trim, then a 100 ns trapezoidal transient at 15 ps with the tone on at 50 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 50 ns of tone settles them) |
 | iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
 
 ## Planted faults
@@ -136,4 +136,4 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 |---|---|---|
 | trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
 | lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |
-| env_detector's coupling capacitor drawn and netlisted ten times too small | `tests/faults/detector_coupling.patch` | trim_error in `signoff/gnss_lna.toml` (the lot's constant falls outside its window, so the lot is refused, and the characterised constant then reads the part low) |
+| env_detector's coupling capacitor drawn and netlisted ten times too small | `tests/faults/detector_coupling.patch` | trim_error_typ in `signoff/gnss_lna.toml`, trim_error at the typical corner alone (the lot's constant falls outside its window, so the lot is refused, and the characterised constant then reads the part low) |
