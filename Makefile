@@ -114,3 +114,8 @@ rfout-open: venv model layout
 
 trim-sequence: venv model layout
 	tclsh scripts/trim_sequence.tcl
+
+# reads two sign-off runs' whole folders: LONG of the 600 ns bench, SHORT of this one
+.PHONY: whole-length
+whole-length: venv
+	$(PYTHON) scripts/whole_length.py $(LONG) "$(LONG_RUN)" $(SHORT) "$(SHORT_RUN)"

@@ -42,6 +42,6 @@ foreach {process corner} {ss slow_hot tt typ ff fast_cold} {
 
 set handle [open doc/bias_sweep.md w]
 puts $handle "# Gain against bias code at the tester condition\n"
-puts $handle "Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.\n"
+puts $handle "Written by `make bias-sweep` (scripts/bias_sweep.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with every block extracted, at 1.08 V and 70 C, with each process's own passives (wcs for ss, typical for tt, bcs for ff). Supply current is taken at the operating point with the detector on.\n"
 puts $handle [join $sections \n\n]
 close $handle

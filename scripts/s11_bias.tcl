@@ -132,7 +132,7 @@ proc record {} {
     set handle [open doc/$name.md w]
     puts $handle "# S11 at every bias code\n"
     puts $handle "M1's current moves the input match of the cascode core, and the tank moves it through M2, so we take S11 at each of the eight BIAS codes and every CAP code.\n"
-    puts $handle "Written by `make s11-bias` (scripts/s11_bias.tcl) from `signoff sim` on a copy of signoff/gnss_lna.toml with one command bench of its own, with lna_core, trim_bank and bias_dac extracted (capacitance) and out_buffer and env_detector as schematics, at each corner's own supply and temperature. The first column of each corner is at the CAP code that the trim procedure picks on the model at the tester condition (1.08 V, 70 C) for the corner's process and passives; the second is the worst over all 16 CAP codes. Each figure is the worst S11 from 1.5 to 1.7 GHz in 5 MHz steps, against the specification's limit of at most $limit_db dB. $verdict\n"
+    puts $handle "Written by `make s11-bias` (scripts/s11_bias.tcl) from `signoff sim` on a copy of signoff/gnss_lna.toml with one command bench of its own, with every block extracted (capacitance), at each corner's own supply and temperature. The first column of each corner is at the CAP code that the trim procedure picks on the model at the tester condition (1.08 V, 70 C) for the corner's process and passives; the second is the worst over all 16 CAP codes. Each figure is the worst S11 from 1.5 to 1.7 GHz in 5 MHz steps, against the specification's limit of at most $limit_db dB. $verdict\n"
     puts $handle "| BIAS | [join $heads { | }] |"
     puts $handle "|---|[string repeat ---| [llength $heads]]"
     puts $handle [join $rows \n]

@@ -6,6 +6,7 @@ proc sweep_bench {config bench corner arguments out} {
     # so the figures lines decide: every run must print one that parses
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$arguments]
     catch {exec {*}$command 2>@1} output
+    set ::sweep_output $output
     set runs {}
     foreach line [split $output \n] {
         if {![regexp "^$bench ${corner}(.*?): (.*)\$" $line -> at values]} {
