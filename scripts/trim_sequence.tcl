@@ -668,9 +668,10 @@ proc sequence::record {result command tree} {
 
     append text "Written by `make trim-sequence` (scripts/trim_sequence.tcl) from `[join $command]`, $tree. "
     append text "All five blocks are schematics (cells/*.sp) with the top netlist and the board of benches/board.inc, not the extracted layout: "
-    append text "the extracted macro takes about 0.8 CPU seconds per ns of tone (the whole bench's 600 ns take 460 to 480 s), "
-    append text "which would put the sequence's [format %.1f [expr {$tone_seconds * 1e6}]] us of tone at about "
-    append text "[format %.1f [expr {$tone_seconds * 1e9 * 0.8 / 3600}]] CPU hours.\n\n"
+    append text "the extracted macro takes about 1 CPU second per ns of tone at 15 ps (the former 600 ns whole bench's transient took 563 to 600 s "
+    append text "at the four corners in a clean-clone CI run at commit 021da46), which would put the sequence's [format %.1f [expr {$tone_seconds * 1e6}]] us of tone at about "
+    append text "[format %.1f [expr {$tone_seconds * 1e9 / 3600}]] CPU hours on one thread, and the settled tone-on runs at about "
+    append text "[format %.1f [expr {[llength $table] * $settle * 1e9 / 3600}]] CPU hours more.\n\n"
 
     append text "The part is the typical process at 70 C and 1.08 V, with the 22 pF DC block and the off-chip Lg on RFIN, 50 ohm on RFOUT, "
     append text "1 Mohm and 10 pF on VDET, and the package model. The supply ramps from 0 in [{*}$nanoseconds $ramp] ns. "
