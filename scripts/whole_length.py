@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 USAGE = """usage: whole_length.py LONG_SPEC LONG_RUN SHORT_SPEC SHORT_RUN
 LONG_SPEC holds whole/CORNER of a run of the 600 ns bench (tone from 100 ns),
-SHORT_SPEC that of the 100 ns bench (tone from 50 ns); each RUN names its run."""
+SHORT_SPEC that of the 105 ns bench (tone from 50 ns); each RUN names its run."""
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 SOURCE_VOLTS = 11.247e-3
 CYCLES = 32
@@ -53,10 +53,10 @@ def main(long_spec, long_run, short_spec, short_run):
         folder = os.path.join(long_spec, "whole", corner)
         tone_on = 100e-9
         time, port, idd = read(folder, tone_on)
-        early, late = gain_db(time, port, tone_on + 50e-9), gain_db(time, port, tone_on + 500e-9)
+        early, late = gain_db(time, port, tone_on + 55e-9), gain_db(time, port, tone_on + 500e-9)
         ends = np.arange(tone_on + 30e-9, tone_on + 500e-9 + 1e-12, 5e-9)
         gains = [gain_db(time, port, end) for end in ends]
-        early_switch, late_switch = switches(folder, tone_on, tone_on + 50e-9), switches(folder, tone_on, tone_on + 500e-9)
+        early_switch, late_switch = switches(folder, tone_on, tone_on + 55e-9), switches(folder, tone_on, tone_on + 500e-9)
         long_rows.append(
             f"| {corner} | {early:.4f} | {late:.4f} | {max(gains) - min(gains):.4f} | {early_switch[0]:.4f} | "
             f"{late_switch[0]:.4f} | {early_switch[1]:.4f} | {late_switch[1]:.4f} |"
@@ -65,8 +65,8 @@ def main(long_spec, long_run, short_spec, short_run):
         folder = os.path.join(short_spec, "whole", corner)
         short_on = 50e-9
         short_time, short_port, short_idd = read(folder, short_on)
-        short_gain = gain_db(short_time, short_port, short_on + 50e-9)
-        short_switch = switches(folder, short_on, short_on + 50e-9)
+        short_gain = gain_db(short_time, short_port, short_on + 55e-9)
+        short_switch = switches(folder, short_on, short_on + 55e-9)
         short_rows.append(
             f"| {corner} | {short_gain:.4f} | {short_gain - late:+.4f} | {short_idd:.5f} | {idd:.5f} | "
             f"{short_switch[0]:.4f} | {short_switch[1]:.4f} |"
@@ -78,24 +78,24 @@ def main(long_spec, long_run, short_spec, short_run):
         "The whole bench judges the whole-circuit gain, the supply current before the tone, and the trim switches' "
         "voltages with the tone on. The tone reaches RFOUT through the input network, the tank and the buffer, and the "
         "switches through the tank, all of which settle within tens of nanoseconds; the 500 ns that the bench used to run "
-        "were the detector's, whose reading the rf bench takes on the drawn detector. The bench now runs 100 ns with the "
-        "tone on at 50 ns, and takes the gain over the last 32 cycles, after 30 to 50 ns of tone.",
+        "were the detector's, whose reading the rf bench takes on the drawn detector. The bench now runs 105 ns with the "
+        "tone on at 50 ns, and takes the gain over the last 32 cycles, after 35 to 55 ns of tone.",
         "",
         "Written by `make whole-length` (scripts/whole_length.py) from the run folders of the whole bench, every block "
-        f"extracted, in two runs: the 600 ns bench (tone on at 100 ns) of {long_run}, and the 100 ns bench of {short_run}.",
+        f"extracted, in two runs: the 600 ns bench (tone on at 100 ns) of {long_run}, and the 105 ns bench of {short_run}.",
         "",
         "## The 600 ns bench",
         "",
-        "The gain over 32 cycles that end 50 ns and 500 ns after the tone starts, the spread of that gain over every "
+        "The gain over 32 cycles that end 55 ns and 500 ns after the tone starts, the spread of that gain over every "
         "window that ends 30 to 500 ns after the start in 5 ns steps, and the trim switches' largest voltage and lowest "
-        "off drain from the tone's start to 50 ns and to 500 ns after it.",
+        "off drain from the tone's start to 55 ns and to 500 ns after it.",
         "",
-        "| Corner | Gain at 50 ns (dB) | Gain at 500 ns (dB) | Spread, 30 to 500 ns (dB) | Switch at 50 ns (V) | "
-        "Switch at 500 ns (V) | Off drain at 50 ns (V) | Off drain at 500 ns (V) |",
+        "| Corner | Gain at 55 ns (dB) | Gain at 500 ns (dB) | Spread, 30 to 500 ns (dB) | Switch at 55 ns (V) | "
+        "Switch at 500 ns (V) | Off drain at 55 ns (V) | Off drain at 500 ns (V) |",
         "|---|---|---|---|---|---|---|---|",
         *long_rows,
         "",
-        "## The 100 ns bench",
+        "## The 105 ns bench",
         "",
         "| Corner | Gain (dB) | Against the 600 ns bench at 500 ns (dB) | Supply current (mA) | "
         "600 ns bench (mA) | Switch (V) | Off drain (V) |",

@@ -127,7 +127,7 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient readings at the picked codes, at the tester condition and at the corner; a mismatch sample runs only the trim, S21 across the band, .noise at 1.6 GHz and the tester-condition reading, which its rows read |
 | codes | .sp from 0.1 to 10 GHz at all 128 codes |
 | mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
-| whole | model fit, calibration and trim, then a 100 ns trapezoidal transient at 15 ps with the tone on at 50 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 50 ns of tone settles them) |
+| whole | model fit, calibration and trim, then a 105 ns trapezoidal transient at 15 ps with the tone on at 50 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 35 ns of tone settles them) |
 | iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
 
 ## Planted faults
