@@ -8,7 +8,7 @@ GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
 * and 3.75 ps steps, so the shorter steps of doc/whole_step.md end on it too.
 .param tone=11.247m tone_on=50n stop=105n
 * Trapezoidal: gear at this step damped the tank and read the tone 0.4 dB low.
-* 15 ps reads 0.07 dB below 3.75 ps at slow_hot, where halving moves it 0.018 dB (doc/whole_step.md).
+* 15 ps reads 0.07 dB below 3.75 ps at slow_hot, where halving moves it 0.013 dB (doc/whole_step.md).
 .option method=trap reltol=1e-4
 
 VSUPPLY SUPPLY 0 {vdd}

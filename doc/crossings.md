@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (scripts/crossings.tcl) from `signoff sim scripts/crossings.toml`, with lna_core, trim_bank and bias_dac extracted and out_buffer and env_detector as schematics, once at each crossing of the specification's ranges that the locked corners leave out. The rf bench trims the model at the tester condition for the crossing's process and passives (70 C, 1.08 V) and judges the extracted blocks at the crossing with the picked codes.
+Written by `make crossings` (scripts/crossings.tcl) from `signoff sim scripts/crossings.toml`, with every block extracted, once at each crossing of the specification's ranges that the locked corners leave out. The rf bench trims the model at the tester condition for the crossing's process and passives (70 C, 1.08 V) and judges the extracted blocks at the crossing with the picked codes.
 
 | Crossing | Process | VDD | Temp | res | cap |
 |---|---|---|---|---|---|
@@ -13,19 +13,19 @@ Written by `make crossings` (scripts/crossings.tcl) from `signoff sim scripts/cr
 
 | Crossing | f_high_ghz | f_low_ghz |
 |---|---|---|
-| fast_hot_low | 1.962 | 1.345 |
-| typ_passives_wcs | 1.866 | 1.231 |
-| typ_passives_bcs | 1.965 | 1.346 |
-| fast_res_wcs | 1.973 | 1.347 |
+| fast_hot_low | 1.957 | 1.344 |
+| typ_passives_wcs | 1.864 | 1.231 |
+| typ_passives_bcs | 1.959 | 1.345 |
+| fast_res_wcs | 1.969 | 1.346 |
 
 ## rf
 
-| Crossing | cap_code | bias_code | s21_db | nf_db | nf_lowest_bias_db | s11_max_db | mu_min | peak_error_pct | model_error_db | trim_error_db |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot_low | 6 | 3 | 14.203 | 2.167 | 2.528 | -12.82 | 1.109 | 0.611 | 0.158 | 0.169 |
-| typ_passives_wcs | 4 | 3 | 15.183 | 1.815 | 2.104 | -14.357 | 1.154 | -0.675 | 0.134 | 0.05 |
-| typ_passives_bcs | 6 | 3 | 15.063 | 1.828 | 2.113 | -14.0 | 1.11 | 0.706 | 0.128 | 0.036 |
-| fast_res_wcs | 6 | 3 | 15.973 | 1.499 | 1.724 | -13.383 | 1.101 | 0.957 | 0.065 | 0.159 |
+| Crossing | cap_code | bias_code | s21_db | nf_db | nf_lowest_bias_db | s11_max_db | mu_min | peak_error_pct | model_error_db | trim_error_db | tester_trim_error_db | detector_reading |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_hot_low | 6 | 3 | 14.228 | 2.171 | 2.533 | -12.831 | 1.115 | 0.446 | 0.162 | 0.004 | 0.006 | 0.102 |
+| typ_passives_wcs | 4 | 3 | 15.187 | 1.819 | 2.109 | -14.302 | 1.157 | -0.737 | 0.136 | 0.094 | 0.004 | 0.172 |
+| typ_passives_bcs | 6 | 3 | 15.091 | 1.832 | 2.117 | -14.086 | 1.114 | 0.526 | 0.132 | 0.009 | 0.003 | 0.166 |
+| fast_res_wcs | 6 | 3 | 16.041 | 1.5 | 1.726 | -13.507 | 1.108 | 0.842 | 0.09 | 0.01 | 0.007 | 0.261 |
 
 ## mirror
 
@@ -36,3 +36,4 @@ Written by `make crossings` (scripts/crossings.tcl) from `signoff sim scripts/cr
 | typ_passives_bcs | 39.086 | 40.217 | 2.893 |
 | fast_res_wcs | 39.362 | 40.265 | 2.293 |
 
+Every row of signoff/gnss_lna.toml that these benches print is met at every crossing.

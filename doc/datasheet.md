@@ -19,7 +19,7 @@ snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on I
 
 ## Application circuit and package
 
-RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30). RFOUT drives 50 ohm. The source inductor (2.2 nH) and the tank coil (2.8 nH) are lumped models beside the drawn core (Q 10). Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground. `make package` (`doc/package.md`, extracted, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.10 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
+RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30). RFOUT drives 50 ohm. The source inductor (2.2 nH) and the tank coil (2.8 nH) are lumped models beside the drawn core (Q 10). Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground. `make package` (`doc/package.md`, extracted, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.109 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
 
 ## Production trim
 
@@ -68,7 +68,7 @@ All figures in this section come from the `signoff run signoff/gnss_lna.toml` of
 
 Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.15 dB and on the drawn detector at most 0.023 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
 
-The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. At slow_hot, 7.5 ps gives 14.107 dB and 3.75 ps 14.125 dB against 14.052 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
+The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
 
 ## Untrimmed spread
 
