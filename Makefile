@@ -23,6 +23,7 @@ unit: venv
 
 tcltest:
 	tclsh tests/trim.test
+	tclsh tests/shared.test
 
 model: build/models/gnss_lna.osdi
 

@@ -1,7 +1,7 @@
 Detector reading at a fixed 1.6 GHz tone
 * 45.6 mV through 31 ohm into 50 ohm: about 27.7 mV on IN, the buffer's
 * drive of RFOUT in the macro
-.param tone=45.6m tone_on=100n
+.param tone=45.6m tone_on=5n
 .option method=trap
 
 VSUPPLY VDD 0 {vdd}
@@ -30,10 +30,11 @@ CTESTER VDET 0 10p
 set num_threads=1
 save v(VDET) v(IN) v(VDD)
 * trapezoidal: gear damps the tone
-tran 15p 700n 0 15p
-meas tran vdet_off avg v(VDET) from=60n to=100n
-meas tran vdet_on avg v(VDET) from=650n to=700n
-meas tran in_amplitude pp v(IN) from=650n to=700n
+* The run starts from the operating point, so 5 ns before the tone give VDET off.
+tran 15p 605n 0 15p
+meas tran vdet_off avg v(VDET) from=0 to=5n
+meas tran vdet_on avg v(VDET) from=555n to=605n
+meas tran in_amplitude pp v(IN) from=555n to=605n
 let vdd_level = v(VDD)[0]
 let reading = (vdet_off - vdet_on)/(vdd_level - vdet_off)
 let in_mv = 500*in_amplitude

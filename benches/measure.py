@@ -231,7 +231,7 @@ def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
     return {
         # port-2 fundamental against the source's open-circuit amplitude, as S21 counts it
         "gain_db": 20 * math.log10(2 * tone_amplitude(time, port, CENTRE_HZ, stop, cycles) / source_volts),
-        "idd_ma": -1e3 * window_mean(time, current, tone_on - 50e-9, tone_on),
+        "idd_ma": -1e3 * window_mean(time, current, 0.0, tone_on),
     }
 
 

@@ -21,6 +21,9 @@ XLS SRC SRCRETURN inductor l=2.2n q=10
 VM1SENSE SRCRETURN PIN 0
 RPIN PIN 0 0.1
 XLTANK OUT RAIL inductor l=2.8n q=10
+* the board's starting guesses (benches/board.inc)
+.nodeset v(iref)=0.42 v(xbias.turn)=0.57 v(xbias.copy_gate)=0.57
+.nodeset v(xbias.nb_diode)=0.58 v(nb)=0.58 v(ref)=0.49 v(vcas)=0.84
 
 .control
 set num_threads=1

@@ -572,6 +572,81 @@ proc fit::noise_gamma {header parameters figures folder} {
     return $parameters
 }
 
+# Runs of one bench that fit the same netlist at the same condition share the
+# fit: the tester condition is the same at slow_hot and slow_cold, and every
+# mismatch sample's lot is calibrated on the nominal part, which the typical
+# run fits. The first run to need a fit does it in its own folder and enters
+# it in the bench's register beside the runs, keyed by its inputs' text; the
+# others wait for it and read it from there. Benches share nothing, and
+# outside a sign-off's spec folder each run fits alone.
+proc fit::register {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} { return "" }
+    set bench [file dirname [file normalize $env(SIGNOFF_DIR)]]
+    set runs [file dirname $bench]
+    if {[file tail $runs] ne "spec"} { return "" }
+    return [file join [file dirname $runs] shared [file tail $bench]]
+}
+
+# digest of the inputs without comments, and of the bench's own sources; a
+# header without mismatch libraries draws nothing from its seed
+proc fit::key {kind paths} {
+    variable root
+    set text "$kind\n"
+    foreach path $paths {
+        set part [read [set channel [open $path]]]
+        close $channel
+        regsub -all -line {^\*.*$} $part {} part
+        if {![string match *_mismatch* $part]} { regsub -all {\mseed=\S+} $part {} part }
+        append text $part
+    }
+    foreach path [lsort [glob [file join $root benches *.tcl] [file join $root benches *.inc] \
+            [file join $root trim *.tcl] [file join $root models *]]] {
+        append text [read [set channel [open $path]]]
+        close $channel
+    }
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# fit::model through the register; returns parameters, figures and the folder
+# that holds the fit
+proc fit::shared_model {header netlist folder {with_detector 1}} {
+    set folder [file normalize $folder]
+    set register [register]
+    if {$register eq ""} {
+        return [list {*}[model $header $netlist $folder $with_detector] $folder]
+    }
+    file mkdir $register
+    set entry [file join $register [key "model $with_detector" [list $header $netlist]]]
+    set lock $entry.lock
+    while {![file exists $entry]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            try {
+                set value [list {*}[model $header $netlist $folder $with_detector] $folder]
+                write $entry.part $value
+                file rename -force $entry.part $entry
+                return $value
+            } finally {
+                file delete $lock
+            }
+        }
+        # another run is fitting; the lock of a run that has gone is cleared
+        if {![catch {read [set channel [open $lock]]} owner]} {
+            close $channel
+            set owner [string trim $owner]
+            if {[string is integer -strict $owner] && ![file exists /proc/$owner]} { file delete $lock }
+        }
+        after 2000
+    }
+    set value [read [set channel [open $entry]]]
+    close $channel
+    file mkdir $folder
+    write [file join $folder shared.txt] "fitted in [lindex $value 2], from the same netlist, header and benches\n"
+    return $value
+}
+
 # block runs, fit and model card in folder; returns parameters and figures
 proc fit::model {header netlist folder {with_detector 1}} {
     set folder [file normalize $folder]

@@ -63,27 +63,27 @@ proc tester::transistor_reading {header netlist folder cap bias resistance} {
 }
 
 # the lot's calibration part at the tester condition, at the CAP step's code
-# and BIAS 0. A mismatch sample's lot is calibrated on the nominal part of its
-# process at the sample's own CAP; mismatch moves the tank far less than a
-# code step. A nominal part is its own lot's calibration part.
+# and BIAS 0. A nominal part is its own lot's calibration part. A mismatch
+# sample's lot is calibrated on the nominal part of its process, whose own fit
+# gives its readings at its nominal CAP; at another CAP it is run there.
 proc tester::calibration {header netlist folder cap parameters figures} {
     set text [read [set channel [open $header]]]
     close $channel
     set place [file join $folder calibration]
-    set resistance [dict get $parameters buffer_resistance]
-    if {![regsub -all -line {^(\.lib\s.*)_mismatch$} $text {\1} nominal]} {
-        if {$cap == [dict get $figures nominal_cap]} {
-            return [dict create part self cap $cap s21_db [dict get $figures transmission_db] \
-                off [dict get $figures detector_off] on [lindex [dict get $figures detector_on] 0]]
-        }
-        return [dict merge [dict create part self cap $cap] \
-            [transistor_reading $header $netlist $place $cap 0 $resistance]]
+    set part self
+    if {[regsub -all -line {^(\.lib\s.*)_mismatch$} $text {\1} nominal]} {
+        set part nominal
+        file mkdir $place
+        set header [file join $place header.spice]
+        fit::write $header $nominal
+        lassign [fit::shared_model $header $netlist [file join $place fit]] parameters figures
     }
-    file mkdir $place
-    set nominal_header [file join $place header.spice]
-    fit::write $nominal_header $nominal
-    return [dict merge [dict create part nominal cap $cap] \
-        [transistor_reading $nominal_header $netlist $place $cap 0 $resistance]]
+    if {$cap == [dict get $figures nominal_cap]} {
+        return [dict create part $part cap $cap s21_db [dict get $figures transmission_db] \
+            off [dict get $figures detector_off] on [lindex [dict get $figures detector_on] 0]]
+    }
+    return [dict merge [dict create part $part cap $cap] \
+        [transistor_reading $header $netlist $place $cap 0 [dict get $parameters buffer_resistance]]]
 }
 
 # the production trim on the model fitted at the tester condition for this
@@ -94,9 +94,9 @@ proc tester::trim {header netlist folder} {
     set condition [file join $folder tester]
     file mkdir $condition
     set tester_header [fit::header $header [file join $condition header.spice] 70 1.08]
-    lassign [fit::model $tester_header $netlist [file join $condition fit]] parameters figures
+    lassign [fit::shared_model $tester_header $netlist [file join $condition fit]] parameters figures fitted
     clear
-    set reader [list tester::reading [dict get $figures model_header] [file join $condition fit model.lib] $condition 50]
+    set reader [list tester::reading [dict get $figures model_header] [file join $fitted model.lib] $condition 50]
 
     # The CAP step reads no law, so a first pass with the characterised
     # constant gives the calibration's code; its readings stay cached.

@@ -4,9 +4,11 @@ GNSS LNA whole circuit on transistors, 1.6 GHz tone at -35 dBm
 .param cap_code=4 bias_code=7
 * -35 dBm available from 50 ohm: 11.25 mV open-circuit amplitude
 * The tone settles on RFOUT and on the switches within 30 ns (doc/whole_length.md);
-* the detector's reading is the rf bench's. 105 ns is a whole number of 15, 7.5
-* and 3.75 ps steps, so the shorter steps of doc/whole_step.md end on it too.
-.param tone=11.247m tone_on=50n stop=105n
+* the detector's reading is the rf bench's. The run starts from the operating
+* point, so 5 ns before the tone give the supply current. 60 ns is a whole
+* number of 15, 7.5 and 3.75 ps steps, so the shorter steps of doc/whole_step.md
+* end on it too.
+.param tone=11.247m tone_on=5n stop=60n
 * Trapezoidal: gear at this step damped the tank and read the tone 0.4 dB low.
 * 15 ps reads 0.07 dB below 3.75 ps at slow_hot, where halving moves it 0.013 dB (doc/whole_step.md).
 .option method=trap reltol=1e-4
@@ -23,7 +25,7 @@ save v(PORT2) i(VSUPPLY)
 * trim switches: plates are the drains, filtered code pins the gates, VSS the sources
 save v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3)
 save v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
-tran 15p 105n 0 15p
+tran 15p 60n 0 15p
 linearize v(PORT2) i(VSUPPLY) v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
 wrdata whole.dat v(PORT2) i(VSUPPLY)
 wrdata whole_switch.dat v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)

@@ -19,4 +19,4 @@ tester::judged [file join $root benches whole.sp] $header $netlist $cap $bias
 puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
-puts [exec python3 [file join $root benches measure.py] whole 11.247e-3 50e-9 105e-9]
+puts [exec python3 [file join $root benches measure.py] whole 11.247e-3 5e-9 60e-9]

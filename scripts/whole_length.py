@@ -9,7 +9,7 @@ import measure  # noqa: E402
 
 USAGE = """usage: whole_length.py LONG_SPEC LONG_RUN SHORT_SPEC SHORT_RUN
 LONG_SPEC holds whole/CORNER of a run of the 600 ns bench (tone from 100 ns),
-SHORT_SPEC that of the 105 ns bench (tone from 50 ns); each RUN names its run."""
+SHORT_SPEC that of the 60 ns bench (tone from 5 ns); each RUN names its run."""
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 SOURCE_VOLTS = 11.247e-3
 CYCLES = 32
@@ -39,12 +39,12 @@ def switches(folder, tone_on, stop):
     return largest, lowest
 
 
-def read(folder, tone_on):
+def read(folder, quiet, tone_on):
+    """Time, port voltage, and supply current over the quiet span before the tone."""
     path = os.path.join(folder, "whole.dat")
     time, values = measure.read_wrdata(path, columns(path))
     port, current = values[0], values[-1]
-    idd = -1e3 * measure.window_mean(time, current, tone_on - 50e-9, tone_on) if tone_on >= 50e-9 else None
-    return time, port, idd
+    return time, port, -1e3 * measure.window_mean(time, current, tone_on - quiet, tone_on)
 
 
 def main(long_spec, long_run, short_spec, short_run):
@@ -52,7 +52,7 @@ def main(long_spec, long_run, short_spec, short_run):
     for corner in CORNERS:
         folder = os.path.join(long_spec, "whole", corner)
         tone_on = 100e-9
-        time, port, idd = read(folder, tone_on)
+        time, port, idd = read(folder, 50e-9, tone_on)
         early, late = gain_db(time, port, tone_on + 55e-9), gain_db(time, port, tone_on + 500e-9)
         ends = np.arange(tone_on + 30e-9, tone_on + 500e-9 + 1e-12, 5e-9)
         gains = [gain_db(time, port, end) for end in ends]
@@ -63,8 +63,8 @@ def main(long_spec, long_run, short_spec, short_run):
         )
 
         folder = os.path.join(short_spec, "whole", corner)
-        short_on = 50e-9
-        short_time, short_port, short_idd = read(folder, short_on)
+        short_on = 5e-9
+        short_time, short_port, short_idd = read(folder, short_on, short_on)
         short_gain = gain_db(short_time, short_port, short_on + 55e-9)
         short_switch = switches(folder, short_on, short_on + 55e-9)
         short_rows.append(
@@ -78,11 +78,13 @@ def main(long_spec, long_run, short_spec, short_run):
         "The whole bench judges the whole-circuit gain, the supply current before the tone, and the trim switches' "
         "voltages with the tone on. The tone reaches RFOUT through the input network, the tank and the buffer, and the "
         "switches through the tank, all of which settle within tens of nanoseconds; the 500 ns that the bench used to run "
-        "were the detector's, whose reading the rf bench takes on the drawn detector. The bench now runs 105 ns with the "
-        "tone on at 50 ns, and takes the gain over the last 32 cycles, after 35 to 55 ns of tone.",
+        "were the detector's, whose reading the rf bench takes on the drawn detector. The bench now runs 60 ns with the "
+        "tone on at 5 ns, and takes the gain over the last 32 cycles, after 35 to 55 ns of tone. It starts from the "
+        "operating point, so the supply current over the 5 ns before the tone is the one the 600 ns bench read over "
+        "50 ns.",
         "",
         "Written by `make whole-length` (scripts/whole_length.py) from the run folders of the whole bench, every block "
-        f"extracted, in two runs: the 600 ns bench (tone on at 100 ns) of {long_run}, and the 105 ns bench of {short_run}.",
+        f"extracted, in two runs: the 600 ns bench (tone on at 100 ns) of {long_run}, and the 60 ns bench of {short_run}.",
         "",
         "## The 600 ns bench",
         "",
@@ -95,7 +97,7 @@ def main(long_spec, long_run, short_spec, short_run):
         "|---|---|---|---|---|---|---|---|",
         *long_rows,
         "",
-        "## The 105 ns bench",
+        "## The 60 ns bench",
         "",
         "| Corner | Gain (dB) | Against the 600 ns bench at 500 ns (dB) | Supply current (mA) | "
         "600 ns bench (mA) | Switch (V) | Off drain (V) |",

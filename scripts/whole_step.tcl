@@ -22,14 +22,14 @@ foreach step $steps {
     set label [string map {. _} $step]
     set deck $text
     if {![regsub -line {^\.param cap_code=\S+ bias_code=\S+$} $deck ".param cap_code=$cap bias_code=$bias" deck] ||
-            ![regsub -line {^tran 15p 105n 0 15p$} $deck "tran ${step}p 105n 0 ${step}p" deck]} {
+            ![regsub -line {^tran 15p 60n 0 15p$} $deck "tran ${step}p 60n 0 ${step}p" deck]} {
         error "$name: benches/whole.sp has no codes or no 15 ps transient line"
     }
     set channel [open $folder/whole_$label.sp w]
     puts -nonewline $channel $deck
     close $channel
     append configuration "\n\[\[bench\]\]\nname = \"step_$label\"\ndeck = \"$folder/whole_$label.sp\"\n"
-    append configuration "post = \"python3 benches/measure.py whole 11.247e-3 50e-9 105e-9\"\n"
+    append configuration "post = \"python3 benches/measure.py whole 11.247e-3 5e-9 60e-9\"\n"
     # 3.75 ps runs past the default 30 minutes of a bench
     append configuration "minutes = 120\n"
 }
@@ -63,7 +63,7 @@ foreach {step gain} $gains {
 }
 set handle [open doc/$name.md w]
 puts $handle "# Time step of the whole bench\n"
-puts $handle "The whole bench runs every block as extracted transistors in a 105 ns trapezoidal transient, the tone on for the last 55 ns, and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
+puts $handle "The whole bench runs every block as extracted transistors in a 60 ns trapezoidal transient, the tone on for the last 55 ns, and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
 puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration.\n"
 puts $handle "| Step (ps) | Gain (dB) | Change from the step before (dB) |\n|---|---|---|"
 puts $handle [join $rows \n]
