@@ -10,12 +10,19 @@ XLG LGIN LGEND inductor l={lg} q=30
 VRFIN LGEND RFIN 0
 XPINS SUPPLY IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN VDET VDD VSS VSSIN pins cap={cap} bias={bias} enable={enable} bond={bond} ground={ground}
 XDUT RFIN PORT2 IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN VDET VDD VSS VSSIN gnss_lna
-* Starting guesses for the current-fed diodes and the nodes they set, midway
-* between their typ and slow_cold values. From a zero start the kit's
-* transistors send Newton astray, and an operating point that falls back on
-* gmin stepping costs about three times as much; guesses read at one corner
-* did so at another. These stepped gmin at none of the 128 codes at typ,
-* slow_hot, slow_cold, fast_cold, nor at the tester condition for tt and ff.
+* Starting guesses for the bias nodes, the rails, VDET and the blocks' inner
+* bias nodes, midway between their typ and slow_cold values or tied to the
+* supply. From a zero start the kit's transistors send Newton astray, and an
+* operating point that falls back on gmin stepping costs about three times as
+* much; guesses read at one corner did so at another, and guesses for the bias
+* DAC's inner nodes did so at slow_cold. These stepped gmin at none of the 128
+* codes at typ, slow_hot, slow_cold, fast_cold, at the tester condition for
+* tt, ss and ff, nor at tt at -20 C and 1.32 V, and an operating point takes
+* 10 to 16 iterations where it took 27 to 33.
 .nodeset v(iref)=0.42 v(xdut.xbias.turn)=0.57 v(xdut.xbias.copy_gate)=0.57
 .nodeset v(xdut.xbias.nb_diode)=0.58 v(xdut.nb)=0.58 v(xdut.ref)=0.49 v(xdut.vcas)=0.84
+.nodeset v(xdut.out)={vdd-0.009} v(xdut.rail)={vdd-0.0065} v(vdet)={vdd-0.13} v(rfin)=0.47 v(xdut.src)=0.0022
+.nodeset v(xdut.xbuffer.src)={vdd-0.58} v(xdut.xcore.cascode)=0.34 v(xdut.xcore.x)=0.3
+.nodeset v(xdut.xdetector.dbias)=0.29 v(xdut.xdetector.gate)=0.29 v(xdut.xdetector.drain)={vdd-0.55} v(xdut.xdetector.pbias)={vdd-0.52} v(xdut.xdetector.sink)={vdd-0.6}
+.nodeset v(xdut.xbank.hold)={vdd/2} v(xdut.xbias.base_mid)=0.16 v(xdut.xbias.copy_mid)=0.16 v(xdut.xbias.input_mid)=0.15
 .ends board

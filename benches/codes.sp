@@ -53,6 +53,8 @@ foreach cap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     sp dec 40 1e8 1e10
     let Rbase = 50
     wrs2p codes_{$cap}_{$bias}.s2p
+    * Each sp leaves a plot of every node; kept, they doubled the run.
+    destroy all
   end
 end
 .endc

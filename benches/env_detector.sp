@@ -29,9 +29,10 @@ CTESTER VDET 0 10p
 .control
 set num_threads=1
 save v(VDET) v(IN) v(VDD)
-* trapezoidal: gear damps the tone
+* trapezoidal: gear damps the tone; 20 ps is the reading's converged step
+* (doc/detector_law.md)
 * The run starts from the operating point, so 5 ns before the tone give VDET off.
-tran 15p 605n 0 15p
+tran 20p 605n 0 20p
 meas tran vdet_off avg v(VDET) from=0 to=5n
 meas tran vdet_on avg v(VDET) from=555n to=605n
 meas tran in_amplitude pp v(IN) from=555n to=605n
