@@ -119,4 +119,4 @@ trim-sequence: venv model layout
 # reads two sign-off runs' whole folders: LONG of the 600 ns bench, SHORT of this one
 .PHONY: whole-length
 whole-length: venv
-	$(PYTHON) scripts/whole_length.py $(LONG) "$(LONG_RUN)" $(SHORT) "$(SHORT_RUN)"
+	$(PYTHON) scripts/whole_length.py $(LONG) '$(LONG_RUN)' $(SHORT) '$(SHORT_RUN)'

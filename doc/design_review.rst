@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by hand calculation before design work, and two cases were added from a second
 reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
 tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
-gave rows 23 to 27. Rows 28 to 31 came from reading the signed-off design and from runs on it.
+gave rows 23 to 27. Rows 28 to 31 came from reading the signed-off design and from runs on it,
+and row 32 from the sign-off's own run time.
 Each row gives the failing case, its severity, the fix now in the design (or the
 reason for none), and the test or run that covers it.
 
@@ -49,7 +50,7 @@ reason for none), and the test or run that covers it.
    * - 4
      - Code 15 lands at 1.35 to 1.37 GHz at fast_cold with MIM at 0.9, against the 1.36 GHz row.
      - medium-high
-     - The bank is designed on its extracted layout, with 269 fF units, a fixed 1.11 pF MIM and a
+     - The bank is designed on its extracted layout, with 269 fF units, a fixed 1.07 pF MIM and a
        capacitance ratio of 2.7 at typ.
      - The tune rows at every corner (1.346 GHz at CAP 15 at fast_cold). ``make crossings`` runs
        typical transistors with bcs and wcs passives.
@@ -114,8 +115,8 @@ reason for none), and the test or run that covers it.
      - The run-time table summed wrongly and left out the faults and fits.
      - medium
      - The table is redone; each bench's time is recorded in the datasheet.
-     - The datasheet's run-time table, from a ``.ci/run`` on a clean clone (29.4 minutes on 8
-       cores).
+     - The datasheet's run-time table, from a ``.ci/run`` on a clean clone at commit 42677f2
+       (11.0 minutes and 57.3 CPU minutes on 8 cores).
    * - 13
      - The noise table was at typ, while nf_lowest_bias at slow_hot and BIAS 0 binds.
      - low
@@ -160,13 +161,13 @@ reason for none), and the test or run that covers it.
      - high
      - 98 pF of MIM from the core's rail to VSS, fed from the VDD pin through a 2 ohm rppd that damps
        the decap's resonance with the bond wire (0.5 GHz) outside the tank's loop. Tank retuned.
-     - ``make package``: the peak moves by under 0.5% over 0.5 to 2 nH. The tune and peak rows.
+     - ``make package``: the peak moves by under 0.3% over 0.5 to 2 nH. The tune and peak rows.
    * - 19
      - BIAS 0 gave 19.4 to 19.9 dB at the tester condition, so the trim could only pick BIAS 0.
      - high
      - M1 runs at 0.96 to 1.63 mA (ten base units and binary legs, six turnaround outputs, REF 24 to
        41 uA), Ls 2.2 nH, Lg 11.6 nH, a 2.8 nH tank with a fixed MIM, and a 1.7 mA buffer tail. On
-       the extracted blocks the 14 dB crossing lies at BIAS 3 at ss, tt and ff, with steps of 0.18
+       the extracted blocks the 14 dB crossing lies at BIAS 3 at ss, tt and ff, with steps of 0.19
        to 0.42 dB.
      - ``make bias-sweep`` (``doc/bias_sweep.md``); ``nf_lowest_bias`` and ``s11`` at every corner.
    * - 20
@@ -246,7 +247,7 @@ reason for none), and the test or run that covers it.
        dB of margin at slow_hot.
      - medium
      - Trapezoidal steps of 15 ps, 0.07 dB below the converged gain at slow_hot (3.75 ps, where
-       halving moves it 0.018 dB), the step error stated beside the figure.
+       halving moves it 0.013 dB), the step error stated beside the figure.
      - ``function`` and ``function_typ``; ``make whole-step`` (``doc/whole_step.md``).
    * - 31
      - An in-situ DC step on the detector's gate calibrates the DC law, which the transistors exceed
@@ -256,3 +257,17 @@ reason for none), and the test or run that covers it.
        whose S21 a network analyser measures at the same codes, so the calibration reads the law
        that the trim uses.
      - ``tester_trim_error`` at every corner and sample; the calibration tcltests.
+   * - 32
+     - The sign-off outgrew a small machine: a clean-clone CI run at commit 021da46 took 23.6
+       minutes and 122 CPU minutes on 8 cores, so a 2-core machine would need about an hour and
+       leave no room for the modes and the hard macro.
+     - high
+     - Starting guesses for the bias nodes and rails end the operating points' gmin stepping and
+       halve their iterations; the whole bench runs 60 ns, which settles the tone on RFOUT and on
+       the switches (``doc/whole_length.md``); the detector's reading at each corner comes from
+       the drawn detector in the rf bench; a mismatch sample runs only what its rows read; the
+       coupling fault reruns one corner; the codes bench drops each code's plot; and runs of one
+       bench share a fit of the same inputs, which benches do not.
+     - The run-time section of ``doc/datasheet.md``: each bench's seconds per corner, and the wall
+       and CPU minutes of the clean-clone ``.ci/run`` at commit 42677f2 (11.0 and 57.3) beside
+       the run at commit 021da46 on the same machine; ``tests/shared.test`` for the shared fits.

@@ -53,10 +53,12 @@ def main(long_spec, long_run, short_spec, short_run):
         folder = os.path.join(long_spec, "whole", corner)
         tone_on = 100e-9
         time, port, idd = read(folder, 50e-9, tone_on)
-        early, late = gain_db(time, port, tone_on + 55e-9), gain_db(time, port, tone_on + 500e-9)
-        ends = np.arange(tone_on + 30e-9, tone_on + 500e-9 + 1e-12, 5e-9)
+        # the run's last point, which the sum of start and length overshoots by rounding
+        end = min(tone_on + 500e-9, float(time[-1]))
+        early, late = gain_db(time, port, tone_on + 55e-9), gain_db(time, port, end)
+        ends = np.minimum(np.arange(tone_on + 30e-9, tone_on + 500e-9 + 1e-12, 5e-9), end)
         gains = [gain_db(time, port, end) for end in ends]
-        early_switch, late_switch = switches(folder, tone_on, tone_on + 55e-9), switches(folder, tone_on, tone_on + 500e-9)
+        early_switch, late_switch = switches(folder, tone_on, tone_on + 55e-9), switches(folder, tone_on, end)
         long_rows.append(
             f"| {corner} | {early:.4f} | {late:.4f} | {max(gains) - min(gains):.4f} | {early_switch[0]:.4f} | "
             f"{late_switch[0]:.4f} | {early_switch[1]:.4f} | {late_switch[1]:.4f} |"
@@ -65,8 +67,9 @@ def main(long_spec, long_run, short_spec, short_run):
         folder = os.path.join(short_spec, "whole", corner)
         short_on = 5e-9
         short_time, short_port, short_idd = read(folder, short_on, short_on)
-        short_gain = gain_db(short_time, short_port, short_on + 55e-9)
-        short_switch = switches(folder, short_on, short_on + 55e-9)
+        short_end = min(short_on + 55e-9, float(short_time[-1]))
+        short_gain = gain_db(short_time, short_port, short_end)
+        short_switch = switches(folder, short_on, short_end)
         short_rows.append(
             f"| {corner} | {short_gain:.4f} | {short_gain - late:+.4f} | {short_idd:.5f} | {idd:.5f} | "
             f"{short_switch[0]:.4f} | {short_switch[1]:.4f} |"

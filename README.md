@@ -37,11 +37,11 @@ The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 o
 
 The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm and applies -35 dBm at 1.6 GHz. `trim/trim.tcl` steps CAP at BIAS 0 for the largest detector reading, then steps BIAS up to the first code whose inferred gain reaches 14 dB, with the waits that the gate bias and the detector need. The reading becomes gain through one constant, the detector law's, which follows the detector's slope factor and so moves with process. It is calibrated once per lot (`trim::calibrate`): on one part of the lot the tester runs the CAP step, a network analyser measures S21 at the picked CAP and BIAS 0, and the reading there gives the lot's constant, which the procedure then uses for every part of the lot. A constant more than 15% from the characterised tt value fails the lot (`doc/detector_law.md`). The procedure fails on a missing or garbled reading, a CAP maximum at either end, no BIAS code reaching the target, and an oscillating part, and the calibration on a missing or garbled reading or S21. Its tcltests (`tests/trim.test`) offer it synthetic parts and calibration readings; the cases where it lands off the right code, all with its constant 10% or 25% off, are printed as listed misses and do not fail CI.
 
-In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, calibrates its lot, runs the procedure on the model, and judges the extracted blocks at the picked codes at its own corner. A nominal part is its own lot's calibration part, and a mismatch sample is trimmed with the constant of its process's nominal part. The rf bench also drives the drawn detector alone at RFOUT with the tone that the extracted macro gives at the picked codes, through the buffer's fitted output resistance, and holds the gain that its reading infers to extracted S21 (own row tester_trim_error). At each corner it drives the drawn detector the same way at the corner's own supply and temperature, with the tone that the extracted macro gives there, for the own row detector_reading.
+In CI each of the rf, whole and iip3 benches fits the model at the tester condition for its own process and mismatch sample, calibrates its lot, runs the procedure on the model, and judges the extracted blocks at the picked codes at its own corner. A nominal part is its own lot's calibration part, and a mismatch sample is trimmed with the constant of its process's nominal part. The rf bench also drives the drawn detector alone at RFOUT with the tone that the extracted macro gives at the picked codes, through the buffer's fitted output resistance, and holds the gain that its reading infers to extracted S21 (own row tester_trim_error). At each corner it drives the drawn detector the same way at the corner's own supply and temperature, with the tone that the extracted macro gives there, for the own row detector_reading. Runs of one bench that fit the same netlist at the same condition share the fit (`fit::shared_model`): slow_hot and slow_cold meet the same tester condition, and a mismatch sample's lot is calibrated on its process's nominal part, which the typical run fits. The first run to need a fit does it in its own folder and the others read it there; benches share none.
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` in one `.ci/run` on a clean clone (SIGNOFF PASS), after the trim, with every block extracted (capacitance). `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
+All figures come from `signoff run signoff/gnss_lna.toml` in the `.ci/run` on a clean clone at commit 42677f2 (SIGNOFF PASS), after the trim, with every block extracted (capacitance). `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
@@ -53,7 +53,7 @@ All figures come from `signoff run signoff/gnss_lna.toml` in one `.ci/run` on a 
 | Gain peak offset from 1.6 GHz | within 3% | -1.07% | slow_hot |
 | Tank resonance at CAP 15 | at most 1.36 GHz | 1.346 GHz | fast_cold |
 | Tank resonance at CAP 0 | at least 1.84 GHz | 1.855 GHz | slow_hot |
-| Whole-circuit gain, transient | at least 13 dB | 14.05 dB (15.02 dB at typ) | slow_hot |
+| Whole-circuit gain, transient | at least 13 dB | 14.05 dB (15.01 dB at typ) | slow_hot |
 | Supply current at 1.2 V, detector on, the typical part's pick | at most 10 mA | 3.30 mA (CAP 5, BIAS 3) | typ |
 | Model S21 against extracted S21 | at most 0.5 dB | 0.16 dB | slow_hot |
 | S21, NF and peak over ten mismatch samples | as above | 15.17 dB, 1.85 dB, -0.47% | typ |
@@ -67,14 +67,14 @@ Our own rows, from the same run:
 | trim_completed, the trim on the model finds a BIAS code reaching 14 dB | at least 1 | 1 | every corner |
 | trim_error, gain inferred from the model's reading with the lot's constant against extracted S21 at the tester condition | at most 0.7 dB | 0.11 dB | slow_hot, slow_cold |
 | tester_trim_error, the same from the drawn detector's transient reading | at most 0.7 dB | 0.006 dB | fast_cold |
-| tester_trim_error_mismatch, the same over ten mismatch samples | at most 0.7 dB | 0.023 dB | typ |
-| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone | at least 0.1 | 0.120 | slow_hot |
+| tester_trim_error_mismatch, the same over ten mismatch samples | at most 0.7 dB | 0.022 dB | typ |
+| detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone, on the drawn detector driven as the macro drives it | at least 0.1 | 0.126 | slow_hot |
 | switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.319 V | fast_cold |
 | switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.40 V | typ |
 | stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.109 | fast_cold |
 | mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% | typ |
 
-The lots' constants are 0.04131 V at ss, 0.04474 V at tt and 0.04584 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.023 dB of extracted S21 at every corner and sample.
+The lots' constants are 0.04131 V at ss, 0.04474 V at tt and 0.04584 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.022 dB of extracted S21 at every corner and sample.
 
 Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same run, on the extracted layouts:
 
@@ -84,7 +84,7 @@ Each drawn block has a configuration of its own, with DRC, LVS, extraction and o
 | trim_bank | 19,750 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.66 to 2.80 |
 | bias_dac | 18,823 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
 | out_buffer | 8,108 | voltage gain into 50 ohm at 1.6 GHz | at least 0.44 | 0.466 to 0.505 |
-| env_detector | 16,462 | reading r of a 27.7 mV tone on IN | 0.095 to 0.25 | 0.118 to 0.205 |
+| env_detector | 16,462 | reading r of a 27.7 mV tone on IN | 0.095 to 0.25 | 0.118 to 0.204 |
 
 A threshold gradient of 1 mV per 100 um along lna_core's rows moves the mirror ratio by at most 0.70% (`make mirror-gradient`, `doc/mirror_gradient.md`), because Mref and its replica sit 31 um from M1's centroid.
 
@@ -99,9 +99,9 @@ make test        # unit tests, our layout rule script, then make signoff
 make signoff     # the layouts, then signoff run on every configuration in signoff/
 ```
 
-Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the trim procedure's tcltests, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
+Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the tcltests of the trim procedure and of the fit register, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
 
-These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv). The records of `package`, `bias-sweep`, `crossings`, `s11-bias` and `trim-sequence` were written before out_buffer and env_detector were drawn and before the lot calibration, on schematics of those two blocks and the former 1.11 pF fixed tank MIM, and have not been run again since; each names the netlists it used.
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv). The records of `package`, `bias-sweep`, `crossings` and `s11-bias` were run again with every block extracted and the lot calibration in place. `trim-sequence` runs on the schematics of all five blocks: on the extracted macro its 13.4 us of tone would take about 3.7 CPU hours and its settled runs about 5.8 more. Each record names the netlists it used.
 
 ## Layout of the repository
 
@@ -114,7 +114,7 @@ These make targets write the records in `doc/` and run outside CI: `package`, `b
 | `benches/` | plain ngspice decks, the board fixture with the package model (and its copy around the model), the command benches (`rf.tcl`, `whole.tcl`, `iip3.tcl`), the model fit from block runs (`model_fit.tcl`), the tester on the model (`model_tester.tcl`), and `measure.py` and `linearity.py`, which turn output files into figures |
 | `scripts/` | the Tcl drivers of the record targets, their crossing corners, and `rules.py`, our measure of LU.b and wide-metal spacing |
 | `signoff/` | the locked limits (an unchanged copy), our configurations and the pending list |
-| `tests/` | pytest of the measurement code and of the rule script, tcltests of the trim procedure; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
+| `tests/` | pytest of the measurement code and of the rule script, tcltests of the trim procedure and of the fit register; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the log of design failures, the records, the curves and the layout pictures |
 
 ## Benches
@@ -127,7 +127,7 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient readings at the picked codes, at the tester condition and at the corner; a mismatch sample runs only the trim, S21 across the band, .noise at 1.6 GHz and the tester-condition reading, which its rows read |
 | codes | .sp from 0.1 to 10 GHz at all 128 codes |
 | mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
-| whole | model fit, calibration and trim, then a 105 ns trapezoidal transient at 15 ps with the tone on at 50 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 35 ns of tone settles them) |
+| whole | model fit, calibration and trim, then a 60 ns trapezoidal transient at 15 ps from the operating point with the tone on at 5 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 35 ns of tone settles them) |
 | iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
 
 ## Planted faults

@@ -46,7 +46,7 @@ In CI the procedure runs on the Verilog-A model, fitted at the tester condition 
 
 ## Trimmed results
 
-All figures in this section come from the `signoff run signoff/gnss_lna.toml` of one `.ci/run` on a clean clone (SIGNOFF PASS), after the trim above. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
+All figures in this section come from the `signoff run signoff/gnss_lna.toml` of the `.ci/run` on a clean clone at commit 42677f2 (SIGNOFF PASS), after the trim above. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -57,18 +57,18 @@ All figures in this section come from the `signoff run signoff/gnss_lna.toml` of
 | Least mu, 0.1 to 10 GHz | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
 | Least mu over all 128 codes | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
 | Gain peak offset from 1.6 GHz (%) | within 3 | -0.46 | -1.07 | -1.01 | +0.83 | extracted, .sp |
-| Whole-circuit gain, transient (dB) | at least 13 | 15.02 | 14.05 | 15.11 | 15.92 | extracted, transient |
+| Whole-circuit gain, transient (dB) | at least 13 | 15.01 | 14.05 | 15.11 | 15.91 | extracted, transient |
 | Supply current, detector on (mA) | at most 10 at typ | 3.30 | 3.06 | 2.96 | 3.51 | extracted, operating point |
 | Model S21 against extracted S21 (dB) | at most 0.5 | 0.14 | 0.16 | 0.13 | 0.09 | model and extracted |
 | Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.07 | 0.11 | 0.11 | 0.00 | model and extracted |
 | Trim error on the drawn detector, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.004 | 0.003 | 0.003 | 0.006 | extracted, transient |
-| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.161 | 0.120 | 0.271 | 0.246 | extracted, transient |
+| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.169 | 0.126 | 0.286 | 0.258 | drawn detector (extracted), transient at the corner, RFOUT at the tone that extracted S21 gives |
 | Stretch: NF at typ (dB) | at most 2.5 | 1.83 | | | | extracted, .noise |
 | Stretch: IIP3 (dBm) | at least -10 | -13.95 | -14.23 | -15.64 | -14.10 | model two-tone, cubic from schematic compression |
 
-Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.15 dB and on the drawn detector at most 0.023 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
+Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.14 dB and on the drawn detector at most 0.022 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
 
-The whole-circuit gain comes from a trapezoidal transient at 15 ps steps. At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
+The whole-circuit gain comes from a 60 ns trapezoidal transient at 15 ps steps with 55 ns of tone, within 0.005 dB of the former 600 ns bench after 500 ns of tone (`doc/whole_length.md`). At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted, on the 60 ns bench), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
 
 ## Untrimmed spread
 
@@ -98,14 +98,25 @@ These plots come from `make plots`, which runs the rf bench once at each corner 
 
 ## Run time
 
-Seconds of wall-clock time per corner in a `.ci/run` on a clean clone with an empty HOME, with up to eight runs at once on 8 cores, read from the first and last files that each run wrote. Its figures equal those above. The whole run took 29.4 minutes, of which the gnss_lna spec check took 22.6 minutes and its two planted faults 6.1 minutes; the five block configurations ran beside it, the longest (env_detector) for about 2.5 minutes. The gnss_lna benches ran for 137 minutes summed over their runs.
+We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .ci/run` on a clean clone with an empty HOME, on one machine with 8 cores. CPU time is user plus system time of the run and all its children. The run at commit 021da46 is the design before the changes below; the run at commit 42677f2 is the one whose figures this datasheet states. In the second a record ran beside it on one core.
 
-| Bench | Content | Seconds per corner |
+| Run | Wall (min) | CPU (min) |
 |---|---|---|
-| rf | model fit and trim at the tester condition, the lot's calibration and the drawn detector's transient readings, model fit at the corner, .sp and .noise at the picked codes, gain peaks at CAP 0, picked and 15 | 167 to 362 |
-| rf, mismatch samples | the same without the model fit at the corner | 123 to 194 |
-| whole | model fit and trim, then a 600 ns transient of every block as transistors | 755 to 805 |
-| iip3 | model fit and trim, model fit at the corner, four 160 ns schematic compression runs, a 300 ns model two-tone | 173 to 357 |
-| codes | .sp from 0.1 to 10 GHz at all 128 codes | 121 to 522 |
-| mirror | operating points at every BIAS code at 1.08 and 1.32 V | 16 to 30 |
-| tune | AC at CAP 0 and CAP 15 | 13 to 34 |
+| `.ci/run` at commit 021da46 | 23.6 | 122.2 |
+| `.ci/run` at commit 42677f2 | 11.0 | 57.3 |
+
+Seconds of wall-clock time per run in those two runs, read from the first and last files that each run wrote, with up to eight runs at once. The gnss_lna spec group took 1145 s and 456 s, its planted faults about 240 s and 143 s.
+
+| Bench | Content at commit 42677f2 | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| rf | model fit, calibration and trim at the tester condition, model fit at the corner, .sp and .noise at the picked codes, gain peaks at CAP 0, picked and 15, and the drawn detector's readings at the tester condition and at the corner | 250 / 150 | 113 / 150 | 134 / 155 | 283 / 155 |
+| rf, ten mismatch samples | the trim, S21 across the band, .noise at 1.6 GHz and the reading at the tester condition | 89 to 161 / 93 to 105 | | | |
+| whole | model fit, calibration and trim, then a 60 ns transient of every block as transistors (600 ns before) | 691 / 154 | 661 / 152 | 626 / 160 | 686 / 151 |
+| iip3 | model fit, calibration and trim, model fit at the corner, four 160 ns schematic compression runs, a 300 ns model two-tone | 260 / 170 | 127 / 175 | 151 / 169 | 272 / 173 |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes | 139 / 64 | 106 / 54 | 457 / 67 | 381 / 59 |
+| mirror | operating points at every BIAS code at 1.08 and 1.32 V | 14 / 15 | 18 / 16 | 18 / 18 | 21 / 17 |
+| tune | AC at CAP 0 and CAP 15 | 18 / 13 | 5 / 12 | 6 / 13 | 24 / 11 |
+| rf, coupling fault | the rf bench on the patched netlist; before at every corner, now at typ for trim_error_typ | 200 / 142 | 87 / - | 119 / - | 237 / - |
+| env_detector block, at 42677f2 only | a 605 ns transient at 20 ps, the tone from 5 ns (700 ns at 15 ps, the tone from 100 ns, at 021da46) | 70 | 70 | 73 | 76 |
+
+Each cell gives the run at 021da46, then the run at 42677f2, except in the last row. The operating points no longer fall back on gmin stepping (`doc/failures.md`), and the board's starting guesses halve their Newton iterations. The whole bench stops 55 ns after the tone, which settles RFOUT and the trim switches, and the detector's reading at each corner comes from the rf bench. A mismatch sample runs only what its rows read, and the coupling fault reruns one corner. The codes bench drops each code's plot after writing it; kept, the 128 plots doubled its time. The detector's block run steps at 20 ps, the reading's converged step (`doc/detector_law.md`), which moves its reading by 0.4%. Runs of one bench that fit the same netlist at the same condition share the fit: slow_cold reads slow_hot's fit at the tester condition, and every sample reads the typical run's fit of its nominal calibration part. The rf bench at slow_hot and slow_cold now carries the corner's detector reading that the whole bench took before, so it grew.

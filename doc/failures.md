@@ -106,7 +106,7 @@ Fix: a 2 pF MIM holds the detector's drain at RF, the gate feed is 5 kohm (the o
 
 ## The whole bench read the tone low
 Cause: gear steps of 15 ps damp the tank, and the whole-circuit gain came out 0.4 dB below the trapezoidal one at slow_hot, where the function row had 0.10 dB of margin.
-Fix: trapezoidal steps of 15 ps, with the step error stated beside the figure. At slow_hot 7.5 ps raises the gain by 0.055 dB and 3.75 ps by 0.018 dB more, so 15 ps reads 0.07 dB low (`doc/whole_step.md`); 7.5 ps in CI would double the whole bench's time.
+Fix: trapezoidal steps of 15 ps, with the step error stated beside the figure. At slow_hot 7.5 ps raises the gain by 0.061 dB and 3.75 ps by 0.013 dB more, so 15 ps reads 0.07 dB low (`doc/whole_step.md`); 7.5 ps in CI would double the whole bench's time.
 
 ## The drawn buffer took the tank to the edge of the tune row
 Cause: the extracted out_buffer adds 0.3 pF of wiring, most of it on the follower's source, which OUT sees through the follower's gate, and CAP 0 fell to 1.8401 GHz at slow_hot against the 1.84 GHz row.
@@ -115,3 +115,11 @@ Fix: the fixed tank MIM went from 27.2 to 26.7 um (1.11 to 1.07 pF), which puts 
 ## The drawn detector made every transient slow
 Cause: extraction splits a transistor into its fingers, and the detector and its diode at 192 fingers of 2.7 um each came out as 459 devices. A detector block run took about 100 s, the rf bench 7 to 10 minutes a corner, and CI went past its 30 minutes.
 Fix: both devices are 48 fingers of 10.8 um, at the same W/L, which extracts as 123 devices. The reading rose by 3% at every corner, which the lot calibration takes up.
+
+## The operating points fell back on gmin stepping
+Cause: the bias DAC's diodes and the turnaround are fed by currents, and from a zero start the kit's transistors sent Newton's iteration astray, most of all at the cold corners. In the clean-clone CI run at commit 021da46, ngspice printed "Dynamic gmin stepping completed" 104 times over the codes bench's 128 operating points at slow_cold and 128 times at fast_cold, and 16 times at typ; the rf, iip3, whole and mirror benches met it at every corner, and tune at typ and fast_cold. Each such operating point took several times as long, and the codes bench took 457 s at slow_cold against 106 s at slow_hot.
+Fix: the board fixture gives starting guesses (.nodeset) for IREF, the bias DAC's diodes, NB, REF, VCAS, the rails, RFIN, VDET and the blocks' inner bias nodes, midway between their typ and slow_cold values or tied to the supply. Guesses read at slow_cold alone moved the stepping to slow_hot (49 of the 128 codes in the clean-clone CI run at commit 70a4ed8), and guesses for the bias DAC's inner legs brought it back at slow_cold. In scratch runs of all 128 codes' operating points at the four corners, at the tester condition for tt, ss and ff and at tt at -20 C and 1.32 V, none stepped gmin; an operating point takes 10 to 16 Newton iterations where it took 27 to 33, and the fit's operating points, admittances and noise moved by at most 4.4e-6 of their values (typ, tester condition). The mirror bench, which has no board, carries the guesses for its own nodes. In the clean-clone CI run at commit 42677f2 no operating point of the macro stepped gmin; only the drawn detector's block runs, which have no board, still did at the slow corners, three times a run.
+
+## The sign-off ran past its budget
+Cause: the whole bench ran 600 ns so that the detector's reading settled, though the gain and the trim switches settle within 30 ns of the tone (`doc/whole_length.md`); every mismatch sample ran the wide .sp, the band's .noise and BIAS 0's .noise that only the corners' rows read, and calibrated its lot with a transistor run of its own; the planted coupling fault reran trim_error at four corners; the codes bench kept a plot of every node for each of its 128 codes, which doubled its time; and slow_hot and slow_cold fitted the model at the same tester condition twice in each bench. With the operating points above, the clean-clone CI run at commit 021da46 took 23.6 minutes and 122 CPU minutes on 8 cores.
+Fix: the whole bench runs 60 ns from the operating point with the tone from 5 ns, and the detector's reading at each corner comes from the drawn detector in the rf bench, driven as for tester_trim_error but at the corner; a mismatch sample runs only what its rows read, and reads its lot's calibration from the typical run's fit of the nominal part; the coupling fault aims at trim_error_typ, the same row at typ alone; the codes bench drops each plot once written; and runs of one bench share a fit of the same netlist and condition, which benches do not. The clean-clone CI run at commit 42677f2 took 11.0 minutes and 57.3 CPU minutes on the same machine, with every row, sample and fault as before.
