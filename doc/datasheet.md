@@ -106,7 +106,7 @@ We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .c
 | `.ci/run` at commit 42677f2 | 11.0 | 57.3 |
 | `.ci/run` at commit 0f730b3, nothing beside it | 10.5 | 56.1 |
 
-Seconds of wall-clock time per run in those two runs, read from the first and last files that each run wrote, with up to eight runs at once. The gnss_lna spec group took 1145 s and 456 s, its planted faults about 240 s and 143 s.
+Seconds of wall-clock time per run in the runs at 021da46 and 42677f2, read from the first and last files that each run wrote, with up to eight runs at once. The gnss_lna spec group took 1145 s and 456 s, its planted faults about 240 s and 143 s.
 
 | Bench | Content at commit 42677f2 | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
