@@ -42,7 +42,7 @@ set cap [dict get $picked cap]
 set bias [dict get $picked bias]
 
 # the corner's own model
-lassign [fit::shared_model $header $netlist [file join $folder corner] 0] parameters figures
+lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
 
 # figures printed by a measurement script, as a dict
 proc figures_of {text} {

@@ -235,10 +235,11 @@ def whole_figures(folder, source_volts, tone_on, stop, cycles=32):
     }
 
 
-def switch_figures(folder, tone_on):
-    """Largest terminal voltage across a trim switch, and the lowest drain voltage of an off switch, with the tone on."""
+def switch_figures(folder, tone_on, stop=math.inf):
+    """Largest terminal voltage across a trim switch, and the lowest drain voltage of an off switch, with the tone on
+    up to stop."""
     time, columns = read_wrdata(os.path.join(folder, "whole_switch.dat"), 9)
-    inside = time >= tone_on
+    inside = (time >= tone_on) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError("no points with the tone on")
     plates, gates, source = columns[:4], columns[4:8], columns[8]

@@ -21,7 +21,7 @@ set text [read [set channel [open $header]]]
 close $channel
 set sample [regexp -line {^\.lib\s.*_mismatch$} $text]
 if {!$sample} {
-    lassign [fit::shared_model $header $netlist [file join $folder corner] 0] parameters figures fitted
+    lassign [fit::model $header $netlist [file join $folder corner] 0] parameters figures
 }
 
 # rows on the transistors at the picked codes; a mismatch sample runs only
@@ -35,7 +35,7 @@ if {!$sample} {
     set pairs [list [list extracted_low.dat 0 $bias] [list extracted_picked.dat $cap $bias] [list extracted_high.dat 15 $bias]]
     tester::sweeps extracted $header $netlist $folder extracted $pairs
     set pairs [list [list model_low.dat 0 $bias] [list model_picked.dat $cap $bias] [list model_high.dat 15 $bias]]
-    tester::sweeps model [dict get $figures model_header] [file join $fitted model.lib] $folder model $pairs
+    tester::sweeps model [dict get $figures model_header] [file join $folder corner model.lib] $folder model $pairs
 }
 tester::sweeps extracted [dict get $picked header] $netlist $folder tester [list [list tester_picked.dat $cap $bias]]
 

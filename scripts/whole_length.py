@@ -25,18 +25,8 @@ def gain_db(time, port, stop):
 
 def switches(folder, tone_on, stop):
     """Largest switch voltage and lowest off drain from the tone's start to stop, as the bench reads them."""
-    time, values = measure.read_wrdata(os.path.join(folder, "whole_switch.dat"), 9)
-    inside = (time >= tone_on) & (time <= stop)
-    plates, gates, source = values[:4], values[4:8], values[8]
-    ground = source[inside]
-    largest, lowest = 0.0, math.inf
-    for plate, gate in zip(plates, gates):
-        drain, gate = plate[inside], gate[inside]
-        for across in (gate - ground, gate - drain, drain - ground):
-            largest = max(largest, float(np.max(np.abs(across))))
-        if np.mean(gate - ground) < 0.3:
-            lowest = min(lowest, float(np.min(drain - ground)))
-    return largest, lowest
+    figures = measure.switch_figures(folder, tone_on, stop)
+    return figures["switch_max_v"], figures["plate_min_v"]
 
 
 def read(folder, quiet, tone_on):
@@ -57,7 +47,7 @@ def main(long_spec, long_run, short_spec, short_run):
         end = min(tone_on + 500e-9, float(time[-1]))
         early, late = gain_db(time, port, tone_on + 55e-9), gain_db(time, port, end)
         ends = np.minimum(np.arange(tone_on + 30e-9, tone_on + 500e-9 + 1e-12, 5e-9), end)
-        gains = [gain_db(time, port, end) for end in ends]
+        gains = [gain_db(time, port, window_end) for window_end in ends]
         early_switch, late_switch = switches(folder, tone_on, tone_on + 55e-9), switches(folder, tone_on, end)
         long_rows.append(
             f"| {corner} | {early:.4f} | {late:.4f} | {max(gains) - min(gains):.4f} | {early_switch[0]:.4f} | "
