@@ -116,6 +116,11 @@ rfout-open: venv model layout
 trim-sequence: venv model layout
 	tclsh scripts/trim_sequence.tcl
 
+# Touchstone files with noise parameters in build/views, two corners at a time
+.PHONY: views
+views: venv model layout
+	tclsh scripts/views.tcl
+
 # reads two sign-off runs' whole folders: LONG of the 600 ns bench, SHORT of this one
 .PHONY: whole-length
 whole-length: venv

@@ -15,7 +15,7 @@ RBIAS1DOWN BIAS1 0 {1k + 1t*(floor(code/2) - 2*floor(code/4))}
 RBIAS2UP VDD BIAS2 {1k + 1t*(1 - floor(code/4))}
 RBIAS2DOWN BIAS2 0 {1k + 1t*floor(code/4)}
 
-XDUT IREF BIAS0 BIAS1 BIAS2 REF GATE VCAS NB VDD 0 bias_dac
+XDUT IREF BIAS0 BIAS1 BIAS2 VDD REF GATE VCAS NB VDD 0 bias_dac
 
 * core's Mref, diode-connected, with its source resistor
 VSENSE REF LOAD 0

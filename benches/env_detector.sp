@@ -20,7 +20,7 @@ VSOURCE SOURCE 0 dc 0 sin(0 {tone} 1.6g {tone_on})
 RSOURCE SOURCE IN 31
 RLOAD IN 0 50
 
-XDUT IN VDET NB DET_EN VDD 0 env_detector
+XDUT IN VDET NB DET_EN VDD VDD 0 env_detector
 
 * tester
 RTESTER VDET 0 1meg

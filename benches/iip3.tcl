@@ -56,57 +56,62 @@ proc figures_of {text} {
     return $result
 }
 
-# compression on the schematics at the picked codes
-set runs {}
-foreach level $levels {
-    set volts [expr {sqrt(8 * 50.0 * 1e-3 * pow(10, $level / 10.0))}]
-    set name compression_[expr {-$level}]
-    set deck "GNSS LNA compression on the schematics, $level dBm\n.include $header\n"
-    foreach cell {lna_core trim_bank bias_dac out_buffer env_detector} {
-        append deck ".include [file join $root cells $cell.sp]\n"
+# compression on the schematics at the picked codes, then two tones on the
+# corner's card with the follower's term, for each HL state
+proc linearity {state hl} {
+    global levels root options cap bias step stop parameters figures tone_volts two_tone_step two_tone_stop two_tone_start
+    set runs {}
+    foreach level $levels {
+        set volts [expr {sqrt(8 * 50.0 * 1e-3 * pow(10, $level / 10.0))}]
+        set name compression_${state}_[expr {-$level}]
+        set deck "GNSS LNA compression on the schematics, $level dBm, HL $hl\n.include $::header\n"
+        foreach cell {lna_core trim_bank bias_dac out_buffer env_detector} {
+            append deck ".include [file join $root cells $cell.sp]\n"
+        }
+        append deck ".include [file join $root benches board.inc]\n.option $options\n"
+        append deck "VSUPPLY SUPPLY 0 {vdd}\n"
+        append deck "VSOURCE SOURCE 0 dc 0 sin(0 [format %.8g $volts] 1.6g 0)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
+        append deck "XBOARD PORT1 PORT2 VDET SUPPLY board cap=$cap bias=$bias linearity=$hl\n"
+        append deck ".control\nset num_threads=1\nsave v(PORT2)\ntran $step $stop 0 $step\n"
+        append deck "linearize v(PORT2)\nwrdata $name.dat v(PORT2)\n.endc\n.end\n"
+        fit::write $name.sp $deck
+        fit::ngspice $name.sp $name.log
+        lappend runs [format %.8g $volts]=$name.dat
     }
-    append deck ".include [file join $root benches board.inc]\n.option $options\n"
-    append deck "VSUPPLY SUPPLY 0 {vdd}\n"
-    append deck "VSOURCE SOURCE 0 dc 0 sin(0 [format %.8g $volts] 1.6g 0)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
-    append deck "XBOARD PORT1 PORT2 VDET SUPPLY board cap=$cap bias=$bias\n"
-    append deck ".control\nset num_threads=1\nsave v(PORT2)\ntran $step $stop 0 $step\n"
-    append deck "linearize v(PORT2)\nwrdata $name.dat v(PORT2)\n.endc\n.end\n"
-    fit::write $name.sp $deck
-    fit::ngspice $name.sp $name.log
-    lappend runs [format %.8g $volts]=$name.dat
+    set suffix [expr {$hl ? "_high" : ""}]
+    set resistance [dict get $parameters buffer_resistance$suffix]
+    set measured [figures_of [exec python3 [file join $root benches linearity.py] compression $stop $resistance {*}$runs]]
+
+    dict set parameters buffer_cubic$suffix [dict get $measured buffer_cubic]
+    fit::model_card $parameters two_tone_$state.lib
+
+    # two tones on the model; an AC drive on the lower tone's source gives the
+    # model's small-signal gain
+    set body "VSUPPLY SUPPLY 0 {vdd}\n"
+    append body "VLOWER SOURCE MIDDLE dc 0 ac 1 sin(0 $tone_volts 1.595g 0)\n"
+    append body "VUPPER MIDDLE 0 dc 0 sin(0 $tone_volts 1.605g 0)\n"
+    append body "RSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
+    append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias linearity=$hl\n"
+    append body ".control\nset num_threads=1\n"
+    append body "ac lin 1 1.6e9 1.6e9\nwrdata two_tone_${state}_ac.dat v(PORT2)\n"
+    append body "save v(PORT2)\ntran $two_tone_step $two_tone_stop 0 $two_tone_step\n"
+    append body "linearize v(PORT2)\nwrdata two_tone_$state.dat v(PORT2)\n.endc\n.end\n"
+    fit::write two_tone_$state.sp [fit::model_deck "GNSS LNA model, two tones, HL $hl" [dict get $figures model_header] two_tone_$state.lib $body]
+    fit::ngspice two_tone_$state.sp two_tone_$state.log
+    set modelled [figures_of [exec python3 [file join $root benches linearity.py] two_tone $two_tone_start $two_tone_stop \
+        $tone_volts [dict get $measured compression_cubic] [dict get $measured small_signal_gain] two_tone_$state.dat two_tone_${state}_ac.dat]]
+    return [dict merge $measured $modelled]
 }
-set resistance [dict get $parameters buffer_resistance]
-set compression [exec python3 [file join $root benches linearity.py] compression $stop $resistance {*}$runs]
-set measured [figures_of $compression]
 
-# the corner's card with the follower's term
-dict set parameters buffer_cubic [dict get $measured buffer_cubic]
-fit::model_card $parameters [file join $folder two_tone.lib]
-
-# two tones on the model; an AC drive on the lower tone's source gives the
-# model's small-signal gain
-set body "VSUPPLY SUPPLY 0 {vdd}\n"
-append body "VLOWER SOURCE MIDDLE dc 0 ac 1 sin(0 $tone_volts 1.595g 0)\n"
-append body "VUPPER MIDDLE 0 dc 0 sin(0 $tone_volts 1.605g 0)\n"
-append body "RSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
-append body "XBOARD PORT1 PORT2 VDET SUPPLY model_board cap=$cap bias=$bias\n"
-append body ".control\nset num_threads=1\n"
-append body "ac lin 1 1.6e9 1.6e9\nwrdata two_tone_ac.dat v(PORT2)\n"
-append body "save v(PORT2)\ntran $two_tone_step $two_tone_stop 0 $two_tone_step\n"
-append body "linearize v(PORT2)\nwrdata two_tone.dat v(PORT2)\n.endc\n.end\n"
-fit::write two_tone.sp [fit::model_deck "GNSS LNA model, two tones" [dict get $figures model_header] two_tone.lib $body]
-fit::ngspice two_tone.sp two_tone.log
-set two_tone [exec python3 [file join $root benches linearity.py] two_tone $two_tone_start $two_tone_stop \
-    $tone_volts [dict get $measured compression_cubic] [dict get $measured small_signal_gain] two_tone.dat two_tone_ac.dat]
-set modelled [figures_of $two_tone]
+# HL high for the stretch row, HL low as its own figures
+set high [linearity high 1]
+set low [linearity low 0]
 
 # figures
 puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
-foreach name {compression_gain_db compression_cubic compression_bend buffer_cubic iip3_closed_dbm} {
-    puts "$name = [dict get $measured $name]"
-}
-foreach name {iip3_dbm model_gain_db iip3_model_closed_dbm} {
-    puts "$name = [dict get $modelled $name]"
+foreach name {compression_gain_db compression_cubic compression_bend buffer_cubic iip3_closed_dbm iip3_dbm model_gain_db iip3_model_closed_dbm} {
+    puts "$name = [dict get $high $name]"
+    puts "[regsub {(_dbm|_db)?$} $name {_low\1}] = [dict get $low $name]"
 }

@@ -258,6 +258,36 @@ def switch_figures(folder, tone_on, stop=math.inf):
     return {"switch_max_v": largest, "plate_min_v": lowest}
 
 
+def power_figures(folder, power_off, power_on, edge, share=0.01):
+    """Off current over the last 0.5 us with EN low, and the time from EN rising until the supply current and
+    VCAS stay within share of the on state that each run starts from."""
+    figures = {}
+    for case in ("low", "high"):
+        # the pin's probe carries current into the macro
+        time, (supply, vcas, enable) = read_wrdata(os.path.join(folder, f"power_{case}.dat"), 3)
+        before = window(time, 0.0, power_off)
+        on_current, on_vcas = float(np.mean(supply[before])), float(np.mean(vcas[before]))
+        if on_current <= 0 or on_vcas <= 0:
+            raise MeasureError(f"power_{case}: on state {on_current} A, VCAS {on_vcas} V")
+        off = window_mean(time, supply, power_on - 0.5e-6, power_on)
+        if np.min(enable[window(time, power_on - 0.5e-6, power_on)]) > 0.1 * np.max(enable):
+            raise MeasureError(f"power_{case}: EN is not low before {power_on:g} s")
+        rising = power_on + edge / 2
+        after = time >= rising
+        outside = (np.abs(supply - on_current) > share * on_current) | (np.abs(vcas - on_vcas) > share * on_vcas)
+        late = np.nonzero(after & outside)[0]
+        wake = time[late[-1]] - rising if len(late) else 0.0
+        # the run must end well inside the window, or the wake-up is unknown
+        if len(late) and time[late[-1]] > time[-1] - 1e-6:
+            raise MeasureError(f"power_{case}: not settled 1 us before the run's end")
+        figures[f"off_current_{case}_ua"] = 1e6 * off
+        figures[f"wake_up_{case}_us"] = 1e6 * wake
+        figures[f"on_current_{case}_ma"] = 1e3 * on_current
+    figures["off_current_ua"] = max(figures["off_current_low_ua"], figures["off_current_high_ua"])
+    figures["wake_up_us"] = max(figures["wake_up_low_us"], figures["wake_up_high_us"])
+    return figures
+
+
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     bench = arguments[0] if arguments else ""
@@ -274,11 +304,13 @@ def main(arguments):
         for pair in arguments[1:]:
             name, _, path = pair.partition("=")
             figures[name] = peak_file_figure(os.path.join(folder, path))
+    elif bench == "power" and len(arguments) == 4:
+        figures = power_figures(folder, *(float(word) for word in arguments[1:]))
     elif bench == "whole" and len(arguments) == 4:
         figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
         figures.update(switch_figures(folder, float(arguments[2])))
     else:
-        raise MeasureError("usage: measure.py rf | rf_sample | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP")
+        raise MeasureError("usage: measure.py rf | rf_sample | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP | power OFF ON EDGE")
     print_figures(figures)
 
 

@@ -13,7 +13,7 @@ RBIAS1DOWN BIAS1 0 {1k + 1t*(floor(bias_code/2) - 2*floor(bias_code/4))}
 RBIAS2UP VDD BIAS2 {1k + 1t*(1 - floor(bias_code/4))}
 RBIAS2DOWN BIAS2 0 {1k + 1t*floor(bias_code/4)}
 
-XBIAS IREF BIAS0 BIAS1 BIAS2 REFDAC GATE VCAS NB RAIL 0 bias_dac
+XBIAS IREF BIAS0 BIAS1 BIAS2 RAIL REFDAC GATE VCAS NB RAIL 0 bias_dac
 VREFSENSE REFDAC REF 0
 XCORE GATE SRC OUT REF VCAS RAIL VDD 0 lna_core
 * Ls of the top netlist, and its ground pin's 0.1 ohm

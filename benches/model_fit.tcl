@@ -160,7 +160,15 @@ proc fit::tank_deck {header netlist} {
         append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
         append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
     }
-    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n"
+    # the same with HL high, whose tail changes the follower alone
+    append text "alter r.xboard.xpins.rlinearityup = 1k\nalter r.xboard.xpins.rlinearitydown = 1t\n"
+    append text "ac lin 3 1.5e9 1.7e9\nwrdata follower_high.dat v(PORT2)\nalter irfout acmag=0\nalter itank acmag=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
+        append text "wrdata tank_high_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
+    }
+    append text ".endc\n.end\n"
 }
 
 # input and transconductance at every BIAS code with OUT shorted, noise with it open
@@ -178,6 +186,9 @@ proc fit::bias_deck {header netlist cap} {
             append text "sp lin 3 1.5e9 1.7e9\nwrdata transmission.dat s_2_1\n"
         }
     }
+    # the supply with HL high at BIAS 0
+    append text [codes $cap 0] "alter r.xboard.xpins.rlinearityup = 1k\nalter r.xboard.xpins.rlinearitydown = 1t\n"
+    append text "op\nwrdata operating_high.dat i(vsupply) v(xboard.vdd) v(vdet) v(xboard.iref)\n"
     append text ".endc\n.end\n"
 }
 
@@ -232,7 +243,7 @@ proc fit::detector_deck {title header netlist levels resistance} {
     }
     set stop $start
     append text "RSOURCE $node RFOUT $resistance\nRLOAD RFOUT 0 50\n"
-    append text "XDETECTOR RFOUT VDET NB ENABLE VDD 0 env_detector\nRTESTER VDET 0 $tester_load\n"
+    append text "XDETECTOR RFOUT VDET NB ENABLE ENABLE VDD 0 env_detector\nRTESTER VDET 0 $tester_load\n"
     append text ".control\nset num_threads=1\nop\nlet off = v(vdet)\necho \"off = \$&off\" > quiescent.dat\n"
     # amplitudes on RFOUT, set through the small-signal gain of the drive
     append text "ac lin 1 1.6e9 1.6e9\nlet scale = 1/abs(v(rfout))\n"
@@ -411,6 +422,14 @@ proc fit::run {header netlist folder {with_detector 1}} {
         if {$resistance <= 0} { error "fit: follower output resistance $resistance ohm" }
         dict set parameters buffer_resistance $resistance
         dict set parameters buffer_gain [expr {$follower * ($resistance + 50.0) / 50.0}]
+        # HL high
+        lassign [centre_values tank_high_$best.dat 3] out rail port
+        set follower [magnitude [div $port [sub $out $rail]]]
+        set output [sub [div [c 1] [centre_value follower_high.dat 0 1]] [c 0.02]]
+        set resistance_high [lindex [div [c 1] $output] 0]
+        if {$resistance_high <= 0} { error "fit: follower output resistance $resistance_high ohm with HL high" }
+        dict set parameters buffer_resistance_high $resistance_high
+        dict set parameters buffer_gain_high [expr {$follower * ($resistance_high + 50.0) / 50.0}]
 
         # input: Zb - Zs = (1 + gm Zs) / (j w Cgs), solved for gm and Cgs
         write bias.sp [bias_deck $header $netlist $best]
@@ -439,12 +458,16 @@ proc fit::run {header netlist folder {with_detector 1}} {
             dict set parameters supply_current_$code [expr {-$supply - $detector}]
             dict set figures input_noise_$code [lindex [lindex [rows noise_$code.dat 2] 0] 1]
             if {$code == 0} {
+                set detector_current_low $detector
                 dict set parameters detector_current $detector
                 dict set parameters reference_resistance [expr {$iref / $reference_current}]
                 dict set figures pin $pin
                 dict set figures quiescent $vdet
             }
         }
+
+        lassign [lindex [rows operating_high.dat 8] 0] - supply
+        dict set parameters linearity_current [expr {-$supply - $detector_current_low - [dict get $parameters supply_current_0]}]
 
         # S21 at the tank's nearest code and BIAS 0
         set transmission [magnitude [centre_value transmission.dat 0 1]]

@@ -12,7 +12,8 @@ XMNB NBDIODE NBDIODE 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XRNB NBDIODE NB 0 rppd w=0.5u l=39u
 XCNB NB 0 cap_cmim w=37u l=37u
 
-XDUT IN RFOUT NB BUFFERVDD 0 out_buffer
+* HL low, the trimmed state
+XDUT IN RFOUT NB 0 BUFFERVDD 0 out_buffer
 RLOAD RFOUT 0 50
 
 .control

@@ -1,5 +1,6 @@
 * package, reference, code pins and tester load
-.subckt pins SUPPLY IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN VDET VDD VSS VSSIN cap=7 bias=0 enable=1 bond=1n ground=0.3n
+.subckt pins SUPPLY IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN EN HL VDET VDD VSS VSSIN cap=7 bias=0 enable=1
++ linearity=0 power_off=1 power_on=2 edge=2n bond=1n ground=0.3n
 * package: supply bond, and each ground pin to the board's ground
 LBOND SUPPLY BOND {bond}
 RBOND BOND VDD 0.2
@@ -8,9 +9,10 @@ RGROUND GROUNDBOND 0 0.1
 LINPUT INPUTBOND VSSIN {ground}
 RINPUT INPUTBOND 0 0.1
 
-* reference current, 10 Mohm source
-IREF VDD IREF 20u
-RIREF VDD IREF 10meg
+* reference current, 10 Mohm source on the SoC's own supply
+VREFERENCE REFERENCE 0 {vdd}
+IREF REFERENCE IREF 20u
+RIREF REFERENCE IREF 10meg
 
 * code pins from the supply through 1 kohm
 RCAP0UP VDD CAP0 {1k + 1t*(1 - (cap - 2*floor(cap/2)))}
@@ -29,6 +31,13 @@ RBIAS2UP VDD BIAS2 {1k + 1t*(1 - floor(bias/4))}
 RBIAS2DOWN BIAS2 VSS {1k + 1t*floor(bias/4)}
 RENABLEUP VDD DET_EN {1k + 1t*(1 - enable)}
 RENABLEDOWN DET_EN VSS {1k + 1t*enable}
+RLINEARITYUP VDD HL {1k + 1t*(1 - linearity)}
+RLINEARITYDOWN HL VSS {1k + 1t*linearity}
+
+* EN from the SoC's driver through 1 kohm: on from the start, off at
+* power_off and on again at power_on, with real edges
+VPOWER POWER 0 pwl(0 {vdd} {power_off} {vdd} {power_off + edge} 0 {power_on} 0 {power_on + edge} {vdd})
+RPOWER POWER EN 1k
 
 * tester load on the test pin
 RTESTER VDET 0 1meg

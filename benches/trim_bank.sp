@@ -16,7 +16,7 @@ RCAP2DOWN CAP2 0 {1k + 1t*(floor(code/4) - 2*floor(code/8))}
 RCAP3UP VDD CAP3 {1k + 1t*(1 - floor(code/8))}
 RCAP3DOWN CAP3 0 {1k + 1t*floor(code/8)}
 
-XDUT OUT CAP0 CAP1 CAP2 CAP3 VDD 0 trim_bank
+XDUT OUT CAP0 CAP1 CAP2 CAP3 VDD VDD 0 trim_bank
 
 .control
 set num_threads=1

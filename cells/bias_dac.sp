@@ -1,6 +1,6 @@
 * bias_dac: reference mirror, 3-bit DAC, cascode and tail biases
 
-.subckt bias_dac IREF BIAS0 BIAS1 BIAS2 REF GATE VCAS NB VDD VSS
+.subckt bias_dac IREF BIAS0 BIAS1 BIAS2 EN REF GATE VCAS NB VDD VSS
 
 * Junctions: end strip 0.34u, shared strip 0.38u; per side
 * A = wf*sum(strips), P = 2*(wf*strips + sum(strips)), wf = w/ng.
@@ -130,19 +130,37 @@ XCref REF VSS cap_cmim w=37u l=37u
 * gate isolation, 12k typical, 11k at bcs
 XRgate REF GATE VSS rppd w=0.5u l=24u
 
-* VCAS stack, 304k from VDD in four pieces
-* VCAS sits 0.74 V at typ, so the replica cascode stays saturated above REF
+* VCAS stack, 16.6k from VDD in four pieces, about 27 uA
+* The stack sets the wake-up: with VCAS's 22 pF it settles in about 0.1 us,
+* where 304k and 1.5 uA took 1.8 us a time constant.
+* VCAS sits 0.75 V at typ, so the replica cascode stays saturated above REF
 * and Mref's drain follows M1's; at 0.89 V the replica ran in triode.
-XRstack1 VDD stack_feed1 VSS rppd w=0.5u l=150u
-XRstack2 stack_feed1 stack_feed2 VSS rppd w=0.5u l=150u
-XRstack3 stack_feed2 stack_feed3 VSS rppd w=0.5u l=150u
-XRstack4 stack_feed3 VCAS VSS rppd w=0.5u l=150u
-* Narrow 0.3u fingers at low density: Vgs rises more at ss than at ff,
-* which keeps the replica in its window from slow_hot to fast_cold.
-XMstack_top VCAS VCAS stack_mid VSS sg13_lv_nmos w=7.2u l=0.13u ng=24 ad=1.368p as=1.458p pd=16.32u ps=17.52u
-XMstack_bottom stack_mid stack_mid VSS VSS sg13_lv_nmos w=14.4u l=0.13u ng=48 ad=2.736p as=2.826p pd=32.64u ps=33.84u
+XRstack1 stack_top stack_feed1 VSS rppd w=0.5u l=8u
+XRstack2 stack_feed1 stack_feed2 VSS rppd w=0.5u l=8u
+XRstack3 stack_feed2 stack_feed3 VSS rppd w=0.5u l=8u
+XRstack4 stack_feed3 VCAS VSS rppd w=0.5u l=8u
+* 3u fingers at 10 x the width of the 0.3u stack that ran at 1.5 uA; VCAS
+* lies within 34 mV of that stack's at every corner.
+XMstack_top VCAS VCAS stack_mid VSS sg13_lv_nmos w=72u l=0.13u ng=24 ad=13.68p as=14.58p pd=163.2u ps=175.2u
+XMstack_bottom stack_mid stack_mid VSS VSS sg13_lv_nmos w=144u l=0.13u ng=48 ad=27.36p as=28.26p pd=326.4u ps=338.4u
 * cascode gate AC ground, 5.8 pF, 5.2 at bcs
 XCvcas VCAS VSS cap_cmim w=62u l=62u
+
+* power-down: EN low turns off every current from VDD
+* enable inverter
+XMinvert_n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMinvert_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* stack feed, 20 mV at 27 uA
+XMstack_switch stack_top ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* IREF sunk to VSS, 30 mV at 20 uA: every NMOS leg is off
+XMsink IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* turnaround gates held at VDD
+XMhold_turn turn EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMhold_copy copy_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* REF, and M1's gate through Rgate, NB and VCAS held at VSS
+XMhold_ref REF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMhold_nb NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMhold_vcas VCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * MIM bottom plates sit on VSS, so no plate estimate is needed.
 

@@ -1,6 +1,6 @@
 * Square-law envelope detector on the RF output
 
-.subckt env_detector IN VDET NB DET_EN VDD VSS
+.subckt env_detector IN VDET NB DET_EN EN VDD VSS
 * junction areas from the kit's finger formula, z1 0.34 um outer, z2 0.38 um inner
 
 * bias branch
@@ -43,7 +43,16 @@ XMSWITCH VDET DET_EN DRAIN VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 * load, 7.5 kohm: 0.1 V at 14 uA
 * The reading is a ratio, so the load only sets the drop and the settling:
 * 82 ns with the tester's 10 pF.
-XRLOAD VDD VDET VSS rppd w=1u l=28u
+XRLOAD LOADTOP VDET VSS rppd w=1u l=28u
+* load switch, about 0.4 kohm, open when EN or DET_EN is low
+* The tester's 1 Mohm on VDET would otherwise draw 1.1 to 1.3 uA from VDD
+* through the load in power-down. The ratio reading cancels the switch.
+XMLOADSWITCH LOADTOP LOADGATE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* its gate: EN nand DET_EN
+XMNANDP1 LOADGATE EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNANDP2 LOADGATE DET_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNANDN1 LOADGATE EN NANDMID VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNANDN2 NANDMID DET_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * RF filter, 1 pF
 XCFILTER VDET VSS cap_cmim w=25.8u l=25.8u
 .ends env_detector

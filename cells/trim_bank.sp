@@ -1,6 +1,6 @@
 * Tank trim bank, 4-bit binary MIM
 
-.subckt trim_bank OUT CAP0 CAP1 CAP2 CAP3 VDD VSS
+.subckt trim_bank OUT CAP0 CAP1 CAP2 CAP3 EN VDD VSS
 
 * switch junctions, drains on the inner strips:
 * ad = wf*z2*ng/2  pd = (wf+z2)*ng
@@ -24,7 +24,14 @@ XRGATE3 CAP3 GATE3 VSS rppd w=0.5u l=38u
 XCGATE3 GATE3 VSS cap_cmim w=8u l=8u
 
 * hold divider, 10 uA
-XRHOLDTOP VDD HOLD VSS rppd w=0.5u l=116u
+* Its switch sits at the top: in power-down HOLD and every plate fall to VSS,
+* where a switch at the bottom would leave HOLD at VDD and feed 5 uA into
+* each plate whose switch is on.
+XRHOLDTOP HOLDFEED HOLD VSS rppd w=0.5u l=116u
+XMHOLDSWITCH HOLDFEED ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* enable inverter
+XMINVERTN ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMINVERTP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRHOLDBOTTOM HOLD VSS VSS rppd w=0.5u l=116u
 
 * bit 0, 1 unit

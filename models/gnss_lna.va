@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gnss_lna(RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN);
-inout RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN;
-electrical RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, VDET, VDD, VSS, VSSIN;
+module gnss_lna(RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, EN, HL, VDET, VDD, VSS, VSSIN);
+inout RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, EN, HL, VDET, VDD, VSS, VSSIN;
+electrical RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, EN, HL, VDET, VDD, VSS, VSSIN;
 electrical gate, source, degeneration, tank, coil, rail, source_flux, tank_flux;
 
 // input network
@@ -98,10 +98,15 @@ parameter real tank_conductance_15 = 1m;
 parameter real feed_resistance = 2 from (0:inf);
 parameter real decoupling = 98p from (0:inf);
 
-// follower into RFOUT, with its third-order term on the open-circuit voltage
+// follower into RFOUT, with its third-order term on the open-circuit voltage;
+// with HL high its tail rises by linearity_current
 parameter real buffer_gain = 0.6 from (0:inf);
 parameter real buffer_resistance = 25 from (0:inf);
 parameter real buffer_cubic = 0 from [0:inf);
+parameter real buffer_gain_high = 0.6 from (0:inf);
+parameter real buffer_resistance_high = 25 from (0:inf);
+parameter real buffer_cubic_high = 0 from [0:inf);
+parameter real linearity_current = 0 from [0:inf);
 
 // detector: EKV law on RFOUT, referred through the coupling divider; x0 is
 // the quiescent gate voltage in units of the law, deep weak inversion below -5
@@ -116,13 +121,14 @@ parameter real reference_resistance = 25k from (0:inf);
 
 real level, vgs, vtank, drive, capacitance, conductance, gm, cgs, share, gamma, idd;
 real argument, coil_resistance, source_resistance, detector_quiescent, detector_soft;
+real gain, resistance, cubic;
 
 // Each coil is a gyrator and a capacitor: a flux node whose voltage is the coil's
 // current over flux_scale. OpenVAF makes an implicit equation of ddt of a branch
 // current, or of ddt of a variable, and those stalled ngspice's transient at some
 // codes, so every ddt below takes a charge written out in node voltages.
 parameter real flux_scale = 1m from (0:inf);
-integer cap_code, bias_code;
+integer cap_code, bias_code, on, high, detecting;
 
 
 analog begin
@@ -131,6 +137,13 @@ analog begin
     cap_code = (V(CAP0, VSS) > level) + 2 * (V(CAP1, VSS) > level)
              + 4 * (V(CAP2, VSS) > level) + 8 * (V(CAP3, VSS) > level);
     bias_code = (V(BIAS0, VSS) > level) + 2 * (V(BIAS1, VSS) > level) + 4 * (V(BIAS2, VSS) > level);
+    // mode pins: EN low turns every current off, HL high raises the tail
+    on = V(EN, VSS) > level;
+    high = V(HL, VSS) > level;
+    detecting = on && (V(DET_EN, VSS) > level);
+    gain = high ? buffer_gain_high : buffer_gain;
+    resistance = high ? buffer_resistance_high : buffer_resistance;
+    cubic = high ? buffer_cubic_high : buffer_cubic;
 
     case (bias_code)
         0: begin cgs = gate_capacitance_0; gm = transconductance_0; share = cascode_share_0; gamma = noise_gamma_0; idd = supply_current_0; end
@@ -175,8 +188,8 @@ analog begin
     // input device: Cgs, and gm returning through Ls
     vgs = V(gate, source);
     I(gate, source) <+ ddt(cgs * V(gate, source));
-    I(tank, source) <+ share * gm * vgs;
-    I(VSS, source) <+ (1 - share) * gm * vgs;
+    I(tank, source) <+ on * share * gm * vgs;
+    I(VSS, source) <+ on * (1 - share) * gm * vgs;
 
     // Ls with its loss at the band centre
     source_resistance = `M_TWO_PI * centre_frequency * source_inductance / source_q;
@@ -198,23 +211,24 @@ analog begin
     // supply: feed, decoupling and bias current
     I(VDD, rail) <+ V(VDD, rail) / feed_resistance;
     I(rail, VSS) <+ ddt(decoupling * V(rail, VSS));
-    I(rail, VSS) <+ idd;
+    I(rail, VSS) <+ on * (idd + high * linearity_current);
     I(IREF, VSS) <+ V(IREF, VSS) / reference_resistance;
 
     // follower: open-circuit voltage with its third-order term
-    vtank = buffer_gain * V(tank, rail);
-    drive = vtank - buffer_cubic * vtank * vtank * vtank;
-    I(RFOUT, VSS) <+ (V(RFOUT, VSS) - drive) / buffer_resistance;
-    I(RFOUT, VSS) <+ white_noise(4 * `P_K * $temperature / buffer_resistance, "buffer");
+    vtank = on * gain * V(tank, rail);
+    drive = vtank - cubic * vtank * vtank * vtank;
+    I(RFOUT, VSS) <+ (V(RFOUT, VSS) - drive) / resistance;
+    I(RFOUT, VSS) <+ white_noise(4 * `P_K * $temperature / resistance, "buffer");
 
     // detector: I = I_q F(x0 + v/law) / F(x0), F(x) = ln^2(1 + e^(x/2)), which is
     // e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there
     argument = min(V(RFOUT, VSS) / detector_law + detector_inversion, 80);
     detector_quiescent = ln(1 + exp(detector_inversion / 2));
     detector_soft = ln(1 + exp(argument / 2));
-    I(VDD, VDET) <+ V(VDD, VDET) / detector_load;
+    // the load's switch opens with EN or DET_EN low
+    I(VDD, VDET) <+ (detecting ? 1 : 1e-9) * V(VDD, VDET) / detector_load;
     I(VDET, VSS) <+ ddt(detector_filter * V(VDET, VSS));
-    I(VDET, VSS) <+ (V(DET_EN, VSS) > level) * detector_current
+    I(VDET, VSS) <+ detecting * detector_current
         * detector_soft * detector_soft / (detector_quiescent * detector_quiescent);
 end
 

@@ -366,16 +366,16 @@ test option-3 {options in pairs} -body {
     pick tt -vdd
 } -returnCodes error -match glob -result {*options come in pairs*}
 
-# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (3 + 10) pF, 6 * 1.8 us
+# waits: 6 * 13.7e3 * (22 + 1.2) pF, 6 * 8.2e3 * (3 + 10) pF, the 5 us wake-up
 set bias_wait [expr {6 * 13.7e3 * 23.2e-12}]
 set cap_wait [expr {6 * 8.2e3 * 13e-12}]
-set power_up_wait [expr {6 * 1.8e-6}]
+set power_up_wait 5e-6
 
 test wait-1 {default durations} -body {
     set waits [trim::waits]
     list [near [dict get $waits -bias_wait] 1.90704e-6 1e-18] \
         [near [dict get $waits -detector_wait] 6.396e-7 1e-18] \
-        [near [dict get $waits -power_up_wait] 1.08e-5 1e-18]
+        [near [dict get $waits -power_up_wait] 5e-6 1e-18]
 } -result {1 1 1}
 
 test wait-2 {waits issued in order, tt part} -body {

@@ -19,8 +19,8 @@ namespace eval trim {
     variable filter_capacitance 3e-12
     # tester load on VDET
     variable tester_capacitance 10e-12
-    # cascode bias filter
-    variable cascode_time_constant 1.8e-6
+    # wake-up from EN rising, the wake_up row's limit
+    variable wake_up 5e-6
 
     # option defaults
     # The core's current drops the rail through the supply feed, which moves the
@@ -129,7 +129,7 @@ proc trim::gain_db {r law_volts source_volts} {
     return [expr {20 * log10(2 * $amplitude / $source_volts)}]
 }
 
-# default waits (s); the power-up wait follows the bias wait in force
+# default waits (s); the power-up wait is the longer of the wake-up and the bias wait in force
 proc trim::waits {{bias {}}} {
     variable gate_resistance
     variable block_capacitance
@@ -137,12 +137,12 @@ proc trim::waits {{bias {}}} {
     variable detector_load
     variable filter_capacitance
     variable tester_capacitance
-    variable cascode_time_constant
+    variable wake_up
     if {$bias eq {}} {
         set bias [expr {6 * $gate_resistance * ($block_capacitance + $input_capacitance)}]
     }
     set detector [expr {6 * $detector_load * ($filter_capacitance + $tester_capacitance)}]
-    set power_up [expr {max($bias, 6 * $cascode_time_constant)}]
+    set power_up [expr {max($bias, $wake_up)}]
     return [dict create -power_up_wait $power_up -bias_wait $bias -detector_wait $detector]
 }
 
