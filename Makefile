@@ -106,6 +106,10 @@ whole-step: venv model layout
 mirror-gradient: venv layout
 	tclsh scripts/mirror_gradient.tcl
 
+.PHONY: power-down
+power-down: venv model layout
+	tclsh scripts/power_down.tcl
+
 .PHONY: s11-bias rfout-open trim-sequence
 s11-bias: venv model layout
 	tclsh scripts/s11_bias.tcl

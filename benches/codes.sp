@@ -1,5 +1,6 @@
-GNSS LNA stability at every CAP and BIAS code
-* The tester steps through every code, so mu must hold at each of the 128.
+GNSS LNA stability at every CAP and BIAS code, HL low and high
+* The tester steps through every code, so mu must hold at each of the 128,
+* and the SoC may set HL at any of them.
 .include benches/board.inc
 .param cap_code=0 bias_code=0
 .option method=gear reltol=1e-4
@@ -13,6 +14,11 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 set num_threads=1
 * Codes change by the code pins' pull resistors: alter keeps the expanded
 * circuit, where alterparam and reset would expand it again for every code.
+foreach hl 0 1
+let up = 1e3 + 1e12 * (1 - $hl)
+let down = 1e3 + 1e12 * $hl
+alter r.xboard.xpins.rlinearityup = $&up
+alter r.xboard.xpins.rlinearitydown = $&down
 foreach cap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bias 0 1 2 3 4 5 6 7
     let c0 = $cap - 2 * floor($cap / 2)
@@ -52,10 +58,11 @@ foreach cap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter r.xboard.xpins.rbias2down = $&down
     sp dec 40 1e8 1e10
     let Rbase = 50
-    wrs2p codes_{$cap}_{$bias}.s2p
+    wrs2p codes_{$hl}_{$cap}_{$bias}.s2p
     * Each sp leaves a plot of every node; kept, they doubled the run.
     destroy all
   end
+end
 end
 .endc
 .end

@@ -205,15 +205,16 @@ def noise_file_figure(path):
 
 
 def codes_figures(folder, caps=16, biases=8):
-    """Least mu over every CAP and BIAS code, and the code where it falls."""
+    """Least mu over every CAP and BIAS code in both HL states, and the code where it falls."""
     least, where = math.inf, None
-    for cap in range(caps):
-        for bias in range(biases):
-            network = read_wide(os.path.join(folder, f"codes_{cap}_{bias}.s2p"))
-            mu = float(np.min(mu_factor(network)))
-            if mu < least:
-                least, where = mu, (cap, bias)
-    return {"mu_all_min": least, "mu_all_cap": where[0], "mu_all_bias": where[1]}
+    for linearity in range(2):
+        for cap in range(caps):
+            for bias in range(biases):
+                network = read_wide(os.path.join(folder, f"codes_{linearity}_{cap}_{bias}.s2p"))
+                mu = float(np.min(mu_factor(network)))
+                if mu < least:
+                    least, where = mu, (cap, bias, linearity)
+    return {"mu_all_min": least, "mu_all_cap": where[0], "mu_all_bias": where[1], "mu_all_hl": where[2]}
 
 
 def tune_figures(folder):
@@ -288,6 +289,29 @@ def power_figures(folder, power_off, power_on, edge, share=0.01):
     return figures
 
 
+def tone_wake_figures(folder, source_volts, power_on, edge, step=50e-9, cycles=32):
+    """Gain and VDD pin current in windows of 32 cycles every 50 ns as the part wakes with the tone on; writes
+    power_tone_table.txt and returns the final gain and the time from EN rising until the gain stays within 0.1 dB."""
+    time, (port, current, vcas) = read_wrdata(os.path.join(folder, "power_tone.dat"), 3)
+    rising = power_on + edge / 2
+    rows = []
+    stop = cycles / CENTRE_HZ
+    while stop <= time[-1] + 1e-15:
+        amplitude = tone_amplitude(time, port, CENTRE_HZ, stop, cycles)
+        inside = window(time, stop - cycles / CENTRE_HZ, stop)
+        mean = float(np.mean(current[inside]))
+        gain = 20 * math.log10(2 * amplitude / source_volts) if amplitude > 0 else -math.inf
+        rows.append((stop - rising, gain, mean, float(vcas[inside][-1])))
+        stop += step
+    final = rows[-1][1]
+    late = [row[0] for row in rows if not abs(row[1] - final) <= 0.1]
+    with open(os.path.join(folder, "power_tone_table.txt"), "w") as handle:
+        handle.write("# window end after EN rising (s), gain (dB), VDD pin current (A), VCAS (V)\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
+    return {"gain_final_db": final, "gain_settled_us": 1e6 * (late[-1] if late else 0.0)}
+
+
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     bench = arguments[0] if arguments else ""
@@ -306,11 +330,13 @@ def main(arguments):
             figures[name] = peak_file_figure(os.path.join(folder, path))
     elif bench == "power" and len(arguments) == 4:
         figures = power_figures(folder, *(float(word) for word in arguments[1:]))
+    elif bench == "power_tone" and len(arguments) == 4:
+        figures = tone_wake_figures(folder, *(float(word) for word in arguments[1:]))
     elif bench == "whole" and len(arguments) == 4:
         figures = whole_figures(folder, *(float(word) for word in arguments[1:]))
         figures.update(switch_figures(folder, float(arguments[2])))
     else:
-        raise MeasureError("usage: measure.py rf | rf_sample | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP | power OFF ON EDGE")
+        raise MeasureError("usage: measure.py rf | rf_sample | tune | codes | peaks NAME=FILE... | whole SOURCE_VOLTS TONE_ON STOP | power OFF ON EDGE | power_tone SOURCE_VOLTS ON EDGE")
     print_figures(figures)
 
 

@@ -1,6 +1,6 @@
 * package, reference, code pins and tester load
 .subckt pins SUPPLY IREF CAP0 CAP1 CAP2 CAP3 BIAS0 BIAS1 BIAS2 DET_EN EN HL VDET VDD VSS VSSIN cap=7 bias=0 enable=1
-+ linearity=0 power_off=1 power_on=2 edge=2n bond=1n ground=0.3n
++ linearity=0 power_start=1 power_off=1 power_on=2 edge=2n bond=1n ground=0.3n
 * package: supply bond, and each ground pin to the board's ground
 LBOND SUPPLY BOND {bond}
 RBOND BOND VDD 0.2
@@ -34,9 +34,9 @@ RENABLEDOWN DET_EN VSS {1k + 1t*enable}
 RLINEARITYUP VDD HL {1k + 1t*(1 - linearity)}
 RLINEARITYDOWN HL VSS {1k + 1t*linearity}
 
-* EN from the SoC's driver through 1 kohm: on from the start, off at
-* power_off and on again at power_on, with real edges
-VPOWER POWER 0 pwl(0 {vdd} {power_off} {vdd} {power_off + edge} 0 {power_on} 0 {power_on + edge} {vdd})
+* EN from the SoC's driver through 1 kohm: on from the start unless
+* power_start is 0, off at power_off and on again at power_on, with real edges
+VPOWER POWER 0 pwl(0 {vdd*power_start} {power_off} {vdd*power_start} {power_off + edge} 0 {power_on} 0 {power_on + edge} {vdd})
 RPOWER POWER EN 1k
 
 * tester load on the test pin

@@ -11,10 +11,10 @@ XMF VDD IN SRC VSS sg13_lv_nmos w=240u l=0.13u ng=60 ad=45.6p as=46.8p pd=262.8u
 * 1.5 dB off where M1's noise floor leaves surplus, and saves 1.3 mA.
 XMT SRC NB VSS VSS sg13_lv_nmos w=144u l=0.13u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
-* high-linearity tail, 36 x 4 um: HL high doubles the tail
+* high-linearity tail, 60 x 4 um: HL high adds 2.9 mA at typ, under its 3 mA
 * A 50 ohm load at the intercept needs several mA of peak current, which the
 * 1.7 mA tail alone cannot sink on the negative half-cycles.
-XMTHL SRC TAILGATE VSS VSS sg13_lv_nmos w=144u l=0.13u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMTHL SRC TAILGATE VSS VSS sg13_lv_nmos w=240u l=0.13u ng=60 ad=45.6p as=46.8p pd=262.8u ps=271.4u
 * its gate: NB through a pass switch, or VSS
 XMPASS TAILGATE HL NB VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMOFF TAILGATE HLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

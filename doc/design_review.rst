@@ -5,7 +5,7 @@ The plan was reviewed by hand calculation before design work, and two cases were
 reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
 tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
 gave rows 23 to 27. Rows 28 to 31 came from reading the signed-off design and from runs on it,
-and row 32 from the sign-off's own run time.
+row 32 from the sign-off's own run time, and row 33 from a reading of the power-down plan.
 Each row gives the failing case, its severity, the fix now in the design (or the
 reason for none), and the test or run that covers it.
 
@@ -125,10 +125,12 @@ reason for none), and the test or run that covers it.
    * - 14
      - A 3 mA tail puts IIP3 near -11.4 dBm at 14 dB of gain.
      - low
-     - None. The tail is now 1.7 mA, because the gain above the noise floor is given up in the
-       buffer (``doc/failures.md``), which lowers IIP3 further; the stretch row stays printed.
-     - The iip3 stretch row (model two-tone, third-order term from schematic compression runs),
-       missed at every corner.
+     - The tail is 1.7 mA in the trimmed state, because the gain above the noise floor is given up
+       in the buffer (``doc/failures.md``). The pin HL adds a second tail of 60 fingers, 2.9 mA
+       at typ, within the 3 mA that the mode may add; the stretch row is judged with HL high.
+     - The iip3 stretch row (model two-tone, third-order term from schematic compression runs)
+       with HL high, and ``iip3_low_dbm`` with HL low; three tail sizes are recorded in
+       ``doc/failures.md``.
    * - 15
      - The trim error row spends the whole 1 dB between target and row, leaving nothing for the
        tester's tone level. A part reading 0.9 dB high, on a tester whose tone is 0.5 dB high,
@@ -271,3 +273,15 @@ reason for none), and the test or run that covers it.
      - The run-time section of ``doc/datasheet.md``: each bench's seconds per corner, and the wall
        and CPU minutes of the clean-clone ``.ci/run`` at commit 42677f2 (11.0 and 57.3) beside
        the run at commit 021da46 on the same machine; ``tests/shared.test`` for the shared fits.
+   * - 33
+     - The detector's load runs from the VDD pin to VDET, where the tester's 1 Mohm draws 1.1 to
+       1.3 uA with every transistor off, above the 1 uA off current; the benches' 10 Mohm beside
+       IREF, returned to VDD, adds up to 0.13 uA once IREF is sunk.
+     - medium
+     - A PMOS switch in series with the load, opened by EN nand DET_EN; the ratio reading cancels
+       its resistance. IREF's source and its resistance sit on the SoC's own supply in the
+       benches, and the VDD pin's current is read through its own probe. No locked corner pairs
+       fast process with heat, so the off current is recorded at ff, 1.32 V and 70 C as well.
+     - Own rows ``off_current`` and ``wake_up`` at every corner on the extracted blocks;
+       ``make power-down`` (``doc/power_down.md``); the planted fault that gates the load's
+       switch by DET_EN alone.

@@ -16,16 +16,18 @@ set lower [device sg13g2::sg13_lv_nmos w 2 l 2 nf 1 topc 0 botc 1]
 set upper [device sg13g2::sg13_lv_nmos w 10 l 1 nf 2 topc 1 botc 0]
 set switch [device sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0]
 set pmos [device sg13g2::sg13_lv_pmos w 8 l 3 nf 1 topc 1 botc 0]
-# 0.3 um fingers: the generator's via1 pads break M2.b there, so metal1 only
+set small [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0]
+# gate at the bottom, for the hold row above the PMOS row
+set hold [device sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 0 botc 1]
+set invert [device sg13g2::sg13_lv_pmos w 2 l 0.13 nf 1 topc 1 botc 0]
+set feed [device sg13g2::sg13_lv_pmos w 4 l 0.13 nf 2 topc 1 botc 0 conn_gates 1]
 set topfingers 24
 set bottomfingers 48
-set stacktop [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf $topfingers topc 1 botc 0 \
-    conn_gates 1 viasrc 0 viadrn 0 viagate 0]
-set stackbottom [device sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf $bottomfingers topc 1 botc 0 \
-    conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set stacktop [device sg13g2::sg13_lv_nmos w 3 l 0.13 nf $topfingers topc 1 botc 0 conn_gates 1]
+set stackbottom [device sg13g2::sg13_lv_nmos w 3 l 0.13 nf $bottomfingers topc 1 botc 0 conn_gates 1]
 set rnb [device sg13g2::rppd w 0.5 l 39 bar 0 guard 0]
 set rgate [device sg13g2::rppd w 0.5 l 24 bar 0 guard 0]
-set rstack [device sg13g2::rppd w 0.5 l 150 bar 0 guard 0]
+set rstack [device sg13g2::rppd w 0.5 l 8 bar 0 guard 0]
 # the generator stops at 30 um; the kit allows cmim up to 8 pF
 set cap37 [device sg13g2::cap_cmim w 37 l 37 wmax 75 lmax 75]
 set cap62 [device sg13g2::cap_cmim w 62 l 62 wmax 75 lmax 75]
@@ -134,62 +136,131 @@ htrack m3 -6.0 [expr {$last(b1) + 0.3}] $gatetrack(b1)
 htrack m3 -6.0 [expr {$last(b2) + 0.3}] $gatetrack(b2)
 
 # ---------------------------------------------------------------
-# small NMOS: NB diode and VCAS stack
+# right of the array: VCAS stack, NB diode and the holds
 # ---------------------------------------------------------------
-# stack bottom: sources (even strips) down to the ring, drains up to the gates
-set xstack 124.75
-set ybottom -1.0
-set ytop 0.8
-set bottomhalf [expr {$bottomfingers / 2 * 0.51}]
-set tophalf [expr {$topfingers / 2 * 0.51}]
-place $stackbottom $xstack $ybottom
-place $stacktop $xstack $ytop
+# Stack diodes in one row, same orientation; even strips are sources,
+# odd strips drains, joined to the gate bar on metal1.
+set ystack 0.0
+set xtop 115.0
+set xbottom [expr {$xtop + [width $topfingers] / 2.0 + 1.0 + [width $bottomfingers] / 2.0}]
+set ymid [expr {$ystack - 0.9}]
+set yvcas [expr {$ystack + 0.6}]
+place $stacktop $xtop $ystack
+place $stackbottom $xbottom $ystack
+foreach {xc fingers} [list $xtop $topfingers $xbottom $bottomfingers] {
+    for {set s 1} {$s < $fingers} {incr s 2} {
+        set xs [expr {$xc - $fingers * 0.255 + $s * 0.51}]
+        rect m1 [expr {$xs - 0.13}] [expr {$ystack + 1.3}] [expr {$xs + 0.13}] [expr {$ystack + 1.55}]
+    }
+}
+# bottom: sources down to the ring, drains to stack_mid
 for {set s 0} {$s <= $bottomfingers} {incr s} {
-    set xs [expr {$xstack - $bottomhalf + $s * 0.51}]
+    set xs [expr {$xbottom - $bottomfingers * 0.255 + $s * 0.51}]
     if {$s % 2 == 0} {
-        rect m1 [expr {$xs - 0.13}] -2.9 [expr {$xs + 0.13}] [expr {$ybottom - 0.015}]
+        rect m1 [expr {$xs - 0.13}] -2.9 [expr {$xs + 0.13}] [expr {$ystack - 1.5}]
     } else {
-        rect m1 [expr {$xs - 0.13}] [expr {$ybottom - 0.1}] [expr {$xs + 0.13}] [expr {$ybottom + 0.25}]
+        cut via2 $xs $ymid
     }
 }
-# stack_mid: bottom gates, bottom drains, top sources
-rect m1 [expr {$xstack - $bottomhalf - 0.12}] [expr {$ybottom + 0.195}] \
-    [expr {$xstack + $bottomhalf + 0.12}] [expr {$ytop - 0.55}]
+# top: sources to stack_mid, drains to VCAS
 for {set s 0} {$s <= $topfingers} {incr s} {
-    set xs [expr {$xstack - $tophalf + $s * 0.51}]
-    if {$s % 2 == 0} {
-        rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.6}] [expr {$xs + 0.13}] [expr {$ytop - 0.015}]
-    } else {
-        rect m1 [expr {$xs - 0.13}] [expr {$ytop - 0.1}] [expr {$xs + 0.13}] [expr {$ytop + 0.25}]
-    }
+    set xs [expr {$xtop - $topfingers * 0.255 + $s * 0.51}]
+    cut via2 $xs [expr {$s % 2 ? $yvcas : $ymid}]
 }
-# VCAS: top gates and drains
-rect m1 [expr {$xstack - $tophalf}] [expr {$ytop + 0.195}] [expr {$xstack + $tophalf}] [expr {$ytop + 0.8}]
-set yvcas [expr {$ytop + 0.55}]
-pad_stack $xstack $yvcas 1 6
+htrack m3 [expr {$xtop - $topfingers * 0.255 - 0.15}] \
+    [expr {$xbottom + $bottomfingers * 0.255 - 0.36}] $ymid
+htrack m3 [expr {$xtop - $topfingers * 0.255 + 0.36}] \
+    [expr {$xtop + $topfingers * 0.255 - 0.36}] $yvcas
+pad_stack $xtop $yvcas 3 6
 
-# NB diode: source down to the ring, drain joined to the gate
-set xnb 110.5
-set ynb 0.5
-place $switch $xnb $ynb
-rect m1 [expr {$xnb - 0.385}] -2.9 [expr {$xnb - 0.125}] [expr {$ynb - 0.9}]
-rect m2 [expr {$xnb - 0.1}] [expr {$ynb + 0.98}] [expr {$xnb + 0.355}] [expr {$ynb + 1.27}]
-rect m2 [expr {$xnb + 0.155}] [expr {$ynb + 0.7}] [expr {$xnb + 0.355}] [expr {$ynb + 1.27}]
+# hold row: sources down to a tie, gates on the ENB track
+set ytie 3.0
+set yhold 5.4
+# 2 um devices, gates level with the 1 um ones
+set ywide [expr {$yhold - 0.5}]
+set ydrain [expr {$yhold - 0.1}]
+set yenb [expr {$yhold + 0.68}]
+set xnb 110.0
+set xsink 112.0
+set xholdnb 114.0
+set xholdvcas 116.0
+set xholdref 118.0
+set xinvert 120.0
+place $switch $xnb $ywide
+place $switch $xsink $ywide
+foreach x [list $xholdnb $xholdvcas $xholdref $xinvert] { place $small $x $yhold }
+rect m1 [expr {$xsink + 0.125}] $ytie [expr {$xsink + 0.385}] [expr {$ywide - 0.9}]
+foreach x [list $xholdnb $xholdvcas $xholdref $xinvert] {
+    rect m1 [expr {$x + 0.125}] $ytie [expr {$x + 0.385}] [expr {$yhold - 0.4}]
+}
+foreach x [list $xsink $xholdnb $xholdvcas $xholdref $xinvert] {
+    cut via2 [expr {$x - 0.255}] $ydrain
+    patch m3 [expr {$x - 0.255}] $ydrain 0.3 0.5
+}
+htrack m2 [expr {$xsink - 0.1}] [expr {$xholdref + 0.85}] $yenb
+# inverter drain onto the ENB track; its gate (EN) rises clear of it
+cut via2 [expr {$xholdref + 0.7}] $yenb
+rect m3 [expr {$xholdref + 0.55}] [expr {$ydrain - 0.15}] [expr {$xinvert - 0.105}] [expr {$yenb + 0.15}]
+set xenb [expr {$xinvert - 0.8}]
+cut via3 $xenb [expr {$yhold + 0.3}]
+set yengate [expr {$yhold + 1.5}]
+rect m2 [expr {$xinvert - 0.1}] [expr {$yhold + 0.48}] [expr {$xinvert + 0.1}] [expr {$yengate + 0.15}]
+cut via2 $xinvert $yengate
+patch m3 $xinvert $yengate 0.3 0.5
+cut via3 $xinvert $yengate
+
+# NB diode: source down to the tie, drain joined to the gate
+rect m1 [expr {$xnb - 0.385}] $ytie [expr {$xnb - 0.125}] [expr {$ywide - 0.9}]
+rect m2 [expr {$xnb - 0.1}] [expr {$ywide + 0.98}] [expr {$xnb + 0.355}] [expr {$ywide + 1.27}]
+rect m2 [expr {$xnb + 0.155}] [expr {$ywide + 0.7}] [expr {$xnb + 0.355}] [expr {$ywide + 1.27}]
 set xnbstrap [expr {$xnb + 0.255}]
-cut via2 $xnbstrap $ynb
-patch m3 $xnbstrap $ynb 0.3 0.5
-cut via3 $xnbstrap $ynb
+cut via2 $xnbstrap $ywide
+patch m3 $xnbstrap $ywide 0.3 0.5
+cut via3 $xnbstrap $ywide
+
+# VCAS string: four rows joined end to end on metal2, stack_top at the
+# top row's left end, VCAS at the bottom row's, above the VCAS hold
+set xleft [expr {$xholdvcas - 0.255}]
+set xrstack [expr {$xleft + 4.24}]
+set xright [expr {$xrstack + 4.24}]
+set yrstack 15.0
+set rowpitch 2.0
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$yrstack - $row * $rowpitch}]
+    place $rstack $xrstack $y 90
+    foreach x [list $xleft $xright] { patch m2 $x $y 0.5 0.5 }
+}
+foreach {x row} [list $xright 0 $xleft 1 $xright 2] {
+    set y [expr {$yrstack - $row * $rowpitch}]
+    vtrack m2 $x [expr {$y - $rowpitch}] $y
+}
+set yvcasend [expr {$yrstack - 3 * $rowpitch}]
+cut via2 $xleft $yvcasend
+vtrack m3 $xleft [expr {$yvcas - 0.15}] [expr {$yvcasend + 0.25}]
+cut via2 $xleft $yrstack
+patch m3 $xleft $yrstack 0.3 0.5
+cut via3 $xleft $yrstack
+
+# IREF from the upper gate track, past the dummies, down to the sink
+set yiref 13.3
+set xsinkdrain [expr {$xsink - 0.255}]
+rect m3 [expr {$xlast + 1.3}] [expr {$y_uppergate - 0.15}] [expr {$xlast + 1.6}] [expr {$yiref + 0.15}]
+htrack m3 [expr {$xlast + 1.3}] [expr {$xsinkdrain + 0.15}] $yiref
+cut via3 $xsinkdrain $yiref
+vtrack m4 $xsinkdrain [expr {$ydrain - 0.15}] [expr {$yiref + 0.15}]
+cut via3 $xsinkdrain $ydrain
 
 # ---------------------------------------------------------------
 # substrate ring around the NMOS
 # ---------------------------------------------------------------
-# the right edge clears the 48-finger stack diode
-set xring 139.75
+# the right edge clears the stack row
+set xring 148.25
 tap psd psc -4.25 -3.25 $xring -2.75
 tap psd psc -4.25 19.35 $xring 19.85
 tap psd psc -4.25 -3.25 -3.75 19.85
 tap psd psc [expr {$xring - 0.5}] -3.25 $xring 19.85
 tap psd psc 107.25 -3.25 107.75 19.85
+tap psd psc 107.75 [expr {$ytie - 0.25}] [expr {$xring - 0.5}] [expr {$ytie + 0.25}]
 # VSS track onto the ring
 foreach x {-4.0 107.5} {
     cut via1 $x $y_vss
@@ -217,8 +288,10 @@ foreach role {t o d n} {
     set plast($role) [lindex $where end]
 }
 set xprow [expr {([llength $prow] - 1) * $ppitch}]
-rect nwell -4.6 21.0 [expr {$xprow + 4.6}] 33.0
-tap nsd nsc -4.0 21.8 [expr {$xprow + 4.0}] 22.6
+# the well runs on past the row for the stack feed and the inverter
+set xwell 124.5
+rect nwell -4.6 21.0 $xwell 33.0
+tap nsd nsc -4.0 21.8 [expr {$xwell - 0.5}] 22.6
 rect m1 -7.3 21.8 -4.0 22.6
 
 for {set j 0} {$j < [llength $prow]} {incr j} {
@@ -263,6 +336,49 @@ htrack m3 [expr {$pfirst(o) * $ppitch - 1.9}] [expr {$xrgate + 0.25}] $y_ref
 htrack m3 [expr {$pfirst(n) * $ppitch - 1.9}] [expr {$xrnb + 0.25}] $y_nbdiode
 
 # ---------------------------------------------------------------
+# power-down PMOS
+# ---------------------------------------------------------------
+# turnaround and copy holds above the row, gates at the bottom on the EN
+# track, sources up to a second rail, drains down to their gate tracks
+set yhigh 33.6
+set yen [expr {$yhigh - 0.67}]
+set yrail 35.2
+rect nwell -4.6 33.0 $xwell [expr {$yrail + 1.0}]
+tap nsd nsc -4.0 [expr {$yrail - 0.4}] [expr {$xwell - 0.5}] [expr {$yrail + 0.4}]
+rect m1 -7.3 [expr {$yrail - 0.4}] -4.0 [expr {$yrail + 0.4}]
+foreach x [list [expr {8.5 * $ppitch}] [expr {20 * $ppitch}]] {
+    place $hold $x $yhigh
+    rect m1 [expr {$x + 0.125}] [expr {$yhigh + 0.4}] [expr {$x + 0.385}] [expr {$yrail - 0.3}]
+    cut via2 [expr {$x - 0.255}] [expr {$yhigh + 0.1}]
+    rect m3 [expr {$x - 0.405}] [expr {$y_pgate - 0.15}] [expr {$x - 0.105}] [expr {$yhigh + 0.25}]
+}
+# stack feed: drain (centre strip) over the string's top end
+set yfeed 29.0
+place $feed $xleft $yfeed
+foreach dx {-0.51 0.51} {
+    rect m1 [expr {$xleft + $dx - 0.13}] 22.4 [expr {$xleft + $dx + 0.13}] [expr {$yfeed - 2.0}]
+}
+cut via2 $xleft $yfeed
+patch m3 $xleft $yfeed 0.3 0.5
+cut via3 $xleft $yfeed
+cut via2 [expr {$xleft + 0.3}] [expr {$yfeed + 2.125}]
+htrack m3 [expr {$xleft + 0.15}] [expr {$xenb + 0.15}] [expr {$yfeed + 2.125}]
+cut via3 $xenb [expr {$yfeed + 2.125}]
+# inverter
+set xinvertp 122.0
+set yinvert 28.5
+place $invert $xinvertp $yinvert
+rect m1 [expr {$xinvertp + 0.125}] 22.4 [expr {$xinvertp + 0.385}] [expr {$yinvert - 1.0}]
+cut via2 [expr {$xinvertp - 0.255}] $yinvert
+htrack m3 [expr {$xenb - 0.15}] [expr {$xinvertp - 0.105}] $yinvert
+cut via3 $xenb $yinvert
+rect m2 [expr {$xinvertp - 0.1}] [expr {$yinvert + 0.98}] [expr {$xinvertp + 0.1}] [expr {$yen + 0.15}]
+# EN from the left edge
+htrack m3 -6.0 -4.45 $yen
+cut via2 -4.7 $yen
+htrack m2 -4.85 [expr {$xinvertp + 0.1}] $yen
+
+# ---------------------------------------------------------------
 # metal4 between the rows
 # ---------------------------------------------------------------
 # turnaround: switch drains to the diode drains
@@ -276,13 +392,27 @@ vtrack m4 $xcopy [expr {[track_y $draintrack(c)] - 0.15}] [expr {$y_pdiode + 0.1
 cut via3 $xcopy [track_y $draintrack(c)]
 cut via3 $xcopy $y_pdiode
 # NB diode to the copy outputs
-vtrack m4 $xnbstrap [expr {$ynb - 0.15}] [expr {$y_nbdiode + 0.15}]
+vtrack m4 $xnbstrap [expr {$ywide - 0.15}] [expr {$y_nbdiode + 0.15}]
 cut via3 $xnbstrap $y_nbdiode
-# VDD: code track and PMOS rail on the left edge
-rect m3 -7.3 16.25 -6.7 22.6
-patch m2 -7.0 22.2 0.5 0.5
-cut via2 -7.0 22.2
-cut via1 -7.0 22.2
+# REF hold up to the REF track; stack_top up to the feed
+set xrefdrain [expr {$xholdref - 0.255}]
+cut via3 $xrefdrain $ydrain
+vtrack m4 $xrefdrain [expr {$ydrain - 0.15}] [expr {$y_ref + 0.15}]
+cut via3 $xrefdrain $y_ref
+vtrack m4 $xleft [expr {$yrstack - 0.15}] [expr {$yfeed + 0.15}]
+# ENB and EN between the hold row and the feed
+vtrack m4 $xenb [expr {$yhold + 0.15}] [expr {$yfeed + 2.275}]
+vtrack m4 $xinvert [expr {$yengate - 0.15}] [expr {$yen + 0.15}]
+cut via3 $xinvert $yen
+patch m3 $xinvert $yen 0.3 0.5
+cut via2 $xinvert $yen
+# VDD: code track and both PMOS rails on the left edge
+rect m3 -7.3 16.25 -6.7 [expr {$yrail + 0.4}]
+foreach y [list 22.2 $yrail] {
+    patch m2 -7.0 $y 0.5 0.5
+    cut via2 -7.0 $y
+    cut via1 -7.0 $y
+}
 
 # ---------------------------------------------------------------
 # resistors
@@ -301,33 +431,10 @@ set ygate [expr {$y_ref - 24.48}]
 set ynbend [expr {$y_nbdiode - 39.48}]
 patch m3 $xrgate $ygate 0.5 0.5
 patch m3 $xrnb $ynbend 0.5 0.5
-# VCAS string: four rows below the capacitors, VDD on the top row,
-# joined end to end on metal2, VCAS at the left end of the bottom row
-set xrstack 70.0
-set yrstack -81.0
-set rowpitch 2.0
-set xleft [expr {$xrstack - 75.24}]
-set xright [expr {$xrstack + 75.24}]
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$yrstack - $row * $rowpitch}]
-    place $rstack $xrstack $y 90
-    foreach x [list $xleft $xright] { patch m2 $x $y 0.5 0.5 }
-}
-foreach {x row} [list $xright 0 $xleft 1 $xright 2] {
-    set y [expr {$yrstack - $row * $rowpitch}]
-    vtrack m2 $x [expr {$y - $rowpitch}] $y
-}
-set yvcasend [expr {$yrstack - 3 * $rowpitch}]
-foreach y [list $yrstack $yvcasend] {
-    cut via2 $xleft $y
-    patch m3 $xleft $y 0.5 0.5
-}
-# VDD down the left edge
-vtrack m4 -7.0 [expr {$yrstack - 0.25}] 17.25
-cut via3 -7.0 17.0
-patch m3 -7.0 $yrstack 0.5 0.5
-cut via3 -7.0 $yrstack
-rect m3 -7.0 [expr {$yrstack - 0.15}] $xleft [expr {$yrstack + 0.15}]
+# NB hold down to the filter's end
+set xnbdrain [expr {$xholdnb - 0.255}]
+cut via3 $xnbdrain $ydrain
+vtrack m4 $xnbdrain [expr {$ynbend - 0.15}] [expr {$ydrain + 0.15}]
 
 # ---------------------------------------------------------------
 # capacitors, bottom plates on VSS
@@ -345,14 +452,8 @@ foreach x {0.0 29.0 40.0 70.0 85.0 120.0} {
 # REF top plate from the REF track
 pad_stack 20.0 $y_ref 3 6
 rect m6 19.0 -17.0 21.0 [expr {$y_ref + 0.9}]
-# VCAS top plate from the stack, and from the string's end below the
-# VDD strap, up the left edge and under the small capacitors
-rect m6 [expr {$xstack - 1.0}] -17.0 [expr {$xstack + 1.0}] [expr {$yvcas + 0.9}]
-set xvcasstack [expr {$xleft - 1.5}]
-pad_stack $xvcasstack $yvcasend 2 6
-rect m3 $xvcasstack [expr {$yvcasend - 0.15}] $xleft [expr {$yvcasend + 0.15}]
-rect m6 [expr {$xvcasstack - 1.0}] [expr {$yvcasend - 0.9}] [expr {$xvcasstack + 1.0}] -75.0
-rect m6 [expr {$xvcasstack - 1.0}] -77.0 90.0 -75.0
+# VCAS top plate from the stack
+rect m6 [expr {$xtop - 1.0}] -17.0 [expr {$xtop + 1.0}] [expr {$yvcas + 0.9}]
 # NB: filter resistor end to its capacitor on metal4
 cut via3 $xrnb $ynbend
 htrack m4 60.0 [expr {$xrnb + 0.25}] $ynbend
@@ -366,9 +467,10 @@ port_label IREF m4 [expr {12 * $pitch + 1.9}] 5.0
 port_label BIAS0 m3 -5.8 $gatetrack(b0)
 port_label BIAS1 m3 -5.8 $gatetrack(b1)
 port_label BIAS2 m3 -5.8 $gatetrack(b2)
+port_label EN m3 -5.8 $yen
 port_label REF m3 104.0 $y_ref
 port_label GATE m3 $xrgate $ygate
-port_label VCAS m3 $xstack $yvcas
+port_label VCAS m3 $xtop $yvcas
 port_label NB m3 $xrnb $ynbend
 port_label VDD m3 -7.0 20.0
 port_label VSS m1 -4.0 10.0

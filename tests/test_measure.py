@@ -299,9 +299,10 @@ def test_switch_missing_file(tmp_path):
 # stability at every code
 
 def fill_codes(folder, caps=2, biases=2):
-    for cap in range(caps):
-        for bias in range(biases):
-            shutil.copy(CASES / "codes_wide.s2p", folder / f"codes_{cap}_{bias}.s2p")
+    for linearity in range(2):
+        for cap in range(caps):
+            for bias in range(biases):
+                shutil.copy(CASES / "codes_wide.s2p", folder / f"codes_{linearity}_{cap}_{bias}.s2p")
 
 
 def test_codes_least_mu_and_its_code(tmp_path):
@@ -312,14 +313,14 @@ def test_codes_least_mu_and_its_code(tmp_path):
         line if line.startswith(("#", "!")) else " ".join(line.split()[:3] + ["20", "0"] + line.split()[5:])
         for line in text.splitlines()
     )
-    (tmp_path / "codes_1_0.s2p").write_text(worse + "\n")
+    (tmp_path / "codes_0_1_0.s2p").write_text(worse + "\n")
     figures = measure.codes_figures(str(tmp_path), caps=2, biases=2)
     assert figures["mu_all_min"] < 1
-    assert (figures["mu_all_cap"], figures["mu_all_bias"]) == (1, 0)
-    (tmp_path / "codes_1_0.s2p").write_text(text)
-    (tmp_path / "codes_0_1.s2p").write_text(worse + "\n")
+    assert (figures["mu_all_cap"], figures["mu_all_bias"], figures["mu_all_hl"]) == (1, 0, 0)
+    (tmp_path / "codes_0_1_0.s2p").write_text(text)
+    (tmp_path / "codes_1_0_1.s2p").write_text(worse + "\n")
     figures = measure.codes_figures(str(tmp_path), caps=2, biases=2)
-    assert (figures["mu_all_cap"], figures["mu_all_bias"]) == (0, 1)
+    assert (figures["mu_all_cap"], figures["mu_all_bias"], figures["mu_all_hl"]) == (0, 1, 1)
 
 
 def test_codes_all_equal(tmp_path):
@@ -330,14 +331,56 @@ def test_codes_all_equal(tmp_path):
 
 def test_codes_missing_code(tmp_path):
     fill_codes(tmp_path)
-    (tmp_path / "codes_1_1.s2p").unlink()
+    (tmp_path / "codes_1_1_1.s2p").unlink()
     with pytest.raises(measure.MeasureError):
         measure.codes_figures(str(tmp_path), caps=2, biases=2)
 
 
 def test_codes_narrow_sweep(tmp_path):
-    for cap in range(2):
-        for bias in range(2):
-            shutil.copy(CASES / "known_mu.s2p", tmp_path / f"codes_{cap}_{bias}.s2p")
+    for linearity in range(2):
+        for cap in range(2):
+            for bias in range(2):
+                shutil.copy(CASES / "known_mu.s2p", tmp_path / f"codes_{linearity}_{cap}_{bias}.s2p")
     with pytest.raises(measure.MeasureError):
         measure.codes_figures(str(tmp_path), caps=2, biases=2)
+
+
+# power-down and wake-up
+
+def write_power(folder, case, wake, stop=11.2e-6, off=0.3e-6):
+    """EN low from 0.2 to 3.2 us; the current and VCAS return to the on state exponentially, within 1% at wake."""
+    time = np.arange(0, stop + 1e-12, 2e-9)
+    enable = np.where((time > 0.2e-6) & (time < 3.2e-6), 0.0, 1.2)
+    constant = wake / math.log(100)
+    after = np.clip(time - 3.201e-6, 0, None)
+    recovery = 1 - np.exp(-after / constant)
+    current = np.where(time < 0.2e-6, 3e-3, np.where(time < 3.201e-6, off, 3e-3 * recovery))
+    vcas = np.where(time < 0.2e-6, 0.75, np.where(time < 3.201e-6, 0.0, 0.75 * recovery))
+    columns = np.column_stack([time, current, time, vcas, time, enable])
+    np.savetxt(folder / f"power_{case}.dat", columns)
+
+
+def test_power_off_current_and_wake(tmp_path):
+    write_power(tmp_path, "low", 2e-6)
+    write_power(tmp_path, "high", 3e-6, off=0.5e-6)
+    figures = measure.power_figures(str(tmp_path), 0.2e-6, 3.2e-6, 2e-9)
+    assert figures["off_current_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["wake_up_low_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["wake_up_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_power_not_settled(tmp_path):
+    write_power(tmp_path, "low", 2e-6)
+    write_power(tmp_path, "high", 7.8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(str(tmp_path), 0.2e-6, 3.2e-6, 2e-9)
+
+
+def test_power_enable_never_low(tmp_path):
+    write_power(tmp_path, "low", 2e-6)
+    write_power(tmp_path, "high", 2e-6)
+    data = np.loadtxt(tmp_path / "power_high.dat")
+    data[:, 5] = 1.2
+    np.savetxt(tmp_path / "power_high.dat", data)
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(str(tmp_path), 0.2e-6, 3.2e-6, 2e-9)

@@ -1,6 +1,6 @@
 # snell-tone: GNSS L1 low-noise amplifier on IHP SG13G2
 
-snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C. Its codes are static pins driven by the SoC, so the macro holds no logic of its own.
+snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP SG13G2. It is an inductively source-degenerated cascode on sg13_lv NMOS with an LC tank, trimmed by a 4-bit MIM bank, biased by a mirror with a 3-bit DAC, and followed by a source follower into 50 ohm. A square-law detector on a DC test pin lets a production tester trim the part without a network analyser. The macro runs from 1.08 to 1.32 V over -20 to 70 C. Its codes are static pins driven by the SoC. Two mode pins, EN and HL, turn the macro off and raise the buffer's tail for high linearity; the only logic in the macro is an inverter or a NAND gate in each block that they reach.
 
 All five blocks are drawn in Magic from the kit's device generators and simulated from their extracted layouts. A Verilog-A model (`models/gnss_lna.va`, compiled by OpenVAF) is fitted from block runs at every corner, its detector from transient runs of the drawn detector, and the production trim procedure (`trim/trim.tcl`) runs on it at the tester condition with the law constant of the part's lot; the picked codes are then applied to the extracted blocks, and the drawn detector's own transient reading at those codes is held to the gain it infers. `doc/datasheet.md` gives every figure with its source.
 
@@ -15,7 +15,8 @@ The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes ar
                BIAS[2:0]  REF: Mref + replica cascode +-- out_buffer -- RFOUT --o port 2, 50 ohm
                VCAS: two-diode stack, MIM              |                   |
                NB: tail and detector bias             |   env_detector ---+   DET_EN
-                                                          VDET (tester: 1 Mohm, 10 pF)
+               EN: power-down in every block              VDET (tester: 1 Mohm, 10 pF)
+                                                      HL: the buffer's second tail
  VDD -- 2 ohm rppd -- RAIL, 98 pF MIM to VSS inside lna_core
 ```
 
@@ -29,6 +30,8 @@ The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes ar
 | RFIN, RFOUT | RF input (DC-blocked off chip) and buffer output into 50 ohm |
 | IREF | 20 uA into the pin |
 | CAP[3:0], BIAS[2:0], DET_EN | static codes, 0 is the highest tank frequency and the lowest current |
+| EN | power on when high; low turns off every current from VDD, sinks IREF to VSS and holds M1's gate and VCAS at VSS |
+| HL | high linearity when high: the buffer's second tail adds 2.9 mA at typ; the trim is done with HL low |
 | VDET | detector reading, for the tester's 1 Mohm and 10 pF |
 
 The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes CAP 4 and BIAS 7) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.109 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by under 0.3%; over the whole sweep it moves by up to 1.7%.

@@ -123,3 +123,20 @@ Fix: the board fixture gives starting guesses (.nodeset) for IREF, the bias DAC'
 ## The sign-off ran past its budget
 Cause: the whole bench ran 600 ns so that the detector's reading settled, though the gain and the trim switches settle within 30 ns of the tone (`doc/whole_length.md`); every mismatch sample ran the wide .sp, the band's .noise and BIAS 0's .noise that only the corners' rows read, and calibrated its lot with a transistor run of its own; the planted coupling fault reran trim_error at four corners; the codes bench kept a plot of every node for each of its 128 codes, which doubled its time; and slow_hot and slow_cold fitted the model at the same tester condition twice in each bench. With the operating points above, the clean-clone CI run at commit 021da46 took 23.6 minutes and 122 CPU minutes on 8 cores.
 Fix: the whole bench runs 60 ns from the operating point with the tone from 5 ns, and the detector's reading at each corner comes from the drawn detector in the rf bench, driven as for tester_trim_error but at the corner; a mismatch sample runs only what its rows read, and reads its lot's calibration from the typical run's fit of the nominal part; the coupling fault aims at trim_error_typ, the same row at typ alone; the codes bench drops each plot once written; and runs of one bench share a fit of the same netlist and condition, which benches do not. The clean-clone CI run at commit 42677f2 took 11.0 minutes and 57.3 CPU minutes on the same machine, with every row, sample and fault as before.
+
+## The cascode bias took 1.8 us a time constant to wake
+Cause: VCAS came from 304 kohm into two narrow diodes at 1.5 uA, with 22 pF on the node for the cascode's RF ground, so a part waking from VCAS at VSS needed about 8 us to come within 1%, against the 5 us that duty-cycled receivers allow.
+Fix: the stack runs at about 27 uA: 16.6 kohm into the same two diodes with 3 um fingers instead of 0.3 um, the same finger count, so extraction adds no devices. On the stack alone VCAS moved by -34 to +10 mV over the corners, the supply current rose by 0.8%, and mirror_spread on the schematics reads 2.02 to 2.71%. The stack settles in about 0.1 us, and on the schematics the part wakes in 1.8 to 2.2 us, set by the gate's 12 kohm feed against the off-chip 22 pF DC block. A stack ten times as wide in 0.3 um fingers would have held VCAS to 1 mV but added about 650 extracted devices to every transient.
+
+## The hold divider's switch at the bottom would have fed the plates in power-down
+Cause: a switch between the hold divider and VSS leaves HOLD at VDD when open, and each plate whose switch is on then draws about 5 uA through its 200 kohm hold resistor.
+Fix: the switch sits at the top, between VDD and the divider, so that HOLD and every plate fall to VSS in power-down.
+
+## The code pins' gate leakage counted as off current
+Cause: the benches pull the code pins from the macro's VDD node, and at ff, 1.32 V and 70 C the bank's fifteen switch gates leak about 0.45 uA at CAP 15 through those pulls, which the supply source counted as the macro's (1.16 uA off at CAP 15, BIAS 7 and HL high on the schematics).
+Fix: none in the circuit, since the SoC's drivers carry that current; the board reads the VDD pin's own current through a probe between the pulls and the pin, and IREF's source moved to the SoC's supply. The pin leakage is stated in the datasheet.
+
+## The second buffer tail missed the stretch IIP3 at slow_cold
+Cause: the 1.7 mA tail sinks too little current on the negative half-cycles into 50 ohm. With HL high the buffer's third-order term falls, but the core's remains.
+Attempts, from `signoff sim signoff/gnss_lna.toml iip3 --corner CORNER --schematic` (the model fitted on the schematics, two tones on the model): a second tail of 36 fingers (1.7 mA more at typ) gave -11.12 dBm at typ and -11.73 dBm at slow_cold; 58 fingers gave -9.95 and -10.47 dBm; 60 fingers (2.9 mA more at typ, under the 3 mA that the mode may add) gave -10.38 dBm at slow_cold.
+Fix: 60 fingers; the row stays listed with its best figure where it misses.
