@@ -30,6 +30,9 @@ set sink [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0 guard 0]
 set pmos [device sg13g2::sg13_lv_pmos w 4 l 0.5 nf 1 topc 1 botc 0 guard 0]
 set rbias [device sg13g2::rppd w 0.5 l 9.6 bar 0 guard 0]
 set rload [device sg13g2::rppd w 1 l 28 bar 0 guard 0]
+set loadswitch [device sg13g2::sg13_lv_pmos w 4 l 0.13 nf 2 topc 1 botc 0 guard 0 conn_gates 1]
+set logicn [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set logicp [device sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 1 botc 0 guard 0]
 # the generator stops at 30 um unless told; MIM.g caps one MIM at 5625 um2,
 # so the 93.3 um square coupling capacitor is two halves of 46.65 x 93.3
 set chalf [device sg13g2::cap_cmim w 46.65 l 93.3 wmax 100 lmax 100]
@@ -309,14 +312,94 @@ pad_stack $xvdet $yfilterstack 4 6
 # a wide overlap with the plate, or the joint is a neck under TM1.a
 rect m6 [expr {$xcfilter + 10.0}] [expr {$yfilterstack - 0.9}] [expr {$xvdet + 0.9}] [expr {$ycfilter - 10.5}]
 
-# VDD: well tap, pair sources, load resistor, one metal4 line over the top
+# ---------------------------------------------------------------
+# load switch, on the load's VDD end
+# ---------------------------------------------------------------
+# outer strips VDD, the inner one LOADTOP
+set xloadswitch 173.2
+set yloadswitch 91.0
+place $loadswitch $xloadswitch $yloadswitch
+set yloadtap 88.3
+rect nwell 172.2 87.8 174.2 [expr {$yloadswitch + 2.5}]
+tap nsd nsc 172.45 [expr {$yloadtap - 0.2}] 173.95 [expr {$yloadtap + 0.2}]
+foreach x [list [expr {$xloadswitch - 0.51}] [expr {$xloadswitch + 0.51}]] {
+    rect m1 [expr {$x - 0.13}] $yloadtap [expr {$x + 0.13}] [expr {$yloadswitch - 1.9}]
+}
+# LOADTOP: the inner strip's Metal2 down onto the resistor's head
+rect m2 [expr {$xloadswitch - 0.1}] [expr {$yrloadvdd - 0.1}] [expr {$xloadswitch + 0.1}] [expr {$yloadswitch - 1.9}]
+# tap west to the VDD line
+set xloadvdd 171.95
+rect m1 $xloadvdd [expr {$yloadtap - 0.2}] 172.5 [expr {$yloadtap + 0.2}]
+pad_stack $xloadvdd $yloadtap 1 4
+# LOADGATE arrives on Metal3 over the gate bar
+set yloadgate [expr {$yloadswitch + 2.3}]
+rect m2 [expr {$xloadswitch - 0.355}] [expr {$yloadswitch + 2.025}] [expr {$xloadswitch + 0.355}] [expr {$yloadgate + 0.2}]
+cut via2 $xloadswitch $yloadgate
+
+# ---------------------------------------------------------------
+# load switch gate: EN nand DET_EN, above the bias branch
+# ---------------------------------------------------------------
+# NMOS stack west (EN, then DET_EN to VSS), PMOS pair east in its well
+set ynand 86.0
+set xnandn1 120.0
+set xnandn2 121.2
+set xnandp2 123.2
+set xnandp1 124.4
+place $logicn $xnandn1 $ynand
+place $logicn $xnandn2 $ynand
+place $logicp $xnandp2 $ynand
+place $logicp $xnandp1 $ynand
+set ylogictap [expr {$ynand - 1.7}]
+# substrate tie under the NMOS, west to the bias tie's strap
+tap psd psc 116.0 [expr {$ylogictap - 0.2}] 121.8 [expr {$ylogictap + 0.2}]
+rect m1 116.0 [expr {$ybiastie + 0.25}] 116.6 $ylogictap
+# NANDMID and the VSS source
+rect m1 [expr {$xnandn1 + 0.125}] [expr {$ynand - 1.1}] [expr {$xnandn2 - 0.125}] [expr {$ynand - 0.45}]
+rect m1 [expr {$xnandn2 + 0.125}] $ylogictap [expr {$xnandn2 + 0.385}] [expr {$ynand - 0.45}]
+# well, its tap and the sources down to it
+rect nwell 122.3 [expr {$ylogictap - 0.6}] 125.3 [expr {$ynand + 1.0}]
+tap nsd nsc 122.7 [expr {$ylogictap - 0.2}] 125.0 [expr {$ylogictap + 0.2}]
+rect m1 [expr {$xnandp2 + 0.125}] $ylogictap [expr {$xnandp2 + 0.385}] [expr {$ynand - 0.45}]
+rect m1 [expr {$xnandp1 - 0.385}] $ylogictap [expr {$xnandp1 - 0.125}] [expr {$ynand - 0.45}]
+set xlogicvdd 125.9
+rect m1 124.9 [expr {$ylogictap - 0.2}] $xlogicvdd [expr {$ylogictap + 0.2}]
+pad_stack $xlogicvdd $ylogictap 1 4
+# LOADGATE: N1 and P2 west strips, P1 east strip; Metal3 east to the switch
+set ynandout [expr {$ynand - 0.2}]
+foreach x [list [expr {$xnandn1 - 0.255}] [expr {$xnandp2 - 0.255}] [expr {$xnandp1 + 0.255}]] {
+    cut via2 $x $ynandout
+}
+set xloadgate 170.9
+htrack m3 [expr {$xnandn1 - 0.405}] [expr {$xloadgate + 0.15}] $ynandout
+vtrack m3 $xloadgate [expr {$ynandout - 0.15}] [expr {$yloadgate + 0.15}]
+htrack m3 [expr {$xloadgate - 0.15}] [expr {$xloadswitch + 0.15}] $yloadgate
+# DET_EN: inner gates on Metal2, up from the DET_EN line on Metal4
+set ygate [expr {$ynand + 0.625}]
+set xnanddet 122.2
+rect m2 [expr {$xnandn2 - 0.1}] [expr {$ygate - 0.145}] [expr {$xnandp2 + 0.1}] [expr {$ygate + 0.145}]
+pad_stack $xnanddet $ygate 2 4
+vtrack m4 $xnanddet [expr {$yenablegate - 0.15}] [expr {$ygate + 0.25}]
+# EN: outer gates on Metal3, pads lengthened for Via2, up to the north edge
+set yenableline [expr {$ynand + 1.3}]
+foreach x [list $xnandn1 $xnandp1] {
+    rect m2 [expr {$x - 0.1}] [expr {$ynand + 0.48}] [expr {$x + 0.1}] [expr {$yenableline + 0.2}]
+    cut via2 $x $yenableline
+}
+htrack m3 [expr {$xnandn1 - 0.15}] [expr {$xnandp1 + 0.15}] $yenableline
+set xen 123.8
+set ytop 94.5
+pad_stack $xen [expr {$ytop - 0.65}] 3 4
+vtrack m3 $xen [expr {$yenableline - 0.15}] [expr {$ytop - 0.65}]
+rect m4 [expr {$xen - 0.25}] [expr {$ytop - 0.9}] [expr {$xen + 0.25}] $ytop
+
+# VDD: well taps, pair sources, load switch, one metal4 line over the top
 set xvdd 102.8
 set yvdd 91.5
 pad_stack $xvdd $yntap 1 4
 vtrack m4 $xvdd [expr {$yntap - 0.25}] [expr {$yvdd + 0.15}]
-htrack m4 [expr {$xvdd - 0.15}] [expr {$xrload + 0.15}] $yvdd
-pad_stack $xrload $yrloadvdd 2 4
-vtrack m4 $xrload [expr {$yrloadvdd - 0.25}] [expr {$yvdd + 0.15}]
+htrack m4 [expr {$xvdd - 0.15}] [expr {$xloadvdd + 0.15}] $yvdd
+vtrack m4 $xloadvdd [expr {$yloadtap - 0.25}] [expr {$yvdd + 0.15}]
+vtrack m4 $xlogicvdd [expr {$ylogictap - 0.25}] [expr {$yvdd + 0.15}]
 
 # ---------------------------------------------------------------
 # ports
@@ -325,8 +408,9 @@ pin IN m6 0.8 46.25 2.8 48.25 1
 pin VDET m4 [expr {$xvdet - 0.15}] 52.0 [expr {$xvdet + 0.15}] 53.0 2
 pin NB m3 [expr {$xsink - 0.15}] $ynb [expr {$xsink + 0.15}] [expr {$ynb + 1.0}] 3
 pin DET_EN m4 130.0 [expr {$yenablegate - 0.15}] 131.0 [expr {$yenablegate + 0.15}] 4
-pin VDD m4 [expr {$xvdd - 0.15}] [expr {$yvdd - 1.15}] [expr {$xvdd + 0.15}] [expr {$yvdd - 0.15}] 5
-pin VSS m1 $xtieleft 50.0 [expr {$xtieleft + 0.5}] 51.0 6
+pin EN m4 [expr {$xen - 0.25}] [expr {$ytop - 0.9}] [expr {$xen + 0.25}] $ytop 5
+pin VDD m4 [expr {$xvdd - 0.15}] [expr {$yvdd - 1.15}] [expr {$xvdd + 0.15}] [expr {$yvdd - 0.15}] 6
+pin VSS m1 $xtieleft 50.0 [expr {$xtieleft + 0.5}] 51.0 7
 
 select top cell
 puts "env_detector extent [box values]"

@@ -302,17 +302,70 @@ foreach x [list [segment $topx 0] [segment $bottomx 0]] {
 }
 rect m2 $holdwest [expr {$holdline - 0.2}] [expr {[segment $bottomx 0] + 0.18}] [expr {$holdline + 0.2}]
 tag HOLD m2 $holdwest [expr {$holdline - 0.2}] [expr {$holdwest + 0.36}] [expr {$holdline + 0.2}]
-# VDD end down to a Metal4 line, out at the south edge
+# HOLDFEED end down to the switch's drain track
 set x [segment $topx 1]
-set vddlevel [expr {$ycentre - 44.0}]
-rect m1 [expr {$x - 0.23}] [expr {$vddlevel - 0.3}] [expr {$x + 0.23}] [expr {$banky + 0.335}]
+set yswitch 5.2
+set feedtrack [expr {$yswitch - 1.37}]
+rect m1 [expr {$x - 0.23}] [expr {$feedtrack - 0.2}] [expr {$x + 0.23}] [expr {$banky + 0.335}]
 headpad $x
-cut_stack [expr {$x - 0.4}] [expr {$vddlevel - 0.3}] [expr {$x + 0.4}] [expr {$vddlevel + 0.3}] 1 4
-rect m4 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] [expr {$vddlevel + 0.4}]
+cut via1 $x $feedtrack
 # VSS end down to the ring
 set x [segment $bottomx 1]
 rect m1 [expr {$x - 0.23}] 1.0 [expr {$x + 0.23}] [expr {$banky + 0.335}]
 headpad $x
+
+# ---------------------------------------------------------------- enable
+# Enable inverter and hold switch under the resistor bank, south of the
+# lowest plate bus. Gates at the top: EN on Metal2, ENB on Metal3.
+set nmos [device sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set pmos [device sg13g2::sg13_lv_pmos w 2 l 0.13 nf 1 topc 1 botc 0 guard 0]
+set xinvertn 124.0
+set xinvertp 127.2
+set xhold 128.6
+set yinvertn [expr {$yswitch + 0.5}]
+set ygate [expr {$yswitch + 1.125}]
+place $nmos $xinvertn $yinvertn
+place $pmos $xinvertp $yswitch
+place $pmos $xhold $yswitch
+
+# inverter source east to a tie finger off the south ring
+tap psd psc 125.0 1.8 125.5 [expr {$yinvertn + 0.5}]
+rect m1 [expr {$xinvertn + 0.125}] [expr {$yinvertn - 0.3}] 125.1 [expr {$yinvertn + 0.1}]
+
+# well and its tap to VDD, under the pair; sources down to it
+set ytap [expr {$yswitch - 2.1}]
+rect nwell 126.2 [expr {$ytap - 0.6}] 129.7 [expr {$yswitch + 1.5}]
+tap nsd nsc 126.7 [expr {$ytap - 0.2}] 129.2 [expr {$ytap + 0.2}]
+foreach x [list $xinvertp $xhold] {
+    rect m1 [expr {$x + 0.125}] [expr {$ytap + 0.1}] [expr {$x + 0.385}] [expr {$yswitch - 0.9}]
+}
+set xvdd 129.9
+cut_stack [expr {$xvdd - 0.3}] [expr {$ytap - 0.2}] [expr {$xvdd + 0.3}] [expr {$ytap + 0.2}] 1 4
+rect m1 129.1 [expr {$ytap - 0.2}] $xvdd [expr {$ytap + 0.2}]
+rect m4 [expr {$xvdd - 0.5}] 0.0 [expr {$xvdd + 0.5}] [expr {$ytap + 0.3}]
+
+# EN: both inverter gates, down to the south edge on Metal4
+set xenable 125.85
+rect m2 [expr {$xinvertn - 0.1}] [expr {$ygate - 0.145}] [expr {$xinvertp + 0.1}] [expr {$ygate + 0.145}]
+pad_stack $xenable $ygate 2 4
+rect m4 [expr {$xenable - 0.5}] 0.0 [expr {$xenable + 0.5}] [expr {$ygate + 0.25}]
+
+# ENB: inverter drains to the switch's gate, its pad lengthened for Via2
+set yenableb [expr {$yswitch + 0.4}]
+foreach x [list [expr {$xinvertn - 0.255}] [expr {$xinvertp - 0.255}]] {
+    cut via2 $x $yenableb
+}
+htrack m3 [expr {$xinvertn - 0.405}] [expr {$xhold + 0.15}] $yenableb
+rect m2 [expr {$xhold - 0.1}] [expr {$yswitch + 0.98}] [expr {$xhold + 0.1}] [expr {$yswitch + 1.8}]
+cut via2 $xhold [expr {$yswitch + 1.6}]
+vtrack m3 $xhold [expr {$yenableb - 0.15}] [expr {$yswitch + 1.75}]
+
+# HOLDFEED: switch drain down to its track, east to the divider
+set xfeed [expr {$xhold - 0.255}]
+rect m2 [expr {$xfeed - 0.1}] [expr {$feedtrack - 0.15}] [expr {$xfeed + 0.1}] [expr {$yswitch - 0.9}]
+htrack m2 [expr {$xfeed - 0.1}] [expr {[segment $topx 1] + 0.25}] $feedtrack
+tag HOLDFEED m2 [expr {$xfeed + 1.0}] [expr {$feedtrack - 0.15}] [expr {$xfeed + 1.3}] [expr {$feedtrack + 0.15}]
+tag ENB m3 [expr {$xinvertp - 2.0}] [expr {$yenableb - 0.15}] [expr {$xinvertp - 1.7}] [expr {$yenableb + 0.15}]
 
 # bit buses, from the lowest to the highest connection
 foreach bit {0 1 2 3} {
@@ -374,9 +427,9 @@ pin OUT m7 0.2 [expr {$ycentre - 1.8}] 2.0 [expr {$ycentre + 1.8}] 1
 foreach bit {0 1 2 3} {
     pin CAP$bit m4 [expr {$capend($bit) - 0.5}] [expr {$height - 1.0}] [expr {$capend($bit) + 0.5}] $height [expr {$bit + 2}]
 }
-set x [segment $topx 1]
-pin VDD m4 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.0 6
-pin VSS m3 [expr {$width - 2.0}] [expr {$ycentre - 1.0}] $width [expr {$ycentre + 1.0}] 7
+pin EN m4 [expr {$xenable - 0.5}] 0.0 [expr {$xenable + 0.5}] 1.0 6
+pin VDD m4 [expr {$xvdd - 0.5}] 0.0 [expr {$xvdd + 0.5}] 1.0 7
+pin VSS m3 [expr {$width - 2.0}] [expr {$ycentre - 1.0}] $width [expr {$ycentre + 1.0}] 8
 foreach bit {0 1 2 3} {
     tag PLATE$bit m4 $busx($bit) [expr {[lindex [lsort -real $plates($bit)] 0] + 0.5}] [expr {$busx($bit) + $buswidth}] [expr {[lindex [lsort -real $plates($bit)] 0] + 1.5}]
     tag GATE$bit m4 $capx($bit) [expr {$feed($bit) - 0.5}] [expr {$capx($bit) + $buswidth}] [expr {$feed($bit) + 0.5}]
