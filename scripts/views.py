@@ -25,9 +25,10 @@ NOISE_STOP = 1.8e9
 # source reflections at 1.6 GHz: the match and a ring of six about it
 SOURCES = [0.0] + [0.5 * np.exp(1j * math.radians(angle)) for angle in range(0, 360, 60)]
 
-# A reactance that a source does not use is left as 1 fH or 1 F in series,
-# and PORT1 needs a DC path past the series capacitor; all three enter the
-# source impedance exactly.
+# A reactance that a source does not use is left as 1 fH or 1 uF in series,
+# and PORT1 takes a DC path past the series capacitor; all three enter the
+# source impedance exactly. With 1 F and 1 Gohm the noise solve lost four
+# digits of F.
 SHORT_HENRY = 1e-15
 SHORT_FARAD = 1e-6
 HOLD_OHMS = 1e6
@@ -238,6 +239,10 @@ def view(folder, path, comments):
 def make_view(head, folder, path, comments):
     """Both decks on the circuit in head, run in folder, and the Touchstone file at path."""
     os.makedirs(folder, exist_ok=True)
+    # no stale result stands in for a run that wrote none
+    for name in ["sparameters.s2p"] + [f"noise_{index}.dat" for index in range(len(SOURCES))]:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
     for name, text in (("sparameters", sparameter_deck(head)), ("noise", noise_deck(head))):
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(text)

@@ -90,8 +90,9 @@ proc corner_figures {output corners} {
         }
         set figures [dict create]
         foreach pair [split $values ,] {
+            # signoff's own message where the run failed
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value] || ![string is double -strict $value]} {
-                error "unparsed figure '$pair' in: $line"
+                error "$name $corner: $values"
             }
             dict set figures $figure $value
         }
