@@ -82,9 +82,9 @@ crossings: venv
 detector-law: venv model layout
 	tclsh scripts/detector_law.tcl
 
-# datasheet curves from one rf run per corner; matplotlib only for this target
+# datasheet curves from one rf run per corner and the views; matplotlib only for this target
 .PHONY: plots
-plots: $(VENV)/plots-ready model layout
+plots: $(VENV)/plots-ready model layout views
 	@for corner in typ slow_hot slow_cold fast_cold; do \
 	  signoff sim signoff/gnss_lna.toml rf --corner $$corner --samples 0 --out build/plots/$$corner > build/plots-$$corner.log 2>&1 & \
 	done; wait

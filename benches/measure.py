@@ -189,6 +189,9 @@ def rf_figures(folder, every_figure=True):
     if every_figure:
         figures["mu_min"] = float(np.min(mu_factor(read_wide(os.path.join(folder, "rf_wide.s2p")))))
         figures["nf_lowest_bias_db"] = noise_file_figure(os.path.join(folder, "rf_noise_lowest.dat"))
+        high = read_touchstone(os.path.join(folder, "rf_band_high.s2p"))
+        figures["s21_high_db"] = value_at(high.f, decibels(high.s[:, 1, 0]), CENTRE_HZ)
+        figures["nf_high_db"] = noise_file_figure(os.path.join(folder, "rf_noise_high.dat"))
     return figures
 
 

@@ -35,6 +35,17 @@ if every_figure
   noise v(PORT2) VPORT1 lin 9 1.4e9 1.8e9
   setplot previous
   wrdata rf_noise_band.dat inoise_spectrum
+  * HL high at the picked codes, by the pin's pull resistors
+  alter r.xboard.xpins.rlinearityup = 1k
+  alter r.xboard.xpins.rlinearitydown = 1t
+  op
+  let idd_high_ma = -1e3 * i(vsupply)
+  echo "idd_high_ma = $&idd_high_ma"
+  sp lin 161 1.2e9 2e9
+  let Rbase = 50
+  wrs2p rf_band_high.s2p
+  noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9
+  wrdata rf_noise_high.dat inoise_spectrum
   alterparam bias_code=0
   reset
   noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9

@@ -44,6 +44,10 @@ puts "trim_completed = [dict get $picked completed]"
 puts "cap_code = $cap"
 puts "bias_code = $bias"
 puts "idd_ma = $idd"
+if {!$sample} {
+    if {![regexp -line {^idd_high_ma = (\S+)$} $log -> idd_high]} { error "rf: judged.log prints no idd_high_ma" }
+    puts "idd_high_ma = $idd_high"
+}
 set tester [tester::centre_db tester_picked.dat]
 set inferred [dict get $picked gain_db]
 if {!$sample} {

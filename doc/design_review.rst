@@ -126,11 +126,12 @@ reason for none), and the test or run that covers it.
      - A 3 mA tail puts IIP3 near -11.4 dBm at 14 dB of gain.
      - low
      - The tail is 1.7 mA in the trimmed state, because the gain above the noise floor is given up
-       in the buffer (``doc/failures.md``). The pin HL adds a second tail of 60 fingers, 2.9 mA
-       at typ, within the 3 mA that the mode may add; the stretch row is judged with HL high.
+       in the buffer (``doc/failures.md``). The pin HL adds a second tail of 30 fingers, about 1.4
+       mA at typ; a larger tail made the macro potentially unstable at CAP 0 and BIAS 7 with HL
+       high. The stretch row is judged with HL high.
      - The iip3 stretch row (model two-tone, third-order term from schematic compression runs)
-       with HL high, and ``iip3_low_dbm`` with HL low; three tail sizes are recorded in
-       ``doc/failures.md``.
+       with HL high, and ``iip3_low_dbm`` with HL low; the tail sizes tried are recorded in ``doc/failures.md``;
+       ``stability_all_codes`` in both HL states.
    * - 15
      - The trim error row spends the whole 1 dB between target and row, leaving nothing for the
        tester's tone level. A part reading 0.9 dB high, on a tester whose tone is 0.5 dB high,

@@ -24,7 +24,7 @@ proc strip {x0 k} { return [expr {$x0 + 0.15 + 0.51 * $k}] }
 
 set follower_fingers 60
 set tail_fingers 36
-set second_tail_fingers 60
+set second_tail_fingers 30
 set gap 0.21
 set row 0.0
 set west_dummy 0.0

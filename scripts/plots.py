@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
 RUNS = "build/plots/{corner}/spec"
+VIEWS = "build/views/gnss_lna_{corner}.s2p"
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 SIZE = (4.2, 3.0)
 
@@ -53,12 +54,20 @@ def s_parameters():
 
 
 def noise_figure():
+    import skrf
+
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         frequency, (noise,) = measure.read_wrdata(folder("rf", corner, "rf_noise_band.dat"), 1)
-        axis.plot(frequency / 1e9, [measure.noise_figure_db(value) for value in noise], marker="o", label=corner)
+        line, = axis.plot(frequency / 1e9, [measure.noise_figure_db(value) for value in noise], marker="o", label=corner)
+        view = VIEWS.format(corner=corner)
+        if not os.path.exists(view):
+            raise SystemExit(f"plots: {view} is missing; run make views")
+        network = skrf.Network(view)
+        band = (network.f >= network.f_noise.f[0] - 1) & (network.f <= network.f_noise.f[-1] + 1)
+        axis.plot(network.f[band] / 1e9, network.nfmin_db[band], color=line.get_color(), linestyle="--")
     axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("NF (dB)")
+    axis.set_ylabel("NF in 50 ohm (solid), NFmin (dashed) (dB)")
     axis.legend(fontsize=7)
     save(figure, "noise_figure.png")
 

@@ -31,7 +31,7 @@ The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes ar
 | IREF | 20 uA into the pin |
 | CAP[3:0], BIAS[2:0], DET_EN | static codes, 0 is the highest tank frequency and the lowest current |
 | EN | power on when high; low turns off every current from VDD, sinks IREF to VSS and holds M1's gate and VCAS at VSS |
-| HL | high linearity when high: the buffer's second tail adds 2.9 mA at typ; the trim is done with HL low |
+| HL | high linearity when high: the buffer's second tail adds about 1.4 mA at typ; the trim is done with HL low |
 | VDET | detector reading, for the tester's 1 Mohm and 10 pF |
 
 The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted blocks, fixed codes CAP 4 and BIAS 7) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.109 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by under 0.3%; over the whole sweep it moves by up to 1.7%.

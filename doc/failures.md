@@ -136,7 +136,7 @@ Fix: the switch sits at the top, between VDD and the divider, so that HOLD and e
 Cause: the benches pull the code pins from the macro's VDD node, and at ff, 1.32 V and 70 C the bank's fifteen switch gates leak about 0.45 uA at CAP 15 through those pulls, which the supply source counted as the macro's (1.16 uA off at CAP 15, BIAS 7 and HL high on the schematics).
 Fix: none in the circuit, since the SoC's drivers carry that current; the board reads the VDD pin's own current through a probe between the pulls and the pin, and IREF's source moved to the SoC's supply. The pin leakage is stated in the datasheet.
 
-## The second buffer tail missed the stretch IIP3 at slow_cold
-Cause: the 1.7 mA tail sinks too little current on the negative half-cycles into 50 ohm. With HL high the buffer's third-order term falls, but the core's remains.
-Attempts, from `signoff sim signoff/gnss_lna.toml iip3 --corner CORNER --schematic` (the model fitted on the schematics, two tones on the model): a second tail of 36 fingers (1.7 mA more at typ) gave -11.12 dBm at typ and -11.73 dBm at slow_cold; 58 fingers gave -9.95 and -10.47 dBm; 60 fingers (2.9 mA more at typ, under the 3 mA that the mode may add) gave -10.38 dBm at slow_cold.
-Fix: 60 fingers; the row stays listed with its best figure where it misses.
+## The second buffer tail missed the stretch IIP3, and a larger one was unstable
+Cause: the 1.7 mA tail sinks too little current on the negative half-cycles into 50 ohm. With HL high the buffer's third-order term falls, but the core's remains, so the intercept rises slowly with the tail.
+Attempts at the IIP3, from `signoff sim signoff/gnss_lna.toml iip3 --corner CORNER --schematic` (the model fitted on the schematics, two tones on the model): a second tail of 36 fingers (1.7 mA more at typ) gave -11.12 dBm at typ and -11.73 dBm at slow_cold; 58 fingers gave -9.95 and -10.47 dBm; 60 fingers (2.9 mA more at typ, under the 3 mA that the mode may add) gave -10.38 dBm at slow_cold. The 60-finger tail then failed stability_all_codes in the sign-off run: mu 0.879 at fast_cold, CAP 0, BIAS 7 and HL high, at 2.0 GHz. There the tank resonates, and just below resonance it looks inductive from the follower's gate, so the follower's output resistance falls below zero once its transconductance is high enough (-0.1 ohm at 2.24 GHz on the schematics, against +19.5 ohm with HL low). A 10 ohm resistor in series with the DC block held mu at 1.08 on the schematics and, with the 60-finger tail, lifted the IIP3 to -9.97 dBm at slow_cold and -8.58 dBm at slow_hot, but it took 1 dB off the gain in both modes and put out_buffer's own gain row below its limit; a gate resistor cost as much gain before it helped. A larger base tail could win that gain back for about 1 mA more in both modes; we have not tried it.
+Fix: a second tail of 30 fingers, about 1.4 mA more at typ. On the extracted blocks it gives mu 1.034 at fast_cold and 1.094 at typ over all codes with HL high, where 36 fingers gave 0.991. The stretch IIP3 stays listed with its best figure.
