@@ -104,7 +104,7 @@ make signoff     # the layouts, then signoff run on every configuration in signo
 
 Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the tcltests of the trim procedure and of the fit register, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
 
-These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step` and `plots` (which also installs matplotlib into the venv). The records of `package`, `bias-sweep`, `crossings` and `s11-bias` were run again with every block extracted and the lot calibration in place. `trim-sequence` runs on the schematics of all five blocks: on the extracted macro its 13.4 us of tone would take about 3.7 CPU hours and its settled runs about 5.8 more. Each record names the netlists it used.
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step`, `power-down`, and `plots` (which also installs matplotlib into the venv and runs `views` first). `make views` writes the Touchstone views with noise parameters under `build/views/`. The records of `package`, `bias-sweep`, `crossings` and `s11-bias` were run again with every block extracted and the lot calibration in place. `trim-sequence` runs on the schematics of all five blocks: on the extracted macro its 13.4 us of tone would take about 3.7 CPU hours and its settled runs about 5.8 more. Each record names the netlists it used.
 
 ## Layout of the repository
 
@@ -115,23 +115,24 @@ These make targets write the records in `doc/` and run outside CI: `package`, `b
 | `models/` | the lumped inductor with the series loss that sets its Q at 1.6 GHz, and the macro's Verilog-A model |
 | `trim/trim.tcl` | the production trim procedure, for the tester or the model |
 | `benches/` | plain ngspice decks, the board fixture with the package model (and its copy around the model), the command benches (`rf.tcl`, `whole.tcl`, `iip3.tcl`), the model fit from block runs (`model_fit.tcl`), the tester on the model (`model_tester.tcl`), and `measure.py` and `linearity.py`, which turn output files into figures |
-| `scripts/` | the Tcl drivers of the record targets, their crossing corners, and `rules.py`, our measure of LU.b and wide-metal spacing |
+| `scripts/` | the Tcl drivers of the record targets, their crossing corners and decks, `views.py`, which fits the noise parameters and writes the Touchstone views, and `rules.py`, our measure of LU.b and wide-metal spacing |
 | `signoff/` | the locked limits (an unchanged copy), our configurations and the pending list |
-| `tests/` | pytest of the measurement code and of the rule script, tcltests of the trim procedure and of the fit register; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
+| `tests/` | pytest of the measurement code, of the views' noise fit and of the rule script, tcltests of the trim procedure and of the fit register; `tests/cases/` holds the inputs we wrote; `tests/faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the log of design failures, the records, the curves and the layout pictures |
 
 ## Benches
 
-Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm, and drives the code pins from the supply through 1 kohm. rf, whole and iip3 are command benches: each fits the model, trims it, and then runs its own decks at the picked codes. Their run times per corner are in `doc/datasheet.md`.
+Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC block and the off-chip Lg, loads RFOUT with 50 ohm and VDET with 1 Mohm and 10 pF, feeds VDD through the package model, sources IREF through 10 Mohm from the SoC's own supply, drives the code pins and HL from the supply through 1 kohm, and drives EN through 1 kohm from a source with 2 ns edges. A probe between the code pins' pulls and the VDD pin reads the pin's own current. rf, whole and iip3 are command benches: each fits the model, trims it, and then runs its own decks at the picked codes. Their run times per corner are in `doc/datasheet.md`.
 
 | Bench | Content |
 |---|---|
 | tune | AC at CAP 0 and CAP 15; resonance is the peak of the tank voltage per volt across M1's gate and source |
-| rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient readings at the picked codes, at the tester condition and at the corner; a mismatch sample runs only the trim, S21 across the band, .noise at 1.6 GHz and the tester-condition reading, which its rows read |
-| codes | .sp from 0.1 to 10 GHz at all 128 codes |
+| rf | model fit, lot calibration and trim at the tester condition, model fit at the corner, .sp from 0.1 to 10 GHz and across the band, .noise at the picked codes and at BIAS 0, S21, .noise and the supply current with HL high at the picked codes, model and extracted gain peaks at CAP 0, the picked code and CAP 15, and the drawn detector's transient readings at the picked codes, at the tester condition and at the corner; a mismatch sample runs only the trim, S21 across the band, .noise at 1.6 GHz and the tester-condition reading, which its rows read |
+| codes | .sp from 0.1 to 10 GHz at all 128 codes, with HL low and with HL high |
 | mirror | operating points at every BIAS code at 1.08 and 1.32 V, with sense sources in REF and Ls's return |
 | whole | model fit, calibration and trim, then a 60 ns trapezoidal transient at 15 ps from the operating point with the tone on at 5 ns; gain from the port-2 fundamental over the last 32 cycles, supply current before the tone, trim switch voltages with the tone on (`doc/whole_length.md` shows that 35 ns of tone settles them) |
-| iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model |
+| iip3 | model fit, calibration and trim, schematic compression runs at four levels for the third-order term, and a two-tone on the model, with HL high for the stretch row and again with HL low |
+| power | a 11.2 us transient with no tone from the on state: EN falls at 0.2 us and rises at 3.2 us through 1 kohm with 2 ns edges; the VDD pin's current over the last 0.5 us off, and the time from EN rising until that current and VCAS stay within 1% of the on state; at CAP 0, BIAS 0 and HL low, and at CAP 15, BIAS 7 and HL high |
 
 ## Planted faults
 
@@ -140,3 +141,4 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
 | lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |
 | env_detector's coupling capacitor drawn and netlisted ten times too small | `tests/faults/detector_coupling.patch` | trim_error_typ in `signoff/gnss_lna.toml`, trim_error at the typical corner alone (the lot's constant falls outside its window, so the lot is refused, and the characterised constant then reads the part low) |
+| env_detector's load switch gated by DET_EN alone, both inputs of its NAND drawn and netlisted on DET_EN | `tests/faults/detector_load_switch.patch` | off_current in `signoff/gnss_lna.toml`: with EN low and DET_EN high the tester's 1 Mohm draws 1.1 to 1.3 uA from VDD through the load |

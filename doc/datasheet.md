@@ -1,6 +1,6 @@
 # snell-tone GNSS L1 LNA: datasheet
 
-snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on IHP SG13G2. An inductively source-degenerated cascode on sg13_lv NMOS drives an LC tank, a 4-bit MIM bank trims the tank, a mirror with a 3-bit DAC sets the input device's current, and a source follower drives 50 ohm. A weak-inversion detector on the DC pin VDET lets a production tester trim the part with one 1.6 GHz tone and a voltmeter. The codes are static pins driven by the SoC, so the macro holds no logic. After trim it gives at least 13 dB of gain at 3.0 dB noise figure or better from 1.08 to 1.32 V over -20 to 70 C.
+snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on IHP SG13G2. An inductively source-degenerated cascode on sg13_lv NMOS drives an LC tank, a 4-bit MIM bank trims the tank, a mirror with a 3-bit DAC sets the input device's current, and a source follower drives 50 ohm. A weak-inversion detector on the DC pin VDET lets a production tester trim the part with one 1.6 GHz tone and a voltmeter. The codes are static pins driven by the SoC; EN turns the macro off and HL raises the buffer's current for high linearity. After trim it gives at least 13 dB of gain at 3.0 dB noise figure or better from 1.08 to 1.32 V over -20 to 70 C.
 
 ## Pins
 
@@ -15,6 +15,8 @@ snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on I
 | CAP[3:0] | CMOS in | tank code, 0 is the highest frequency |
 | BIAS[2:0] | CMOS in | bias code, 0 is the lowest current |
 | DET_EN | CMOS in | detector on when high |
+| EN | CMOS in | power on when high; low turns off every current from VDD, sinks IREF to VSS and holds M1's gate and VCAS at VSS |
+| HL | CMOS in | high linearity when high: the buffer's second tail adds about 1.4 mA at typ; the trim is done with HL low |
 | VDET | DC out | detector reading, for the tester's 1 Mohm and 10 pF |
 
 ## Application circuit and package
@@ -28,7 +30,7 @@ The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is
 | Step | What the tester does | Where |
 |---|---|---|
 | 1 | Once per lot, on one part: power up, run the CAP step below, and with a network analyser measure S21 at 1.6 GHz at the picked CAP and BIAS 0. The lot's constant is the RFOUT amplitude that S21 implies over I0⁻¹(1 + r) of the reading taken there. A constant more than 15% from the characterised 0.04474 V fails the lot. | `trim::calibrate` |
-| 2 | On every part: power up and wait 10.8 us, read VDET with the tone off (the quiescent reading). | `trim::run` |
+| 2 | On every part: power up with EN and HL low and DET_EN high, take EN high and wait 5 us, the wake-up's limit, then read VDET with the tone off (the quiescent reading). | `trim::run` |
 | 3 | Step CAP from 0 to 15 at BIAS 0, waiting 0.64 us after each step, read VDET with the tone off and on, and keep the code of the largest r. | `trim::run` |
 | 4 | Step BIAS up from 0, waiting 1.9 us after each step, and keep the first code whose gain, inferred from r with the lot's constant, reaches 14 dB. | `trim::run`, `-law_volts` |
 | 5 | Write the CAP and BIAS codes into the SoC's register file for life. | |
