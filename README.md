@@ -44,40 +44,42 @@ In CI each of the rf, whole and iip3 benches fits the model at the tester condit
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` in the `.ci/run` on a clean clone at commit 42677f2 (SIGNOFF PASS), after the trim, with every block extracted (capacitance). `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
+All figures come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim, with every block extracted (capacitance); its spec group passed every row, and the clean-clone `.ci/run` whose time the datasheet records gave the same values. `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| S21 at 1.6 GHz | at least 13 dB | 14.22 dB | slow_hot |
+| S21 at 1.6 GHz | at least 13 dB | 14.21 dB | slow_hot |
 | NF at 1.6 GHz | at most 3.0 dB | 2.12 dB | slow_hot |
-| NF at BIAS 0 | at most 3.0 dB | 2.46 dB | slow_hot |
-| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.50 dB | fast_cold |
+| NF at BIAS 0 | at most 3.0 dB | 2.47 dB | slow_hot |
+| Worst S11, 1.5 to 1.7 GHz | at most -9 dB | -13.49 dB | fast_cold |
 | Least mu, 0.1 to 10 GHz | above 1 | 1.109 | fast_cold |
-| Gain peak offset from 1.6 GHz | within 3% | -1.07% | slow_hot |
+| Gain peak offset from 1.6 GHz | within 3% | -1.04% | slow_hot |
 | Tank resonance at CAP 15 | at most 1.36 GHz | 1.346 GHz | fast_cold |
 | Tank resonance at CAP 0 | at least 1.84 GHz | 1.855 GHz | slow_hot |
-| Whole-circuit gain, transient | at least 13 dB | 14.05 dB (15.01 dB at typ) | slow_hot |
-| Supply current at 1.2 V, detector on, the typical part's pick | at most 10 mA | 3.30 mA (CAP 5, BIAS 3) | typ |
-| Model S21 against extracted S21 | at most 0.5 dB | 0.16 dB | slow_hot |
-| S21, NF and peak over ten mismatch samples | as above | 15.17 dB, 1.85 dB, -0.47% | typ |
-| Stretch: NF at typ | at most 2.5 dB | 1.83 dB | typ |
-| Stretch: IIP3 on the model | at least -10 dBm | -15.64 dBm, missed | slow_cold |
+| Whole-circuit gain, transient | at least 13 dB | 14.03 dB (15.25 dB at typ) | slow_hot |
+| Supply current at 1.2 V, detector on, the typical part's pick | at most 10 mA | 3.41 mA (CAP 5, BIAS 4) | typ |
+| Model S21 against extracted S21 | at most 0.5 dB | 0.20 dB | typ |
+| S21, NF and peak over ten mismatch samples | as above | 15.09 dB, 1.87 dB, -0.49% | typ |
+| Stretch: NF at typ | at most 2.5 dB | 1.76 dB | typ |
+| Stretch: IIP3 on the model, HL high | at least -10 dBm | -12.02 dBm, missed (-15.85 dBm with HL low) | slow_cold |
 
 Our own rows, from the same run:
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
 | trim_completed, the trim on the model finds a BIAS code reaching 14 dB | at least 1 | 1 | every corner |
-| trim_error, gain inferred from the model's reading with the lot's constant against extracted S21 at the tester condition | at most 0.7 dB | 0.11 dB | slow_hot, slow_cold |
+| trim_error, gain inferred from the model's reading with the lot's constant against extracted S21 at the tester condition | at most 0.7 dB | 0.10 dB | slow_hot, slow_cold |
 | tester_trim_error, the same from the drawn detector's transient reading | at most 0.7 dB | 0.006 dB | fast_cold |
-| tester_trim_error_mismatch, the same over ten mismatch samples | at most 0.7 dB | 0.022 dB | typ |
+| tester_trim_error_mismatch, the same over ten mismatch samples | at most 0.7 dB | 0.012 dB | typ |
 | detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone, on the drawn detector driven as the macro drives it | at least 0.1 | 0.126 | slow_hot |
 | switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.319 V | fast_cold |
-| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.40 V | typ |
-| stability_all_codes, least mu over all 128 codes with the package | above 1 | 1.109 | fast_cold |
-| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.70% | typ |
+| switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.39 V | typ |
+| stability_all_codes, least mu over all 128 codes with the package, HL low and high | above 1 | 1.034 (CAP 0, BIAS 7, HL high) | fast_cold |
+| mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.71% | fast_cold |
+| off_current, the VDD pin's current with EN low, from a transient that starts on | at most 1 uA | 0.267 uA | slow_hot |
+| wake_up, from EN rising until the VDD pin's current and VCAS stay within 1% | at most 5 us | 2.23 us | slow_cold |
 
-The lots' constants are 0.04131 V at ss, 0.04474 V at tt and 0.04584 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.022 dB of extracted S21 at every corner and sample.
+The lots' constants are 0.04131 V at ss, 0.04475 V at tt and 0.04585 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.012 dB of extracted S21 at every corner and sample.
 
 Each drawn block has a configuration of its own, with DRC, LVS, extraction and one row. The figures below come from `signoff run signoff/NAME.toml` in the same run, on the extracted layouts:
 
@@ -85,9 +87,9 @@ Each drawn block has a configuration of its own, with DRC, LVS, extraction and o
 |---|---|---|---|---|
 | lna_core | 89,170 | mirror ratio with VCAS at 0.85 V | 38.8 to 41.2 | 39.2 to 40.9 |
 | trim_bank | 19,750 | capacitance ratio, code 15 over code 0 | at least 2.0 | 2.66 to 2.80 |
-| bias_dac | 18,823 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
-| out_buffer | 8,108 | voltage gain into 50 ohm at 1.6 GHz | at least 0.44 | 0.466 to 0.505 |
-| env_detector | 16,462 | reading r of a 27.7 mV tone on IN | 0.095 to 0.25 | 0.118 to 0.204 |
+| bias_dac | 18,897 | least rise of REF from one code to the next | at least 0.5 uA | 2.38 to 2.44 uA |
+| out_buffer | 8,108 | voltage gain into 50 ohm at 1.6 GHz, HL low | at least 0.44 | 0.463 to 0.502 |
+| env_detector | 16,462 | reading r of a 27.7 mV tone on IN | 0.095 to 0.25 | 0.117 to 0.204 |
 
 A threshold gradient of 1 mV per 100 um along lna_core's rows moves the mirror ratio by at most 0.70% (`make mirror-gradient`, `doc/mirror_gradient.md`), because Mref and its replica sit 31 um from M1's centroid.
 

@@ -41,36 +41,87 @@ In CI the procedure runs on the Verilog-A model, fitted at the tester condition 
 
 | Corner | Process, passives | Lot constant (V) | Picked CAP | Picked BIAS | Gain inferred on the model (dB) | Gain inferred from the drawn detector (dB) | Extracted S21 at the tester condition (dB) |
 |---|---|---|---|---|---|---|---|
-| typ | tt, typical | 0.04474 | 5 | 3 | 14.01 | 14.08 | 14.09 |
-| slow_hot, slow_cold | ss, wcs | 0.04131 | 4 | 3 | 14.11 | 14.22 | 14.22 |
-| fast_cold | ff, bcs | 0.04584 | 6 | 3 | 14.23 | 14.22 | 14.23 |
-| typ, ten mismatch samples | tt, typical | 0.04474 | 5 | 2 to 4 | | | |
+| typ | tt, typical | 0.04475 | 5 | 4 | 14.33 | 14.33 | 14.34 |
+| slow_hot, slow_cold | ss, wcs | 0.04131 | 4 | 3 | 14.11 | 14.21 | 14.21 |
+| fast_cold | ff, bcs | 0.04585 | 6 | 3 | 14.22 | 14.21 | 14.21 |
+| typ, ten mismatch samples | tt, typical | 0.04475 | 5 | 3 to 5 | | | |
 
 ## Trimmed results
 
-All figures in this section come from the `signoff run signoff/gnss_lna.toml` of the `.ci/run` on a clean clone at commit 42677f2 (SIGNOFF PASS), after the trim above. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
+All figures in this section and the next come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim above; its spec group passed every row, and the clean-clone `.ci/run` in the run-time section gave the same values. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 13 | 15.15 | 14.22 | 15.31 | 15.97 | extracted, .sp |
-| NF at 1.6 GHz (dB) | at most 3.0 | 1.83 | 2.12 | 1.55 | 1.53 | extracted, .noise |
-| NF at BIAS 0 (dB) | at most 3.0 | 2.12 | 2.46 | 1.79 | 1.75 | extracted, .noise |
-| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -14.29 | -14.49 | -15.23 | -13.50 | extracted, .sp |
+| S21 at 1.6 GHz (dB) | at least 13 | 15.40 | 14.21 | 15.32 | 15.97 | extracted, .sp |
+| NF at 1.6 GHz (dB) | at most 3.0 | 1.76 | 2.12 | 1.55 | 1.53 | extracted, .noise |
+| NF at BIAS 0 (dB) | at most 3.0 | 2.12 | 2.47 | 1.79 | 1.75 | extracted, .noise |
+| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -14.74 | -14.44 | -15.08 | -13.49 | extracted, .sp |
 | Least mu, 0.1 to 10 GHz | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
-| Least mu over all 128 codes | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
-| Gain peak offset from 1.6 GHz (%) | within 3 | -0.46 | -1.07 | -1.01 | +0.83 | extracted, .sp |
-| Whole-circuit gain, transient (dB) | at least 13 | 15.01 | 14.05 | 15.11 | 15.91 | extracted, transient |
-| Supply current, detector on (mA) | at most 10 at typ | 3.30 | 3.06 | 2.96 | 3.51 | extracted, operating point |
-| Model S21 against extracted S21 (dB) | at most 0.5 | 0.14 | 0.16 | 0.13 | 0.09 | model and extracted |
-| Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.07 | 0.11 | 0.11 | 0.00 | model and extracted |
+| Least mu over all 128 codes, HL low and high | above 1 | 1.094 | 1.105 | 1.100 | 1.034 | extracted, .sp |
+| Gain peak offset from 1.6 GHz (%) | within 3 | -0.42 | -1.04 | -0.97 | +0.84 | extracted, .sp |
+| Whole-circuit gain, transient (dB) | at least 13 | 15.25 | 14.03 | 15.11 | 15.90 | extracted, transient |
+| Supply current, detector on (mA) | at most 10 at typ | 3.41 | 3.05 | 2.95 | 3.53 | extracted, operating point |
+| Model S21 against extracted S21 (dB) | at most 0.5 | 0.20 | 0.17 | 0.13 | 0.09 | model and extracted |
+| Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.01 | 0.10 | 0.10 | 0.01 | model and extracted |
 | Trim error on the drawn detector, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.004 | 0.003 | 0.003 | 0.006 | extracted, transient |
-| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.169 | 0.126 | 0.286 | 0.258 | drawn detector (extracted), transient at the corner, RFOUT at the tone that extracted S21 gives |
-| Stretch: NF at typ (dB) | at most 2.5 | 1.83 | | | | extracted, .noise |
-| Stretch: IIP3 (dBm) | at least -10 | -13.95 | -14.23 | -15.64 | -14.10 | model two-tone, cubic from schematic compression |
+| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.180 | 0.126 | 0.287 | 0.257 | drawn detector (extracted), transient at the corner, RFOUT at the tone that extracted S21 gives |
+| Off current, EN low (uA) | our row, at most 1 | 0.214 | 0.267 | 0.222 | 0.157 | extracted, transient |
+| Wake-up from EN rising (us) | our row, at most 5 | 1.99 | 2.20 | 2.23 | 1.78 | extracted, transient |
+| Stretch: NF at typ (dB) | at most 2.5 | 1.76 | | | | extracted, .noise |
+| Stretch: IIP3 with HL high (dBm) | at least -10 | -11.81 | -11.11 | -12.02 | -11.55 | model two-tone, cubic from schematic compression |
 
-Over ten fixed-seed mismatch samples at typ, S21 is 15.17 to 15.49 dB, NF 1.71 to 1.85 dB, the gain peak -0.47 to -0.39%, the trim error on the model at most 0.14 dB and on the drawn detector at most 0.022 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS.
+Over ten fixed-seed mismatch samples at typ, S21 is 15.09 to 15.39 dB, NF 1.70 to 1.87 dB, the gain peak -0.49 to -0.39%, the trim error on the model at most 0.13 dB and on the drawn detector at most 0.012 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.39 V above VSS.
 
-The whole-circuit gain comes from a 60 ns trapezoidal transient at 15 ps steps with 55 ns of tone, within 0.005 dB of the former 600 ns bench after 500 ns of tone (`doc/whole_length.md`). At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted, on the 60 ns bench), so the figures above are about 0.07 dB low. The slow corners now trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1, and S21 at slow_hot rose from 13.62 to 14.22 dB. IIP3 misses the stretch row: the 1.7 mA buffer tail that keeps the current low limits the output swing.
+The whole-circuit gain comes from a 60 ns trapezoidal transient at 15 ps steps with 55 ns of tone, within 0.005 dB of the former 600 ns bench after 500 ns of tone (`doc/whole_length.md`). At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted, on the 60 ns bench), so the figures above are about 0.07 dB low. The slow corners trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1. IIP3 misses the stretch row even with HL high (next section).
+
+## Modes
+
+EN low turns the macro off: the VCAS stack's feed, the NB feed, the REF turnaround, the buffer's tails, the detector and its load, and the bank's hold divider all lose their path from VDD. IREF's 20 uA, the SoC's, is sunk to VSS, M1's gate follows REF to VSS through the gate feed, and VCAS is held at VSS. The detector's load has a switch of its own, opened by EN nand DET_EN, so the tester's 1 Mohm on VDET draws nothing from VDD in power-down. VCAS comes from a stack at about 27 uA, which settles in about 0.1 us, so the part wakes within the time that the gate's 12 kohm feed needs to charge the off-chip 22 pF DC block. HL high switches a second tail of 30 fingers beside the buffer's tail; the trim is done with HL low, and HL only adds gain.
+
+The power bench (extracted, no tone) starts in the on state, takes EN low at 0.2 us and high again at 3.2 us through 1 kohm with 2 ns edges. The off current is the VDD pin's mean over the last 0.5 us off, and the wake-up the time from EN's midpoint until the pin's current and VCAS stay within 1% of the on state. Each row takes the worse of two code sets: CAP 0, BIAS 0 and HL low, and CAP 15, BIAS 7 and HL high, both with DET_EN high.
+
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| Off current, CAP 0 BIAS 0 HL low (uA) | at most 1 | 0.214 | 0.267 | 0.222 | 0.157 | extracted, transient |
+| Off current, CAP 15 BIAS 7 HL high (uA) | at most 1 | 0.133 | 0.148 | 0.102 | 0.109 | extracted, transient |
+| Wake-up, CAP 0 BIAS 0 HL low (us) | at most 5 | 1.99 | 2.20 | 2.23 | 1.78 | extracted, transient |
+| Wake-up, CAP 15 BIAS 7 HL high (us) | at most 5 | 1.77 | 1.89 | 1.89 | 1.60 | extracted, transient |
+
+The off current is still falling at the end of its window: the buffer's DC-block plates charge through the follower's subthreshold current, a tail that decays as the inverse of time. The gate leakage of the code pins' switches is the SoC drivers' current, not the VDD pin's, and the benches read the pin through its own probe. `make power-down` (`doc/power_down.md`) adds ff at 1.32 V and 70 C, which no locked corner gives, and the gain of a -35 dBm tone as the part wakes.
+
+With HL high, at each corner's picked codes:
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|
+| IIP3, HL low (dBm) | -14.34 | -14.39 | -15.85 | -14.24 | model two-tone, cubic from schematic compression |
+| IIP3, HL high (dBm) | -11.81 | -11.11 | -12.02 | -11.55 | model two-tone, cubic from schematic compression |
+| S21 at 1.6 GHz, HL low (dB) | 15.40 | 14.21 | 15.32 | 15.97 | extracted, .sp |
+| S21 at 1.6 GHz, HL high (dB) | 16.08 | 14.87 | 15.94 | 16.75 | extracted, .sp |
+| NF at 1.6 GHz, HL low (dB) | 1.76 | 2.12 | 1.55 | 1.53 | extracted, .noise |
+| NF at 1.6 GHz, HL high (dB) | 1.75 | 2.07 | 1.51 | 1.53 | extracted, .noise |
+| Supply current, HL low (mA) | 3.41 | 3.05 | 2.95 | 3.53 | extracted, operating point |
+| Supply current, HL high (mA) | 4.85 | 4.32 | 4.18 | 5.13 | extracted, operating point |
+
+HL adds 1.44 mA at typ and 2.5 to 3.8 dB of IIP3, short of the stretch row's -10 dBm. A second tail of 60 fingers (2.9 mA at typ) reached -9.95 dBm at typ and -10.38 dBm at slow_cold on the schematics, but made the macro potentially unstable at CAP 0 and BIAS 7 with HL high (mu 0.879 at fast_cold), where the tank looks inductive from the follower's gate just below its resonance; 36 fingers gave mu 0.991 there, and 30 fingers 1.034 (`doc/failures.md`).
+
+## Views
+
+`make views` writes a Touchstone file for each corner, `build/views/gnss_lna_CORNER.s2p` with HL low and `gnss_lna_CORNER_hl.s2p` with HL high, at the corner's trimmed codes, from the extracted blocks at the corner's own supply and temperature. The two-port runs from the board's port 1 (the 50 ohm input of the off-chip DC block and Lg) to RFOUT, with the package model, VDET on the tester's load and DET_EN high. Each file holds the S-parameters from 0.1 to 10 GHz in 397 points (version 1, RI, 50 ohm) and then the noise parameters from 1.4 to 1.8 GHz in 50 MHz steps: NFmin, the optimum source reflection and Rn over 50 ohm. The noise parameters come from .noise runs at seven noiseless source impedances (the 50 ohm match and six at a reflection of 0.5 around it, at 1.6 GHz), each giving F, fitted at each frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2 by least squares, and a file is written only if every source's F lies within 0.1% of the fit. `scripts/views.py` does the fit and writes the files, and `tests/test_views.py` checks it on a matched 3 dB resistive pad behind a series inductor at 290 K, whose Fmin (2), Zopt (50 ohm less the inductor's reactance) and Rn (18.75 ohm times 1 + (wL/50)^2) are known by hand, and reads the written file back with scikit-rf.
+
+At 1.6 GHz, from `make views` at commit 43a40e6 (extracted):
+
+| Corner | CAP | BIAS | HL | S21 (dB) | NF in 50 ohm (dB) | NFmin (dB) | Gamma_opt | Rn (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 5 | 4 | low | 15.40 | 1.76 | 1.75 | 0.089 at -29.4 deg | 10.4 |
+| typ | 5 | 4 | high | 16.08 | 1.75 | 1.73 | 0.091 at -28.3 deg | 10.4 |
+| slow_hot | 4 | 3 | low | 14.21 | 2.12 | 2.11 | 0.067 at -22.4 deg | 12.4 |
+| slow_hot | 4 | 3 | high | 14.87 | 2.07 | 2.06 | 0.070 at -19.0 deg | 12.2 |
+| slow_cold | 4 | 3 | low | 15.32 | 1.55 | 1.53 | 0.098 at -24.8 deg | 9.0 |
+| slow_cold | 4 | 3 | high | 15.94 | 1.51 | 1.49 | 0.100 at -22.5 deg | 8.9 |
+| fast_cold | 6 | 3 | low | 15.97 | 1.53 | 1.51 | 0.105 at -39.2 deg | 8.9 |
+| fast_cold | 6 | 3 | high | 16.75 | 1.53 | 1.51 | 0.107 at -39.0 deg | 8.9 |
+
+The input network is matched for noise as well as for power: the optimum source lies within a reflection of 0.11 of 50 ohm, so NF in 50 ohm is within 0.02 dB of NFmin. S21 and NF in 50 ohm equal the rf bench's at the same codes.
 
 ## Untrimmed spread
 
@@ -78,9 +129,9 @@ With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, ext
 
 ## Model
 
-`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, and the detector on RFOUT. The detector follows the EKV interpolation I = I_q F(x0 + v/law)/F(x0), with F(x) = ln²(1 + e^(x/2)), which is e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there and less where the bias point x0 nears moderate inversion. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code.
+`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, fitted for each HL state with the second tail's current, and the detector on RFOUT. EN low takes the core's transconductance, the follower's drive, the supply current and the detector's current to zero and opens the detector's load. The detector follows the EKV interpolation I = I_q F(x0 + v/law)/F(x0), with F(x) = ln²(1 + e^(x/2)), which is e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there and less where the bias point x0 nears moderate inversion. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code.
 
-Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output, the noise at every BIAS code, S21 at BIAS 0 and the tank code nearest 1.6 GHz, and the drawn detector's reading in a trapezoidal transient at 20 ps steps. That transient drives the detector alone at RFOUT, through the buffer's fitted output resistance into 50 ohm, first with the tone that S21 puts on RFOUT and then 3 dB above it, and the two readings fix law and x0. At the tester condition they come out as law 37.0 mV and x0 -4.2 at ss, 38.9 mV and -3.3 at tt, and 39.1 mV and -2.9 at ff. Only the trim reads the detector, so the fit for a corner's own rows leaves these runs out.
+Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output with HL low and high, the supply current with HL high, the noise at every BIAS code, S21 at BIAS 0 and the tank code nearest 1.6 GHz, and the drawn detector's reading in a trapezoidal transient at 20 ps steps. That transient drives the detector alone at RFOUT, through the buffer's fitted output resistance into 50 ohm, first with the tone that S21 puts on RFOUT and then 3 dB above it, and the two readings fix law and x0. At the tester condition they come out as law 37.0 mV and x0 -4.2 at ss, 38.9 mV and -3.3 at tt, and 39.1 mV and -2.9 at ff. Only the trim reads the detector, so the fit for a corner's own rows leaves these runs out.
 
 | Gain peak (GHz), model against extracted | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -90,7 +141,7 @@ Every bench that needs the model fits it itself from block runs on the extracted
 
 ## Curves
 
-These plots come from `make plots`, which runs the rf bench once at each corner through `signoff sim` and draws from its run folders: S21 and S11 (extracted, at the picked codes), NF against frequency (extracted), the tank's resonance against CAP code (from the model fit's tank capacitance, fitted on the extracted bank), the detector's reading against gain at the tester condition for ss, tt and ff (the model's law fitted from the drawn detector's transient runs) with the procedure's law at the characterised constant, and the supply current against BIAS code (extracted, operating point, at each corner's own supply).
+These plots come from `make plots`, which runs the rf bench once at each corner through `signoff sim` and `make views`, and draws from their run folders and files: S21 and S11 (extracted, at the picked codes), NF in 50 ohm against frequency with NFmin from the views beside it (extracted), the tank's resonance against CAP code (from the model fit's tank capacitance, fitted on the extracted bank), the detector's reading against gain at the tester condition for ss, tt and ff (the model's law fitted from the drawn detector's transient runs) with the procedure's law at the characterised constant, and the supply current against BIAS code (extracted, operating point, at each corner's own supply).
 
 ![S-parameters](s_parameters.png) ![Noise figure](noise_figure.png) ![Tank](tank.png)
 
