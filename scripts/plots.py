@@ -64,10 +64,10 @@ def noise_figure():
         if not os.path.exists(view):
             raise SystemExit(f"plots: {view} is missing; run make views")
         network = skrf.Network(view)
-        band = (network.f >= network.f_noise.f[0] - 1) & (network.f <= network.f_noise.f[-1] + 1)
-        axis.plot(network.f[band] / 1e9, network.nfmin_db[band], color=line.get_color(), linestyle="--")
+        band = network[f"{network.f_noise.f[0]:.0f}-{network.f_noise.f[-1]:.0f}hz"]
+        axis.plot(band.f / 1e9, band.nfmin_db, color=line.get_color(), linestyle="--")
     axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("NF in 50 ohm (solid), NFmin (dashed) (dB)")
+    axis.set_ylabel("NF, 50 ohm / NFmin (dB)")
     axis.legend(fontsize=7)
     save(figure, "noise_figure.png")
 

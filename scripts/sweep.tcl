@@ -12,13 +12,7 @@ proc sweep_bench {config bench corner arguments out} {
         if {![regexp "^$bench ${corner}(.*?): (.*)\$" $line -> at values]} {
             continue
         }
-        set figures [dict create]
-        foreach pair [split $values ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
-                error "unparsed figure '$pair' in: $line"
-            }
-            dict set figures $name $value
-        }
+        set figures [figure_pairs $values $line]
         set where [dict create]
         foreach item [string trim $at] {
             if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
@@ -32,6 +26,18 @@ proc sweep_bench {config bench corner arguments out} {
         error "no figures from: $command\n$output"
     }
     return $runs
+}
+
+# figures of one "name=value, ..." list from signoff sim, as a dict
+proc figure_pairs {values line} {
+    set figures [dict create]
+    foreach pair [split $values ,] {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+            error "unparsed figure '$pair' in: $line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
 }
 
 proc figure {figures name} {

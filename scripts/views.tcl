@@ -88,15 +88,8 @@ proc corner_figures {output corners} {
         if {![regexp "^$name (\\w+): (.*)\$" $line -> corner values] || $corner ni $corners} {
             continue
         }
-        set figures [dict create]
-        foreach pair [split $values ,] {
-            # signoff's own message where the run failed
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value] || ![string is double -strict $value]} {
-                error "$name $corner: $values"
-            }
-            dict set figures $figure $value
-        }
-        dict set result $corner $figures
+        # signoff's own message where the run failed is no figure
+        dict set result $corner [figure_pairs $values $line]
     }
     foreach corner $corners {
         if {![dict exists $result $corner]} { error "$name: no figures at $corner from:\n$output" }

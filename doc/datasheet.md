@@ -121,7 +121,7 @@ At 1.6 GHz, from `make views` at commit 43a40e6 (extracted):
 | fast_cold | 6 | 3 | low | 15.97 | 1.53 | 1.51 | 0.105 at -39.2 deg | 8.9 |
 | fast_cold | 6 | 3 | high | 16.75 | 1.53 | 1.51 | 0.107 at -39.0 deg | 8.9 |
 
-The input network is matched for noise as well as for power: the optimum source lies within a reflection of 0.11 of 50 ohm, so NF in 50 ohm is within 0.02 dB of NFmin. S21 and NF in 50 ohm equal the rf bench's at the same codes.
+At 1.6 GHz the input network is matched for noise as well as for power: the optimum source lies within a reflection of 0.11 of 50 ohm, so NF in 50 ohm is within 0.02 dB of NFmin. Toward the band's edges they part by up to about 0.2 dB (the noise plot under Curves). S21 and NF in 50 ohm equal the rf bench's at the same codes.
 
 ## Untrimmed spread
 
