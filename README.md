@@ -4,7 +4,7 @@ snell-tone is a hard-macro GNSS L1 low-noise amplifier for 1.5 to 1.7 GHz on IHP
 
 All five blocks are drawn in Magic from the kit's device generators and simulated from their extracted layouts. A Verilog-A model (`models/gnss_lna.va`, compiled by OpenVAF) is fitted from block runs at every corner, its detector from transient runs of the drawn detector, and the production trim procedure (`trim/trim.tcl`) runs on it at the tester condition with the law constant of the part's lot; the picked codes are then applied to the extracted blocks, and the drawn detector's own transient reading at those codes is held to the gain it infers. `doc/datasheet.md` gives every figure with its source.
 
-The macro has no RTL, no OpenROAD flow and no logic fault to plant: its codes are static pins, and the SoC's register file that drives them is not part of it.
+The macro has no RTL and no OpenROAD flow: its codes are static pins, its only logic is the mode pins' inverters and the detector's NAND gate, and the SoC's register file that drives them is not part of it.
 
 ```
  port 1   22 pF    Lg 11.6 nH (Q 30)                        lna_core
