@@ -160,15 +160,7 @@ proc fit::tank_deck {header netlist} {
         append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
         append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
     }
-    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n"
-    # the same with HL high, whose tail changes the follower alone
-    append text "alter r.xboard.xpins.rlinearityup = 1k\nalter r.xboard.xpins.rlinearitydown = 1t\n"
-    append text "ac lin 3 1.5e9 1.7e9\nwrdata follower_high.dat v(PORT2)\nalter irfout acmag=0\nalter itank acmag=1\n"
-    for {set code 0} {$code < 16} {incr code} {
-        append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
-        append text "wrdata tank_high_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
-    }
-    append text ".endc\n.end\n"
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
 }
 
 # input and transconductance at every BIAS code with OUT shorted, noise with it open
@@ -186,9 +178,12 @@ proc fit::bias_deck {header netlist cap} {
             append text "sp lin 3 1.5e9 1.7e9\nwrdata transmission.dat s_2_1\n"
         }
     }
-    # the supply with HL high at BIAS 0
+    # HL high at the tank's nearest code and BIAS 0: the supply, the tank's
+    # swing into the follower, and the follower's output
     append text [codes $cap 0] "alter r.xboard.xpins.rlinearityup = 1k\nalter r.xboard.xpins.rlinearitydown = 1t\n"
     append text "op\nwrdata operating_high.dat i(vsupply) v(xboard.vdd) v(vdet) v(xboard.iref)\n"
+    append text "alter vport1 acmag=0\nalter itank acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata tank_high.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
+    append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower_high.dat v(PORT2)\n"
     append text ".endc\n.end\n"
 }
 
@@ -422,14 +417,6 @@ proc fit::run {header netlist folder {with_detector 1}} {
         if {$resistance <= 0} { error "fit: follower output resistance $resistance ohm" }
         dict set parameters buffer_resistance $resistance
         dict set parameters buffer_gain [expr {$follower * ($resistance + 50.0) / 50.0}]
-        # HL high
-        lassign [centre_values tank_high_$best.dat 3] out rail port
-        set follower [magnitude [div $port [sub $out $rail]]]
-        set output [sub [div [c 1] [centre_value follower_high.dat 0 1]] [c 0.02]]
-        set resistance_high [lindex [div [c 1] $output] 0]
-        if {$resistance_high <= 0} { error "fit: follower output resistance $resistance_high ohm with HL high" }
-        dict set parameters buffer_resistance_high $resistance_high
-        dict set parameters buffer_gain_high [expr {$follower * ($resistance_high + 50.0) / 50.0}]
 
         # input: Zb - Zs = (1 + gm Zs) / (j w Cgs), solved for gm and Cgs
         write bias.sp [bias_deck $header $netlist $best]
@@ -466,8 +453,16 @@ proc fit::run {header netlist folder {with_detector 1}} {
             }
         }
 
+        # HL high, from the bias run's end
         lassign [lindex [rows operating_high.dat 8] 0] - supply
         dict set parameters linearity_current [expr {-$supply - $detector_current_low - [dict get $parameters supply_current_0]}]
+        lassign [centre_values tank_high.dat 3] out rail port
+        set follower [magnitude [div $port [sub $out $rail]]]
+        set output [sub [div [c 1] [centre_value follower_high.dat 0 1]] [c 0.02]]
+        set resistance_high [lindex [div [c 1] $output] 0]
+        if {$resistance_high <= 0} { error "fit: follower output resistance $resistance_high ohm with HL high" }
+        dict set parameters buffer_resistance_high $resistance_high
+        dict set parameters buffer_gain_high [expr {$follower * ($resistance_high + 50.0) / 50.0}]
 
         # S21 at the tank's nearest code and BIAS 0
         set transmission [magnitude [centre_value transmission.dat 0 1]]

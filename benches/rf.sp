@@ -41,7 +41,7 @@ if every_figure
   op
   let idd_high_ma = -1e3 * i(vsupply)
   echo "idd_high_ma = $&idd_high_ma"
-  sp lin 161 1.2e9 2e9
+  sp lin 3 1.5e9 1.7e9
   let Rbase = 50
   wrs2p rf_band_high.s2p
   noise v(PORT2) VPORT1 lin 1 1.6e9 1.6e9

@@ -76,7 +76,7 @@ Our own rows, from the same run:
 | switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.39 V | typ |
 | stability_all_codes, least mu over all 128 codes with the package, HL low and high | above 1 | 1.034 (CAP 0, BIAS 7, HL high) | fast_cold |
 | mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.71% | fast_cold |
-| off_current, the VDD pin's current with EN low, from a transient that starts on | at most 1 uA | 0.267 uA | slow_hot |
+| off_current, the VDD pin's current with EN low, from a transient that starts on (off_current_typ, the same at typ alone, for the planted fault) | at most 1 uA | 0.267 uA | slow_hot |
 | wake_up, from EN rising until the VDD pin's current and VCAS stay within 1% | at most 5 us | 2.23 us | slow_cold |
 
 The lots' constants are 0.04131 V at ss, 0.04475 V at tt and 0.04585 V at ff, so one constant for every process would have read an ss part 0.69 dB high (`doc/detector_law.md`). With its lot's constant, the gain that the drawn detector's reading infers lies within 0.012 dB of extracted S21 at every corner and sample.
@@ -143,4 +143,4 @@ Each bench of the whole macro drives RFIN from a 50 ohm port through a 22 pF DC 
 | trim_bank's MSB drawn and netlisted with 4 units instead of 8 | `tests/faults/trim_bank_msb.patch` | tune_low in `signoff/gnss_lna.toml` |
 | lna_core drawn without its substrate ties | `tests/faults/core_ties.patch` | our rule script (LU.b), in `signoff/lna_core.toml` |
 | env_detector's coupling capacitor drawn and netlisted ten times too small | `tests/faults/detector_coupling.patch` | trim_error_typ in `signoff/gnss_lna.toml`, trim_error at the typical corner alone (the lot's constant falls outside its window, so the lot is refused, and the characterised constant then reads the part low) |
-| env_detector's load switch gated by DET_EN alone, both inputs of its NAND drawn and netlisted on DET_EN | `tests/faults/detector_load_switch.patch` | off_current in `signoff/gnss_lna.toml`: with EN low and DET_EN high the tester's 1 Mohm draws 1.1 to 1.3 uA from VDD through the load |
+| env_detector's load switch gated by DET_EN alone, both inputs of its NAND drawn and netlisted on DET_EN | `tests/faults/detector_load_switch.patch` | off_current_typ in `signoff/gnss_lna.toml`, off_current at the typical corner alone (with EN low and DET_EN high the tester's 1 Mohm draws 1.1 to 1.3 uA from VDD through the load; in our run of the fault at every corner the pin drew 1.64 to 2.03 uA) |
