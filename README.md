@@ -44,7 +44,7 @@ In CI each of the rf, whole and iip3 benches fits the model at the tester condit
 
 ## Results
 
-All figures come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim, with every block extracted (capacitance); its spec group passed every row, and the clean-clone `.ci/run` whose time the datasheet records gave the same values. `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
+All figures come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim, with every block extracted (capacitance); its spec group passed every row, and the clean-clone `.ci/run` at commit 1a15fb5, whose time the datasheet records, gave the same values to the digits shown here (SIGNOFF PASS on every configuration). `doc/datasheet.md` gives them per corner, with the model's figures and the untrimmed spread.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|

@@ -48,7 +48,7 @@ In CI the procedure runs on the Verilog-A model, fitted at the tester condition 
 
 ## Trimmed results
 
-All figures in this section and the next come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim above; its spec group passed every row, and the clean-clone `.ci/run` in the run-time section gave the same values. "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
+All figures in this section and the next come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim above; its spec group passed every row, and the clean-clone `.ci/run` at commit 1a15fb5 in the run-time section gave the same values to the digits shown here (SIGNOFF PASS on every configuration). "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -151,15 +151,19 @@ These plots come from `make plots`, which runs the rf bench once at each corner 
 
 ## Run time
 
-We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .ci/run` on a clean clone with an empty HOME, on one machine with 8 cores. CPU time is user plus system time of the run and all its children. The run at commit 021da46 is the design before the changes below; the run at commit 42677f2 is the one whose figures this datasheet states. In the second a record ran beside it on one core; a third at commit 0f730b3, which changed only records and documents, gave the same figures on a quiet machine.
+We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .ci/run` on a clean clone with an empty HOME, on one machine with 8 cores. CPU time is user plus system time of the run and all its children. The run at commit 021da46 is the design before the sign-off's cost was cut, and the runs at commits 42677f2 and 0f730b3 the design after it, before the modes; in the run at 42677f2 a record ran beside it on one core. The runs at commits bbe1013 and 1a15fb5 carry the modes, the power bench and its fault; the figures in this datasheet come from `make signoff` at commit 43a40e6, and the run at 1a15fb5 gave the same values but for the IIP3 at fast_cold, 0.0002 dB apart, and the one row it adds.
 
 | Run | Wall (min) | CPU (min) |
 |---|---|---|
 | `.ci/run` at commit 021da46 | 23.6 | 122.2 |
 | `.ci/run` at commit 42677f2 | 11.0 | 57.3 |
 | `.ci/run` at commit 0f730b3, nothing beside it | 10.5 | 56.1 |
+| `.ci/run` at commit bbe1013, nothing beside it | 17.7 | 105.2 |
+| `.ci/run` at commit 1a15fb5, nothing beside it | 13.9 | 81.1 |
 
-Seconds of wall-clock time per run in the runs at 021da46 and 42677f2, read from the first and last files that each run wrote, with up to eight runs at once. The gnss_lna spec group took 1145 s and 456 s, its planted faults about 240 s and 143 s.
+Between bbe1013 and 1a15fb5 the load-switch fault went from four corners of the power bench to one (off_current_typ), the model fit reads the follower with HL high at one CAP code instead of sixteen, and the rf bench's HL-high sweep went from 161 points to three; by our estimate these account for about 13 of the 24 CPU minutes, and we have not traced the rest. Seconds per run at 1a15fb5, read from the first and last files that each run wrote, with up to eight runs at once: rf 193, 156, 161 and 169 at typ, slow_hot, slow_cold and fast_cold, and 94 to 176 for the samples; whole 177, 153, 151 and 149; iip3 305, 271, 273 and 272, since its compression runs and two-tone run in both HL states; codes 186, 119, 148 and 137 over 256 code and HL settings; power 66, 59, 63 and 64; the coupling fault 162 and the load-switch fault 66. The spec group took 610 s and the faults 167 s.
+
+Before the modes, seconds of wall-clock time per run in the runs at 021da46 and 42677f2, read from the first and last files that each run wrote, with up to eight runs at once. The gnss_lna spec group took 1145 s and 456 s, its planted faults about 240 s and 143 s.
 
 | Bench | Content at commit 42677f2 | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
