@@ -445,7 +445,6 @@ proc fit::run {header netlist folder {with_detector 1}} {
             dict set parameters supply_current_$code [expr {-$supply - $detector}]
             dict set figures input_noise_$code [lindex [lindex [rows noise_$code.dat 2] 0] 1]
             if {$code == 0} {
-                set detector_current_low $detector
                 dict set parameters detector_current $detector
                 dict set parameters reference_resistance [expr {$iref / $reference_current}]
                 dict set figures pin $pin
@@ -455,7 +454,7 @@ proc fit::run {header netlist folder {with_detector 1}} {
 
         # HL high, from the bias run's end
         lassign [lindex [rows operating_high.dat 8] 0] - supply
-        dict set parameters linearity_current [expr {-$supply - $detector_current_low - [dict get $parameters supply_current_0]}]
+        dict set parameters linearity_current [expr {-$supply - [dict get $parameters detector_current] - [dict get $parameters supply_current_0]}]
         lassign [centre_values tank_high.dat 3] out rail port
         set follower [magnitude [div $port [sub $out $rail]]]
         set output [sub [div [c 1] [centre_value follower_high.dat 0 1]] [c 0.02]]

@@ -184,6 +184,11 @@ def noise_factor(fmin, yopt, rn, admittance):
 
 # Touchstone
 
+def reflection_of(admittance):
+    """Reflection against 50 ohm of a source admittance."""
+    return (1 - PORT_OHMS * admittance) / (1 + PORT_OHMS * admittance)
+
+
 def write_touchstone(path, network, noise, comments):
     """Version 1 two-port: S in real and imaginary parts against 50 ohm, then the noise block."""
     lines = [f"! {line}" for line in comments]
@@ -193,7 +198,7 @@ def write_touchstone(path, network, noise, comments):
         lines.append(f"{frequency:.10g} " + " ".join(f"{value.real:.10g} {value.imag:.10g}" for value in values))
     lines.append("! Hz NFmin(dB) |Gamma_opt| angle(deg) Rn/50")
     for frequency, fmin, yopt, rn in noise:
-        reflection = (1 - PORT_OHMS * yopt) / (1 + PORT_OHMS * yopt)
+        reflection = reflection_of(yopt)
         lines.append(
             f"{frequency:.10g} {10 * math.log10(fmin):.8f} {abs(reflection):.8f} "
             f"{math.degrees(np.angle(reflection)):.6f} {rn / PORT_OHMS:.8f}"
@@ -221,7 +226,7 @@ def view(folder, path, comments):
 
     centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
     _, fmin, yopt, rn = noise[centre]
-    reflection = (1 - PORT_OHMS * yopt) / (1 + PORT_OHMS * yopt)
+    reflection = reflection_of(yopt)
     s = network.s
     return {
         "s21_db": measure.value_at(network.f, measure.decibels(s[:, 1, 0]), CENTRE_HZ),
