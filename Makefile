@@ -31,13 +31,19 @@ build/models/gnss_lna.osdi: models/gnss_lna.va
 	@mkdir -p build/models
 	openvaf $< -o $@
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/gnss_lna.gds
 
-# our own measure of LU.b and wide-metal spacing on the drawn blocks
+# our own measure of LU.b, wide-metal spacing and VSS through metal, on the
+# drawn blocks and the macro
 rules: venv layout
-	$(PYTHON) scripts/rules.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) scripts/rules.py $(DRAWN:%=build/layout/%.gds) build/layout/gnss_lna.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.sp
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
+
+# the macro and its LEF, from the drawn blocks; a changed block remakes it
+build/layout/gnss_lna.gds: layout/gnss_lna.tcl layout/draw.tcl cells/gnss_lna.sp $(DRAWN:%=build/layout/%.gds)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) < $<
 

@@ -68,7 +68,7 @@ proc linearity {state hl} {
         foreach cell {lna_core trim_bank bias_dac out_buffer env_detector} {
             append deck ".include [file join $root cells $cell.sp]\n"
         }
-        append deck ".include [file join $root benches board.inc]\n.option $options\n"
+        append deck ".include [fit::schematic_board [file join [pwd] board_schematic.inc]]\n.option $options\n"
         append deck "VSUPPLY SUPPLY 0 {vdd}\n"
         append deck "VSOURCE SOURCE 0 dc 0 sin(0 [format %.8g $volts] 1.6g 0)\nRSOURCE SOURCE PORT1 50\nRLOAD PORT2 0 50\n"
         append deck "XBOARD PORT1 PORT2 VDET SUPPLY board cap=$cap bias=$bias linearity=$hl\n"

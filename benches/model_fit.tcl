@@ -5,12 +5,19 @@ namespace eval fit {
     variable centre 1.6e9
     variable pi 3.14159265358979
 
-    # lumped parts of the top netlist and the board, as typed there
-    variable pad_capacitance 200e-15
+    # lumped parts of the board, as typed there
+    variable pad_capacitance 150e-15
     variable bias_resistance 12.5e3
-    variable source_inductance 2.2e-9
-    variable tank_inductance 2.8e-9
+    variable source_coil 2.2e-9
+    variable tank_coil 2.8e-9
     variable coil_q 10.0
+    # each coil's leads, and the estimates of the macro's routes that ride in
+    # the OUT and RAIL leads; their 10 fF is left to the fitted tank
+    variable lead_inductance 50e-12
+    variable route_out 50e-12
+    variable route_rail 80e-12
+    variable source_inductance [expr {$source_coil + $lead_inductance}]
+    variable tank_inductance [expr {$tank_coil + 2 * $lead_inductance + $route_out + $route_rail}]
     variable ground_inductance 0.3e-9
     variable ground_resistance 0.1
     variable detector_load 7.5e3
@@ -34,10 +41,10 @@ VPORT1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
 VPORT2 PORT2 0 dc 0 ac 0 portnum 2 z0 50
 XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 * AC short on OUT, switched by its value
-VSHORT xboard.xdut.out shortmid 0
-CSHORT shortmid xboard.xdut.rail 1e-18
+VSHORT xboard.out shortmid 0
+CSHORT shortmid xboard.rail 1e-18
 * test currents into OUT and RFOUT
-ITANK xboard.xdut.rail xboard.xdut.out dc 0 ac 0
+ITANK xboard.rail xboard.out dc 0 ac 0
 IRFOUT 0 PORT2 dc 0 ac 0
 }
 }
@@ -158,7 +165,7 @@ proc fit::tank_deck {header netlist} {
     append text $probes ".control\nset num_threads=1\nalter vport1 acmag=0\nalter itank acmag=1\n"
     for {set code 0} {$code < 16} {incr code} {
         append text [codes $code 0] "ac lin 3 1.5e9 1.7e9\n"
-        append text "wrdata tank_$code.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
+        append text "wrdata tank_$code.dat v(xboard.out) v(xboard.rail) v(PORT2)\n"
     }
     append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower.dat v(PORT2)\n.endc\n.end\n"
 }
@@ -182,7 +189,7 @@ proc fit::bias_deck {header netlist cap} {
     # swing into the follower, and the follower's output
     append text [codes $cap 0] "alter r.xboard.xpins.rlinearityup = 1k\nalter r.xboard.xpins.rlinearitydown = 1t\n"
     append text "op\nwrdata operating_high.dat i(vsupply) v(xboard.vdd) v(vdet) v(xboard.iref)\n"
-    append text "alter vport1 acmag=0\nalter itank acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata tank_high.dat v(xboard.xdut.out) v(xboard.xdut.rail) v(PORT2)\n"
+    append text "alter vport1 acmag=0\nalter itank acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata tank_high.dat v(xboard.out) v(xboard.rail) v(PORT2)\n"
     append text "alter itank acmag=0\nalter irfout acmag=1\nac lin 3 1.5e9 1.7e9\nwrdata follower_high.dat v(PORT2)\n"
     append text ".endc\n.end\n"
 }
@@ -368,6 +375,8 @@ proc fit::run {header netlist folder {with_detector 1}} {
     variable pi
     variable pad_capacitance
     variable bias_resistance
+    variable source_coil
+    variable tank_coil
     variable source_inductance
     variable tank_inductance
     variable coil_q
@@ -391,7 +400,14 @@ proc fit::run {header netlist folder {with_detector 1}} {
         # tank: what the coil leaves of the measured admittance
         write tank.sp [tank_deck $header $netlist]
         ngspice tank.sp tank.log
-        set coil [c [expr {$omega * $tank_inductance / $coil_q}] [expr {$omega * $tank_inductance}]]
+        # The leads add inductance and no loss, so the model's Q is the coil's
+        # loss over the whole inductance.
+        set coil [c [expr {$omega * $tank_coil / $coil_q}] [expr {$omega * $tank_inductance}]]
+        dict set parameters tank_inductance $tank_inductance
+        dict set parameters tank_q [expr {$coil_q * $tank_inductance / $tank_coil}]
+        dict set parameters source_inductance $source_inductance
+        dict set parameters source_q [expr {$coil_q * $source_inductance / $source_coil}]
+        dict set parameters pad_capacitance $pad_capacitance
         set best 0
         set nearest 1e99
         for {set code 0} {$code < 16} {incr code} {
@@ -421,7 +437,7 @@ proc fit::run {header netlist folder {with_detector 1}} {
         # input: Zb - Zs = (1 + gm Zs) / (j w Cgs), solved for gm and Cgs
         write bias.sp [bias_deck $header $netlist $best]
         ngspice bias.sp bias.log
-        set source_resistance [expr {$omega * $source_inductance / $coil_q}]
+        set source_resistance [expr {$omega * $source_coil / $coil_q}]
         set zs [c [expr {$source_resistance + $ground_resistance}] [expr {$omega * ($source_inductance + $ground_inductance)}]]
         for {set code 0} {$code < 8} {incr code} {
             lassign [centre_values input_$code.dat 3] vin iin ishort
@@ -507,6 +523,20 @@ proc fit::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# The board names the blocks' inner nodes as the extracted macro does
+# (xdut.xbias_turn); a deck on the schematics takes this copy at path, with
+# their hierarchical names (xdut.xbias.turn) and its includes from the root.
+proc fit::schematic_board {path} {
+    variable root
+    set channel [open [file join $root benches board.inc]]
+    set text [read $channel]
+    close $channel
+    regsub -all {xdut\.(xcore|xbank|xbias|xbuffer|xdetector)_} $text {xdut.\1.} text
+    regsub -all -line {^\.include (\S+)$} $text ".include [file join $root {\1}]" text
+    write $path $text
+    return $path
 }
 
 # .model card of the fitted parameters

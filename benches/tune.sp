@@ -11,10 +11,10 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias=0
 .control
 set num_threads=1
 ac lin 321 1.0e9 2.6e9
-wrdata tune_lowest.dat v(xboard.xdut.out) v(xboard.rfin) v(xboard.xdut.src)
+wrdata tune_lowest.dat v(xboard.out) v(xboard.rfin) v(xboard.src)
 alterparam cap_code=15
 reset
 ac lin 321 1.0e9 2.6e9
-wrdata tune_highest.dat v(xboard.xdut.out) v(xboard.rfin) v(xboard.xdut.src)
+wrdata tune_highest.dat v(xboard.out) v(xboard.rfin) v(xboard.src)
 .endc
 .end

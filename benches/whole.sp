@@ -23,11 +23,11 @@ XBOARD PORT1 PORT2 VDET SUPPLY board cap={cap_code} bias={bias_code}
 set num_threads=1
 save v(PORT2) i(VSUPPLY)
 * trim switches: plates are the drains, filtered code pins the gates, VSS the sources
-save v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3)
-save v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
+save v(xboard.xdut.xbank_plate0) v(xboard.xdut.xbank_plate1) v(xboard.xdut.xbank_plate2) v(xboard.xdut.xbank_plate3)
+save v(xboard.xdut.xbank_gate0) v(xboard.xdut.xbank_gate1) v(xboard.xdut.xbank_gate2) v(xboard.xdut.xbank_gate3) v(xboard.vss)
 tran 15p 60n 0 15p
-linearize v(PORT2) i(VSUPPLY) v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
+linearize v(PORT2) i(VSUPPLY) v(xboard.xdut.xbank_plate0) v(xboard.xdut.xbank_plate1) v(xboard.xdut.xbank_plate2) v(xboard.xdut.xbank_plate3) v(xboard.xdut.xbank_gate0) v(xboard.xdut.xbank_gate1) v(xboard.xdut.xbank_gate2) v(xboard.xdut.xbank_gate3) v(xboard.vss)
 wrdata whole.dat v(PORT2) i(VSUPPLY)
-wrdata whole_switch.dat v(xboard.xdut.xbank.plate0) v(xboard.xdut.xbank.plate1) v(xboard.xdut.xbank.plate2) v(xboard.xdut.xbank.plate3) v(xboard.xdut.xbank.gate0) v(xboard.xdut.xbank.gate1) v(xboard.xdut.xbank.gate2) v(xboard.xdut.xbank.gate3) v(xboard.vss)
+wrdata whole_switch.dat v(xboard.xdut.xbank_plate0) v(xboard.xdut.xbank_plate1) v(xboard.xdut.xbank_plate2) v(xboard.xdut.xbank_plate3) v(xboard.xdut.xbank_gate0) v(xboard.xdut.xbank_gate1) v(xboard.xdut.xbank_gate2) v(xboard.xdut.xbank_gate3) v(xboard.vss)
 .endc
 .end

@@ -88,11 +88,11 @@ XM3h PLATE3 GATE3 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.62p pd
 * plate hold, 200 kohm
 XR3 PLATE3 HOLD VSS rppd w=0.5u l=388u
 
-* fixed tank capacitance, 1.07 pF
-* Ltank is small so that the noise floor, not gain, sets M1's current, and
-* this MIM puts code 0 near 1.92 GHz at typ. It was sized on the extracted
-* bank, whose switches and wiring add 0.27 pF at code 0, and on the drawn
-* buffer, whose gate wiring took the slow corner to 0.01% of the tune row.
-XCFIXED OUT VSS cap_cmim w=26.7u l=26.7u
+* fixed tank capacitance, 0.81 pF
+* Ltank is small so that the noise floor, not gain, sets M1's current. This
+* MIM was sized on the extracted macro with the coils' 50 pH leads and the
+* routes' 130 pH in the benches, so that CAP 0 at slow_hot and CAP 15 at
+* fast_cold sit about 2.5% inside their tune rows.
+XCFIXED OUT VSS cap_cmim w=23.3u l=23.3u
 
 .ends trim_bank

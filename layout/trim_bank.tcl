@@ -167,7 +167,7 @@ cut_stack [expr {$dummyx + 0.5}] [expr {$height - 1.7}] [expr {$dummyx + 8.5}] [
 
 # fixed tank capacitor, bottom plate to the VSS ring
 set fixedx 3.5
-set fixedsize 26.7
+set fixedsize 23.3
 set fixedhalf [expr {($fixedsize + 1.2) / 2.0}]
 generate_with_ports fixed $fixedx [expr {$ycentre - $fixedhalf}] cap_cmim w $fixedsize l $fixedsize
 set fixedcentre [expr {$fixedx + $fixedhalf}]

@@ -8,11 +8,11 @@ inout RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, EN
 electrical RFIN, RFOUT, IREF, CAP0, CAP1, CAP2, CAP3, BIAS0, BIAS1, BIAS2, DET_EN, EN, HL, VDET, VDD, VSS, VSSIN;
 electrical gate, source, degeneration, tank, coil, rail, source_flux, tank_flux;
 
-// input network
-parameter real pad_capacitance = 200f from [0:inf);
+// input network: the SoC's pad, and Ls with its lead
+parameter real pad_capacitance = 150f from [0:inf);
 parameter real bias_resistance = 12.5k from (0:inf);
-parameter real source_inductance = 2.2n from (0:inf);
-parameter real source_q = 10 from (0:inf);
+parameter real source_inductance = 2.25n from (0:inf);
+parameter real source_q = 10.23 from (0:inf);
 parameter real centre_frequency = 1.6G from (0:inf);
 
 // per BIAS code: gate capacitance, transconductance, share reaching the tank,
@@ -58,9 +58,10 @@ parameter real supply_current_5 = 3m;
 parameter real supply_current_6 = 3m;
 parameter real supply_current_7 = 3m;
 
-// tank: coil, and capacitance and loss conductance per CAP code
-parameter real tank_inductance = 2.8n from (0:inf);
-parameter real tank_q = 10 from (0:inf);
+// tank: coil with its leads and the macro's routes, and capacitance and
+// loss conductance per CAP code
+parameter real tank_inductance = 3.03n from (0:inf);
+parameter real tank_q = 10.82 from (0:inf);
 parameter real tank_capacitance_0 = 1.5p;
 parameter real tank_capacitance_1 = 1.5p;
 parameter real tank_capacitance_2 = 1.5p;
