@@ -22,9 +22,12 @@ set levels {-40 -36 -33 -30}
 # against 13000 ppm of compression. The gate's own pole (22 pF and 12.5 kohm,
 # 275 ns) drifts the gain by about 1 ppm from 300 to 600 ns even at -21 dBm.
 set stop 160e-9
-# 40 steps a cycle on a fixed grid, so every level sees the same integration
-# error; trap there reads the gain 0.12 dB above AC, gear 0.43 dB.
-set step 15.625e-12
+# 80 steps a cycle on a fixed grid, so every level sees the same integration
+# error. With the coils' leads on the board (50 pH and 10 fF, near 7 GHz),
+# 40 steps read the gain 1.2% high at typ with HL high and scattered the
+# levels by 267 ppm about the fit, beyond what it allows; at 80 steps the
+# compression at -30 dBm agrees with 160 steps within 3e-5.
+set step 7.8125e-12
 # With reltol 1e-4 the gain jumps by 0.1% between levels, as much as the
 # lower levels' compression; 1e-6 holds it to a few ppm, and trtol 1000 stops
 # the tighter tolerance from shortening the steps.

@@ -131,20 +131,24 @@ rect m7 $west -4.2 3.0 1.8
 # ---------------------------------------------------------------------------
 # RAIL pin: TopMetal2 over the VCAS column to the rail's plates
 # ---------------------------------------------------------------------------
-rect m7 $west -28.0 58.0 -14.0
-stack 6 7 49.0 -27.0 57.5 -15.0
+rect m7 $west -34.0 58.0 -20.0
+stack 6 7 49.0 -33.0 57.5 -21.0
 
 # ---------------------------------------------------------------------------
 # RFIN: pin, stack down to Metal3, the gate route to the core's GATE, and
-# the bias DAC's feed; VSS on Metal1 below and Metal5 above
+# the bias DAC's feed; Metal5 VSS above them where top-metal routes cross
 # ---------------------------------------------------------------------------
-rect m7 $west -60.0 -16.0 -50.0
-stack 3 7 -24.0 -59.5 -18.0 -50.5
-rect m3 -23.5 -50.5 -21.5 5.6
-rect m3 -23.5 -1.2 -6.0 5.6
-rect m3 -23.0 5.6 -22.4 19.6
-rect m3 -23.0 19.0 180.0 19.6
-rect m3 179.5 19.0 180.0 24.8
+rect m7 $west -14.0 -16.0 -8.0
+stack 3 7 -24.0 -13.5 -18.0 -8.5
+rect m3 -22.5 -8.5 -20.5 3.5
+rect m3 -22.5 0.5 -6.0 3.5
+# the feed, thin: it carries no RF current and its capacitance loads the gate
+rect m3 -21.65 3.5 -21.35 19.6
+rect m3 -21.65 19.3 95.3 19.6
+rect m3 95.0 17.6 95.3 19.6
+rect m3 95.0 17.6 179.9 17.9
+rect m3 179.6 17.6 179.9 24.5
+patch m3 179.75 24.5 0.5 0.6
 cut via3 179.75 24.5
 patch m4 179.75 24.5 0.5 0.6
 lassign [at bias_dac 152.0 0.52] gatex gatey
@@ -152,18 +156,17 @@ rect m4 179.5 24.2 180.0 [expr {$gatey + 0.25}]
 rect m4 179.5 [expr {$gatey - 0.25}] [expr {$gatex + 0.25}] [expr {$gatey + 0.25}]
 cut via3 $gatex $gatey
 
-# VSS shields and the west trunk
-rect m5 -32.0 -47.0 -6.3 24.2
-rect m5 -6.6 -47.0 -5.0 -7.0
-rect m5 -32.0 17.0 190.0 24.2
+# VSS: the west trunk, the shield over the gate route and the feed under
+# OUT, the channel's strip east of it, and Metal1 straps from the core's
+# tie ring to the bank's, each stacked to the shield
+rect m5 -32.0 -7.0 -6.3 24.2
+rect m5 -6.6 -47.0 -5.0 -6.5
 rect m5 -32.0 -47.0 -27.0 227.4
-rect m1 -32.0 -47.0 -6.5 23.0
-rect m1 -32.0 17.2 172.0 23.0
-foreach x {-29.0 10.0 40.0 100.0 150.0 170.0} {
-    stack 1 5 [expr {$x - 1.5}] 17.3 [expr {$x + 1.5}] 18.5
-}
-foreach y {-40.0 -20.0 0.0 12.0} {
-    stack 1 5 -31.5 $y -28.5 [expr {$y + 3.0}]
+rect m5 -32.0 17.0 95.0 24.2
+rect m5 90.0 20.5 190.0 24.2
+foreach x {2.0 20.0 38.0 56.0} {
+    rect m1 $x 14.0 [expr {$x + 4.0}] 30.6
+    stack 1 5 [expr {$x + 0.5}] 20.3 [expr {$x + 3.5}] 23.8
 }
 
 # ---------------------------------------------------------------------------
@@ -297,11 +300,7 @@ lassign [at out_buffer 75.52 2.49] - bvss1
 lassign [at out_buffer 75.52 6.34] - bvss2
 rect m3 172.0 [expr {$bvss2 + 0.1}] 176.5 [expr {$bvss1 - 0.1}]
 stack 3 5 173.2 [expr {$bvss2 + 0.3}] 176.3 [expr {$bvss1 - 0.3}]
-rect m5 172.9 17.0 176.5 [expr {$bvss1 - 0.1}]
-# bank: its tie ring's inner side down to the channel's VSS and the core's
-# ring, the short return of the tank's current to the decap
-rect m1 -20.0 23.0 76.0 30.6
-rect m1 -1.0 14.0 66.32 17.3
+rect m5 172.9 20.5 176.5 [expr {$bvss1 - 0.1}]
 # channel to the core's plane between M1's rows and the supply feed
 rect m5 72.0 -7.5 92.0 24.2
 rect m5 96.0 -7.5 116.0 24.2
@@ -320,9 +319,9 @@ rect m5 -6.0 -275.0 308.2 -267.8
 # VCAS: bias DAC's plate to the core's column on TopMetal2
 # ---------------------------------------------------------------------------
 stack 6 7 212.0 101.0 222.0 111.0
-rect m7 212.0 -44.0 222.0 111.0
-rect m7 10.0 -44.0 222.0 -34.0
-stack 6 7 12.0 -43.0 40.0 -35.0
+rect m7 212.0 -52.0 222.0 111.0
+rect m7 10.0 -52.0 222.0 -42.0
+stack 6 7 12.0 -51.0 40.0 -43.0
 
 # ---------------------------------------------------------------------------
 # Pins on the macro's edges
@@ -333,10 +332,10 @@ proc edge_pin {name layer x1 y1 x2 y2} {
     incr index
     pin $name $layer $x1 $y1 $x2 $y2 $index
 }
-edge_pin RFIN m7 $west -60.0 [expr {$west + 4.0}] -50.0
+edge_pin RFIN m7 $west -14.0 [expr {$west + 4.0}] -8.0
 edge_pin SRC m7 $west -4.2 [expr {$west + 4.0}] 1.8
 edge_pin OUT m7 $west 10.4 [expr {$west + 4.0}] 17.0
-edge_pin RAIL m7 $west -28.0 [expr {$west + 4.0}] -14.0
+edge_pin RAIL m7 $west -34.0 [expr {$west + 4.0}] -20.0
 edge_pin RFOUT m7 90.8 [expr {$north - 4.0}] 95.8 $north
 edge_pin IREF m7 [expr {$irefx - 1.5}] [expr {$north - 4.0}] [expr {$irefx + 1.5}] $north
 foreach bit {0 1 2 3} {
