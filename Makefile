@@ -135,3 +135,8 @@ views: venv model layout
 .PHONY: whole-length
 whole-length: venv
 	$(PYTHON) scripts/whole_length.py $(LONG) '$(LONG_RUN)' $(SHORT) '$(SHORT_RUN)'
+
+# extracted wiring that the macro's routes add to RFIN, OUT and RFOUT
+.PHONY: route-capacitance
+route-capacitance: venv layout
+	tclsh scripts/route_capacitance.tcl

@@ -64,7 +64,7 @@ proc configuration {name} {
     set text [read $channel]
     close $channel
     append text "\n\[\[bench\]\]\nname = \"$name\"\ncommand = \"tclsh scripts/$name.tcl bench\"\n"
-    append text "cell = \[\"lna_core\", \"trim_bank\", \"bias_dac\", \"out_buffer\", \"env_detector\"\]\n"
+    append text "cell = \[\"gnss_lna\", \"env_detector\"\]\n"
     file mkdir build/review
     set channel [open build/review/$name.toml w]
     puts -nonewline $channel $text
