@@ -326,11 +326,23 @@ stack 6 7 12.0 -51.0 40.0 -43.0
 # ---------------------------------------------------------------------------
 # Pins on the macro's edges
 # ---------------------------------------------------------------------------
+# direction and use as the LEF gives them to the integrator
+array set kind {
+    RFIN {input analog} SRC {inout analog} OUT {inout analog} RAIL {inout analog}
+    RFOUT {output analog} IREF {input analog} VDET {output analog}
+    VDD {inout power} VSS {inout ground}
+}
 set index 0
 proc edge_pin {name layer x1 y1 x2 y2} {
-    global index
+    global index kind
     incr index
     pin $name $layer $x1 $y1 $x2 $y2 $index
+    lassign [expr {[info exists kind($name)] ? $kind($name) : {input signal}}] class use
+    box values [num $x1]um [num $y1]um [num $x2]um [num $y2]um
+    select area label
+    port class $class
+    port use $use
+    select clear
 }
 edge_pin RFIN m7 $west -14.0 [expr {$west + 4.0}] -8.0
 edge_pin SRC m7 $west -4.2 [expr {$west + 4.0}] 1.8

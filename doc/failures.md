@@ -140,3 +140,27 @@ Fix: none in the circuit, since the SoC's drivers carry that current; the board 
 Cause: the 1.7 mA tail sinks too little current on the negative half-cycles into 50 ohm. With HL high the buffer's third-order term falls, but the core's remains, so the intercept rises slowly with the tail.
 Attempts at the IIP3, from `signoff sim signoff/gnss_lna.toml iip3 --corner CORNER --schematic` (the model fitted on the schematics, two tones on the model): a second tail of 36 fingers (1.7 mA more at typ) gave -11.12 dBm at typ and -11.73 dBm at slow_cold; 58 fingers gave -9.95 and -10.47 dBm; 60 fingers (2.9 mA more at typ, under the 3 mA that the mode may add) gave -10.38 dBm at slow_cold. The 60-finger tail then failed stability_all_codes in the sign-off run: mu 0.879 at fast_cold, CAP 0, BIAS 7 and HL high, at 2.0 GHz. There the tank resonates, and just below resonance it looks inductive from the follower's gate, so the follower's output resistance falls below zero once its transconductance is high enough (-0.1 ohm at 2.24 GHz on the schematics, against +19.5 ohm with HL low). A 10 ohm resistor in series with the DC block held mu at 1.08 on the schematics and, with the 60-finger tail, lifted the IIP3 to -9.97 dBm at slow_cold and -8.58 dBm at slow_hot, but it took 1 dB off the gain in both modes and put out_buffer's own gain row below its limit; a gate resistor cost as much gain before it helped. A larger base tail could win that gain back for about 1 mA more in both modes; we have not tried it.
 Fix: a second tail of 30 fingers, about 1.4 mA more at typ. On the extracted blocks it gives mu 1.034 at fast_cold and 1.094 at typ over all codes with HL high, where 36 fingers gave 0.991. The stretch IIP3 stays listed with its best figure.
+
+## The leads took CAP 0 out of the tune row
+Cause: with the coils outside the macro, each lead of 50 pH and 10 fF, and the estimates of the macro's own routes (50 pH from the OUT pin to the bank, 50 pH from the RAIL pin to the decap and 30 pH of the bank's VSS return) add 230 pH to the tank's 2.8 nH. On the first drawn macro CAP 0 fell to 1.784 GHz at slow_hot against the 1.84 GHz row, and with the leads alone to 1.823 GHz.
+Fix: the fixed MIM went from 26.7 to 23.3 um (1.07 to 0.81 pF), sized so that CAP 0 at slow_hot and CAP 15 at fast_cold sit about equally inside their rows: 1.882 and 1.321 GHz on the extracted macro.
+
+## A tap to the bias DAC's supply landed on another net
+Cause: the bias DAC's VDD is a thin Metal3 line and two small pads, and the first macro stacked its rail tap onto a wide Metal3 plate in the same corner of the block, which belongs to another of its nets.
+Fix: the tap lands on the VDD pad at the block's top row. Our own trace of the macro's metal, which names every block port that each top-level net reaches, found it before LVS did, and LVS then matched.
+
+## TopVia2 cuts were missing from the small via stacks
+Cause: Magic writes TopVia2 only into a via area of at least 1.9 um (0.9 um cuts with 0.5 um borders), and the first stacks drew 1.2 um areas, so the DET_EN, IREF, EN and detector VDD stacks stopped at TopMetal1 and those pins reached nothing.
+Fix: the point stacks draw 2.0 um of TopVia2 inside 2.6 um of TopMetal1 and 3.0 um of TopMetal2.
+
+## The first gate route exceeded its 50 fF
+Cause: the RFIN pin sat 60 um below the core's gate, and the route and the bias DAC's 200 um feed were 2 um and 0.6 um of Metal3 between Metal1 and Metal5 VSS planes: 62 fF of extracted route on RFIN.
+Fix: the pin moved beside the gate, the feed is 0.3 um wide, and VSS lies over the route only where top-metal routes cross it; the Metal1 plate under the channel became four straps between the core's tie ring and the bank's. The route is now 39 fF (`doc/route_capacitance.md`).
+
+## A VSS plate made the detector's strips too close to wide metal
+Cause: a 20 by 26 um Metal1 plate joined to the detector's tie ring made the ring part of metal over 10 um wide, and the transistors' strips 0.26 um from the ring then broke our wide-metal spacing rule (0.6 um beside metal over 10 um).
+Fix: the detector's VSS strap is 8 um high, under the width that the rule concerns.
+
+## The compression runs scattered once the leads were on the board
+Cause: at 40 trapezoidal steps a cycle, the leads' 50 pH and 10 fF (near 7 GHz) read the gain 1.2% high at typ with HL high and scattered the four levels by 267 ppm about the fit, beyond the 2% of the top level's compression that the fit allows, so the iip3 bench stopped.
+Fix: the compression runs take 80 steps a cycle; the compression at -30 dBm agrees with 160 steps within 3e-5. The iip3 bench takes about 7 minutes a corner where it took 5.
