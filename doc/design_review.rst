@@ -5,7 +5,10 @@ The plan was reviewed by hand calculation before design work, and two cases were
 reading. The first transistor circuit was then reviewed by simulation at the locked corners, at the
 tester condition and over the package, which gave rows 17 to 22, and a reading of the revised plan
 gave rows 23 to 27. Rows 28 to 31 came from reading the signed-off design and from runs on it,
-row 32 from the sign-off's own run time, and row 33 from a reading of the power-down plan.
+row 32 from a reading of the hard-macro plan, row 33 from a reading of the power-down plan, and
+rows 34 to 38 from a reading of the plan for the sign-off's cost and the hard macro, the
+command's rules and the top netlist. Row 35 also holds the earlier finding on the sign-off's run
+time.
 Each row gives the failing case, its severity, the fix now in the design (or the
 reason for none), and the test or run that covers it.
 
@@ -261,19 +264,17 @@ reason for none), and the test or run that covers it.
        that the trim uses.
      - ``tester_trim_error`` at every corner and sample; the calibration tcltests.
    * - 32
-     - The sign-off outgrew a small machine: a clean-clone CI run at commit 021da46 took 23.6
-       minutes and 122 CPU minutes on 8 cores, so a 2-core machine would need about an hour and
-       leave no room for the modes and the hard macro.
+     - The hard macro had no terminals for its coils: with Ls and Ltank inside the top netlist, a
+       top layout labelled only with the port table leaves M1's source without a DC path and no
+       node for the coils, and leads of about 54 pH in series with Ltank take CAP 0 out of the
+       tune row at slow_hot.
      - high
-     - Starting guesses for the bias nodes and rails end the operating points' gmin stepping and
-       halve their iterations; the whole bench runs 60 ns, which settles the tone on RFOUT and on
-       the switches (``doc/whole_length.md``); the detector's reading at each corner comes from
-       the drawn detector in the rf bench; a mismatch sample runs only what its rows read; the
-       coupling fault reruns one corner; the codes bench drops each code's plot; and runs of one
-       bench share a fit of the same inputs, which benches do not.
-     - The run-time section of ``doc/datasheet.md``: each bench's seconds per corner, and the wall
-       and CPU minutes of the clean-clone ``.ci/run`` at commit 42677f2 (11.0 and 57.3) beside
-       the run at commit 021da46 on the same machine; ``tests/shared.test`` for the shared fits.
+     - SRC, OUT and RAIL are TopMetal2 pins on the macro's west edge and VSSIN leaves the macro;
+       the coils, 50 pH and 10 fF for each lead, the pad's 150 fF and the board are in
+       ``benches/board.inc``, and the fixed MIM is recentred to 0.81 pF for the leads and the
+       routes' inductance.
+     - LVS of the macro in ``signoff/gnss_lna_macro.toml`` and every row of
+       ``signoff/gnss_lna.toml`` on the extracted macro; tune_high and tune_low.
    * - 33
      - The detector's load runs from the VDD pin to VDET, where the tester's 1 Mohm draws 1.1 to
        1.3 uA with every transistor off, above the 1 uA off current; the benches' 10 Mohm beside
@@ -286,3 +287,64 @@ reason for none), and the test or run that covers it.
      - Own rows ``off_current`` and ``wake_up`` at every corner on the extracted blocks;
        ``make power-down`` (``doc/power_down.md``); the planted fault that gates the load's
        switch by DET_EN alone.
+   * - 34
+     - The macro listed alone leaves the benches without their blocks: its extraction is flat, so
+       the detector's block runs inside every fit and the mirror bench, which splits REF between
+       bias_dac and lna_core, find no cell; command benches kept hierarchical probe names.
+     - high
+     - ``signoff/gnss_lna.toml`` lists the macro and the five blocks, each with its layout; rf,
+       whole and iip3 name the macro and the detector, the mirror deck instantiates lna_core and
+       bias_dac, and the board and the command benches use the flat macro's names
+       (``xdut.xbank_plate0``). The schematic compression runs take a copy of the board with
+       hierarchical names (``fit::schematic_board``).
+     - SIGNOFF PASS of ``signoff/gnss_lna.toml`` in CI, every row on the extracted macro.
+   * - 35
+     - The sign-off outgrew a small machine: a clean-clone CI run at commit 021da46 took 23.6
+       minutes and 122 CPU minutes on 8 cores, so a 2-core machine would need about an hour and
+       leave no room for the modes and the hard macro.
+     - high
+     - Starting guesses for the bias nodes and rails end the operating points' gmin stepping and
+       halve their iterations; the whole bench runs 60 ns, which settles the tone on RFOUT and on
+       the switches (``doc/whole_length.md``); the detector's reading at each corner comes from
+       the drawn detector in the rf bench; a mismatch sample runs only what its rows read; the
+       coupling fault reruns one corner; the codes bench drops each code's plot; and runs of one
+       bench share a fit of the same inputs, which benches do not.
+     - The run-time section of ``doc/datasheet.md``: each bench's seconds per corner, and the wall
+       and CPU minutes of each clean-clone ``.ci/run`` on the same machine, from 021da46 to the
+       macro, beside the budget of 30 minutes and half of the first run's CPU time;
+       ``tests/shared.test`` for the shared fits.
+   * - 36
+     - Planted faults would never reach the macro: they rebuilt only the changed block's GDS, so a
+       bank whose MSB has 4 units would still read tune_low from the old macro.
+     - medium
+     - Every fault's build is ``make build/layout/gnss_lna.gds``, which remakes the changed block
+       and then the macro from it. The coupling fault's patch keeps the detector's IN at the
+       block's west edge, where the macro's RFOUT route lands, so the faulted macro still matches
+       its schematic.
+     - The faults check of ``signoff/gnss_lna.toml``: the MSB, coupling and load-switch faults,
+       each caught on the rebuilt macro.
+   * - 37
+     - VSS joined only through the substrate: every block taps the substrate, and extraction and
+       LVS join grounds that both tap it, so a block whose VSS strap is missing passes LVS and is
+       simulated with a perfect ground.
+     - high on silicon
+     - VSS is a metal grid from the pin on the macro's south edge to every block: the core's
+       Metal5 plane, trunks on Metal5 down the west and east sides, the channel's strip over the
+       gate route, and Metal1 straps between the core's tie ring and the bank's. Our rule script's
+       VSS.metal check traces Cont and metal from every contacted substrate tie to the top cell's
+       VSS label, with no diffusion or substrate in the trace.
+     - ``make rules`` on the blocks and the macro; the pytests of the rule, one with a cut strap;
+       the planted fault ``tests/faults/macro_vss_strap.patch`` in
+       ``signoff/gnss_lna_macro.toml``, which LVS passes and VSS.metal catches.
+   * - 38
+     - The tank's loop inside the macro has no inductance budget: extraction carries none, and a
+       150 um by 10 um top-metal route has about 0.1 nH, which would use up CAP 0's margin at
+       slow_hot while CI passed.
+     - medium
+     - The bank sits on the core's OUT sheet with its OUT strip, the RAIL pin's route lands on
+       the decap's plates, and the bank's VSS returns to the core's plane on two short paths. The
+       benches carry 50 pH for the OUT route, 50 pH for the RAIL route and 30 pH for the VSS
+       return, estimated from their drawn length and width (``doc/datasheet.md``), beside the
+       50 pH leads, and the fixed MIM is recentred for them.
+     - tune_high, tune_low and stability on the extracted macro with the leads and route
+       inductance in the benches; resonance_cap0 in ``signoff/gnss_lna_macro.toml``.

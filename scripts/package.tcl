@@ -22,7 +22,7 @@ foreach corner {typ fast_cold} {
 
 set handle [open doc/package.md w]
 puts $handle "# Package range\n"
-puts $handle "Written by `make package` (scripts/package.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), with every block extracted, at the rf bench's fixed codes (CAP 4, BIAS 7). Each ground is the inductance from one ground pin (VSS or VSSIN) to the board's ground, with 0.1 ohm; the supply bond has 0.2 ohm.\n"
+puts $handle "Written by `make package` (scripts/package.tcl) from `signoff sim scripts/records.toml fixed` (the rf deck at fixed codes), on the extracted macro with the coils, leads and route inductance on the board, at the rf bench's fixed codes (CAP 4, BIAS 7). Each ground is the inductance from one ground pin (VSS or VSSIN) to the board's ground, with 0.1 ohm; the supply bond has 0.2 ohm.\n"
 puts $handle "| Corner | Supply bond | Each ground | Least mu, 0.1 to 10 GHz | Gain peak (GHz) | Worst S11 in band (dB) |"
 puts $handle "|---|---|---|---|---|---|"
 puts $handle [join $rows \n]

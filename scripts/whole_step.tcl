@@ -63,7 +63,7 @@ foreach {step gain} $gains {
 }
 set handle [open doc/$name.md w]
 puts $handle "# Time step of the whole bench\n"
-puts $handle "The whole bench runs every block as extracted transistors in a 60 ns trapezoidal transient, the tone on for the last 55 ns, and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
+puts $handle "The whole bench runs the extracted macro, every block as transistors, in a 60 ns trapezoidal transient, the tone on for the last 55 ns, and takes the gain from the port-2 fundamental over the last 32 cycles. Gear steps damp the tank and read the tone low, so the bench uses trapezoidal steps of 15 ps, whose error we state here.\n"
 puts $handle "Written by `make whole-step` (scripts/whole_step.tcl) at $corner, where the function row binds: the whole bench of signoff/gnss_lna.toml as CI runs it, then the same deck at its picked codes (CAP $cap, BIAS $bias) with shorter steps, through `signoff sim` on a copy of the configuration.\n"
 puts $handle "| Step (ps) | Gain (dB) | Change from the step before (dB) |\n|---|---|---|"
 puts $handle [join $rows \n]

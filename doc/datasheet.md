@@ -4,12 +4,16 @@ snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on I
 
 ## Pins
 
+The macro is one cell, gnss_lna, 410 by 600 um. README gives each pin's layer and place; the LEF abstract (`build/layout/gnss_lna.lef`) is written from the layout by `layout/gnss_lna.tcl`.
+
 | Pin | Type | Function |
 |---|---|---|
-| VDD | supply | 1.08 to 1.32 V; the core, bank, bias and buffer run from an on-chip rail behind a 2 ohm feed and 98 pF of decoupling, the detector's load from the pin |
-| VSS | ground | every block |
-| VSSIN | ground | return of the source inductor alone, bonded on its own |
-| RFIN | RF in | gate of the input device through the pad; DC-blocked off chip |
+| VDD | supply | 1.08 to 1.32 V; the core, bank, bias and buffer run from the on-chip rail RAIL behind a 2 ohm feed and 98 pF of decoupling, the detector's load from the pin |
+| VSS | ground | every block, through a metal grid |
+| RFIN | RF in | gate of the input device, from the SoC's pad; DC-blocked off chip |
+| SRC | RF | the input device's source, to the source inductor |
+| OUT | RF | the tank node, to the tank coil |
+| RAIL | RF, supply | the on-chip rail, to the tank coil's other end |
 | RFOUT | RF out | follower output, DC-blocked on chip, for a 50 ohm load |
 | IREF | current in | 20 uA into the pin |
 | CAP[3:0] | CMOS in | tank code, 0 is the highest frequency |
@@ -21,7 +25,25 @@ snell-tone is a hard-macro low-noise amplifier for GNSS L1 (1.5 to 1.7 GHz) on I
 
 ## Application circuit and package
 
-RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30). RFOUT drives 50 ohm. The source inductor (2.2 nH) and the tank coil (2.8 nH) are lumped models beside the drawn core (Q 10). Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin to the board's ground. `make package` (`doc/package.md`, extracted, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.109 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
+RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30), through the SoC's pad with its ESD, taken as 150 fF. RFOUT drives 50 ohm. The source inductor (2.2 nH) from SRC to VSSIN, a package pin that returns it alone, and the tank coil (2.8 nH) from OUT to RAIL are lumped models outside the macro (Q 10). Each lead from SRC, OUT or RAIL to its coil is 50 pH and 10 fF in the benches, and an integrator's leads must stay within that. Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin (VSS and VSSIN) to the board's ground. `make package` (`doc/package.md`, extracted macro, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.042 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
+
+Extraction gives the macro's routes their capacitance but no inductance, so the benches carry an estimate of the tank loop's own routes in series with the OUT and RAIL leads. Each estimate takes a straight bar of the route's drawn length l, width w and thickness t (Grover): L = (mu0 l / 2 pi) (ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l), with mu0 / 2 pi = 0.2 pH/um.
+
+| Route | Drawn | L (pH) | In the benches |
+|---|---|---|---|
+| OUT pin to the bank's OUT strip, TopMetal2 | 77 um long, about 7 um wide, 3 um thick | 50 | OUT lead, 50 + 50 pH |
+| RAIL pin to the decap's plates, TopMetal2 | 87 um long, 14 um wide, 3 um thick | 50 | RAIL lead, 50 + 80 pH |
+| The bank's VSS return to the decap, two Metal5 and Metal1 paths in parallel | 84 and 93 um long | 36 and 48, 21 together | RAIL lead, taken as 30 |
+
+The leads and routes add 230 pH to the tank's 2.8 nH, so the fixed MIM is 0.81 pF, sized on the extracted macro so that CAP 0 at slow_hot (1.883 GHz) and CAP 15 at fast_cold (1.322 GHz) sit 2.3 and 2.8% inside their rows.
+
+The extracted routes between the blocks stay within their budgets (`make route-capacitance`, `doc/route_capacitance.md`, the macro's extraction less the blocks' own on the same ports):
+
+| Net | Route capacitance (fF) | Budget (fF) |
+|---|---|---|
+| RFIN, the gate route and the bias DAC's feed | 39.4 | 50 |
+| OUT, the tank node across core, bank and buffer | 32.6 | 40 |
+| RFOUT, buffer to detector and pin | 17.3 | 30 |
 
 ## Production trim
 
@@ -37,7 +59,7 @@ The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is
 
 The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom; the calibration fails on a missing or garbled reading or S21, a reading that shows no tone, and a constant outside its window. RFOUT must be terminated: with RFOUT open the reading infers about 4.2 dB too much gain (`doc/rfout_open.md`).
 
-In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample. Each nominal corner part is its own lot's calibration part, and each mismatch sample is trimmed with the constant of the nominal part of its process, measured at the sample's own CAP. The picked codes are applied to the extracted blocks at that corner's own supply and temperature, and the drawn detector's transient reading at the picked codes is held to extracted S21 (tester_trim_error).
+In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample. Each nominal corner part is its own lot's calibration part, and each mismatch sample is trimmed with the constant of the nominal part of its process, measured at the sample's own CAP. The picked codes are applied to the extracted macro at that corner's own supply and temperature, and the drawn detector's transient reading at the picked codes is held to extracted S21 (tester_trim_error).
 
 | Corner | Process, passives | Lot constant (V) | Picked CAP | Picked BIAS | Gain inferred on the model (dB) | Gain inferred from the drawn detector (dB) | Extracted S21 at the tester condition (dB) |
 |---|---|---|---|---|---|---|---|
@@ -48,31 +70,35 @@ In CI the procedure runs on the Verilog-A model, fitted at the tester condition 
 
 ## Trimmed results
 
-All figures in this section and the next come from `signoff run signoff/gnss_lna.toml` in `make signoff` at commit 43a40e6, after the trim above; its spec group passed every row, and the clean-clone `.ci/run` at commit 1a15fb5 in the run-time section gave the same values to the digits shown here (SIGNOFF PASS on every configuration). "Extracted" means every block simulated from its extracted layout (capacitance). "Model" means the Verilog-A model.
+All figures in this section and the next come from `signoff run signoff/gnss_lna.toml` in the clean-clone `.ci/run` of the run-time section, after the trim above; its spec group passed every row (SIGNOFF PASS on every configuration). "Extracted" means the macro simulated from its flat extraction (capacitance), routes between blocks included, with the coils, leads and route inductance on the board. "Model" means the Verilog-A model.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| S21 at 1.6 GHz (dB) | at least 13 | 15.40 | 14.21 | 15.32 | 15.97 | extracted, .sp |
-| NF at 1.6 GHz (dB) | at most 3.0 | 1.76 | 2.12 | 1.55 | 1.53 | extracted, .noise |
-| NF at BIAS 0 (dB) | at most 3.0 | 2.12 | 2.47 | 1.79 | 1.75 | extracted, .noise |
-| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -14.74 | -14.44 | -15.08 | -13.49 | extracted, .sp |
+| S21 at 1.6 GHz (dB) | at least 13 | 15.27 | 14.34 | 15.58 | 16.46 | extracted, .sp |
+| NF at 1.6 GHz (dB) | at most 3.0 | 1.88 | 2.35 | 1.71 | 1.68 | extracted, .noise |
+| NF at BIAS 0 (dB) | at most 3.0 | 1.98 | 2.35 | 1.71 | 1.68 | extracted, .noise |
+| Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -12.31 | -13.60 | -14.67 | -13.17 | extracted, .sp |
 | Least mu, 0.1 to 10 GHz | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
-| Least mu over all 128 codes, HL low and high | above 1 | 1.094 | 1.105 | 1.100 | 1.034 | extracted, .sp |
-| Gain peak offset from 1.6 GHz (%) | within 3 | -0.42 | -1.04 | -0.97 | +0.84 | extracted, .sp |
-| Whole-circuit gain, transient (dB) | at least 13 | 15.25 | 14.03 | 15.11 | 15.90 | extracted, transient |
-| Supply current, detector on (mA) | at most 10 at typ | 3.41 | 3.05 | 2.95 | 3.53 | extracted, operating point |
-| Model S21 against extracted S21 (dB) | at most 0.5 | 0.20 | 0.17 | 0.13 | 0.09 | model and extracted |
-| Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.01 | 0.10 | 0.10 | 0.01 | model and extracted |
-| Trim error on the drawn detector, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.004 | 0.003 | 0.003 | 0.006 | extracted, transient |
-| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.180 | 0.126 | 0.287 | 0.257 | drawn detector (extracted), transient at the corner, RFOUT at the tone that extracted S21 gives |
+| Least mu over all 128 codes, HL low and high | above 1 | 1.094 | 1.105 | 1.100 | 1.026 | extracted, .sp |
+| Gain peak offset from 1.6 GHz (%) | within 3 | +2.32 | -1.20 | -1.13 | +0.00 | extracted, .sp |
+| Tank resonance at CAP 0 (GHz) | at least 1.84 | 1.933 | 1.883 | 1.884 | 1.988 | extracted, AC |
+| Tank resonance at CAP 15 (GHz) | at most 1.36 | 1.261 | 1.208 | 1.208 | 1.322 | extracted, AC |
+| Whole-circuit gain, transient (dB) | at least 13 | 15.29 | 14.14 | 15.33 | 16.32 | extracted, transient |
+| Supply current, detector on (mA) | at most 10 at typ | 3.11 | 2.76 | 2.66 | 3.22 | extracted, operating point |
+| Model S21 against extracted S21 (dB) | at most 0.5 | 0.06 | 0.03 | 0.05 | 0.12 | model and extracted |
+| Trim error on the model, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.06 | 0.32 | 0.32 | 0.28 | model and extracted |
+| Trim error on the drawn detector, inferred against extracted S21 at the tester condition (dB) | our row, at most 0.7 | 0.001 | 0.000 | 0.000 | 0.000 | extracted, transient |
+| Detector reading at the -35 dBm tone | our row, at least 0.1 | 0.174 | 0.130 | 0.306 | 0.290 | drawn detector (extracted), transient at the corner, RFOUT at the tone that extracted S21 gives |
 | Off current, EN low (uA) | our row, at most 1 | 0.214 | 0.267 | 0.222 | 0.157 | extracted, transient |
 | Wake-up from EN rising (us) | our row, at most 5 | 1.99 | 2.20 | 2.23 | 1.78 | extracted, transient |
-| Stretch: NF at typ (dB) | at most 2.5 | 1.76 | | | | extracted, .noise |
-| Stretch: IIP3 with HL high (dBm) | at least -10 | -11.81 | -11.11 | -12.02 | -11.55 | model two-tone, cubic from schematic compression |
+| Stretch: NF at typ (dB) | at most 2.5 | 1.88 | | | | extracted, .noise |
+| Stretch: IIP3 with HL high (dBm) | at least -10 | -12.49 | -11.60 | -12.63 | -12.40 | model two-tone, cubic from schematic compression |
 
-Over ten fixed-seed mismatch samples at typ, S21 is 15.09 to 15.39 dB, NF 1.70 to 1.87 dB, the gain peak -0.49 to -0.39%, the trim error on the model at most 0.13 dB and on the drawn detector at most 0.012 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The tank reaches 1.346 GHz at CAP 15 (fast_cold) and 1.855 GHz at CAP 0 (slow_hot), against 1.36 and 1.84 GHz. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.39 V above VSS.
+The picked codes are CAP 4 and BIAS 1 at typ, CAP 4 and BIAS 0 at slow_hot and slow_cold, and CAP 6 and BIAS 0 at fast_cold. Over ten fixed-seed mismatch samples at typ, S21 is 15.19 to 15.87 dB, NF 1.83 to 1.94 dB, the gain peak -0.92 to +2.35%, and the trim error on the drawn detector at most 0.011 dB. The model rows are judged at the corners alone, so the samples skip the corner's model fit. The trim switches see at most 1.319 V between any two terminals with the tone on, and their drains stay at least 0.40 V above VSS. The mirror's spread over the eight codes and the supply range is 2.02 to 2.71% over the corners.
 
-The whole-circuit gain comes from a 60 ns trapezoidal transient at 15 ps steps with 55 ns of tone, within 0.005 dB of the former 600 ns bench after 500 ns of tone (`doc/whole_length.md`). At slow_hot, 7.5 ps gives 14.109 dB and 3.75 ps 14.122 dB against 14.048 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted, on the 60 ns bench), so the figures above are about 0.07 dB low. The slow corners trim to BIAS 3, where the DC-law constant had stopped them at BIAS 1. IIP3 misses the stretch row even with HL high (next section).
+With the leads and routes the tank's impedance and gain rose, so the slow corners now reach 14 dB at BIAS 0 and trim there, and their NF rose to 2.35 dB at slow_hot. The typical part's gain peak sits 2.32% above 1.6 GHz, where CAP 4 and CAP 5 straddle the band's centre at the tester's condition.
+
+The whole-circuit gain comes from a 60 ns trapezoidal transient at 15 ps steps with 55 ns of tone, within 0.005 dB of the former 600 ns bench after 500 ns of tone (`doc/whole_length.md`). At slow_hot, 7.5 ps gives 14.212 dB and 3.75 ps 14.229 dB against 14.135 dB at 15 ps (`make whole-step`, `doc/whole_step.md`, extracted macro, on the 60 ns bench), so the figures above are about 0.1 dB low. IIP3 misses the stretch row even with HL high (next section).
 
 ## Modes
 
@@ -93,35 +119,35 @@ With HL high, at each corner's picked codes:
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|
-| IIP3, HL low (dBm) | -14.34 | -14.39 | -15.85 | -14.24 | model two-tone, cubic from schematic compression |
-| IIP3, HL high (dBm) | -11.81 | -11.11 | -12.02 | -11.55 | model two-tone, cubic from schematic compression |
-| S21 at 1.6 GHz, HL low (dB) | 15.40 | 14.21 | 15.32 | 15.97 | extracted, .sp |
-| S21 at 1.6 GHz, HL high (dB) | 16.08 | 14.87 | 15.94 | 16.75 | extracted, .sp |
-| NF at 1.6 GHz, HL low (dB) | 1.76 | 2.12 | 1.55 | 1.53 | extracted, .noise |
-| NF at 1.6 GHz, HL high (dB) | 1.75 | 2.07 | 1.51 | 1.53 | extracted, .noise |
-| Supply current, HL low (mA) | 3.41 | 3.05 | 2.95 | 3.53 | extracted, operating point |
-| Supply current, HL high (mA) | 4.85 | 4.32 | 4.18 | 5.13 | extracted, operating point |
+| IIP3, HL low (dBm) | -14.49 | -14.57 | -16.14 | -14.87 | model two-tone, cubic from schematic compression |
+| IIP3, HL high (dBm) | -12.49 | -11.60 | -12.63 | -12.40 | model two-tone, cubic from schematic compression |
+| S21 at 1.6 GHz, HL low (dB) | 15.27 | 14.34 | 15.58 | 16.46 | extracted, .sp |
+| S21 at 1.6 GHz, HL high (dB) | 15.85 | 15.02 | 16.21 | 17.34 | extracted, .sp |
+| NF at 1.6 GHz, HL low (dB) | 1.88 | 2.35 | 1.71 | 1.68 | extracted, .noise |
+| NF at 1.6 GHz, HL high (dB) | 1.86 | 2.30 | 1.67 | 1.68 | extracted, .noise |
+| Supply current, HL low (mA) | 3.11 | 2.76 | 2.66 | 3.22 | extracted, operating point |
+| Supply current, HL high (mA) | 4.55 | 4.03 | 3.89 | 4.83 | extracted, operating point |
 
-HL adds 1.44 mA at typ and 2.5 to 3.8 dB of IIP3, short of the stretch row's -10 dBm. A second tail of 60 fingers (2.9 mA at typ) reached -9.95 dBm at typ and -10.38 dBm at slow_cold on the schematics, but made the macro potentially unstable at CAP 0 and BIAS 7 with HL high (mu 0.879 at fast_cold), where the tank looks inductive from the follower's gate just below its resonance; 36 fingers gave mu 0.991 there, and 30 fingers 1.034 (`doc/failures.md`).
+HL adds 1.44 mA at typ, 2.0 to 3.5 dB of IIP3 and 0.6 to 0.9 dB of S21, short of the stretch row's -10 dBm. With HL high the IIP3 is 0.5 to 0.9 dB lower on the macro, with its leads and routes and the slow corners' new BIAS 0, than on the blocks alone; we have not traced how much each part takes. A second tail of 60 fingers (2.9 mA at typ) reached -9.95 dBm at typ and -10.38 dBm at slow_cold on the schematics, but made the macro potentially unstable at CAP 0 and BIAS 7 with HL high (mu 0.879 at fast_cold), where the tank looks inductive from the follower's gate just below its resonance; 36 fingers gave mu 0.991 there, and 30 fingers 1.034 on the blocks, 1.026 on the macro (`doc/failures.md`).
 
 ## Views
 
-`make views` writes a Touchstone file for each corner, `build/views/gnss_lna_CORNER.s2p` with HL low and `gnss_lna_CORNER_hl.s2p` with HL high, at the corner's trimmed codes, from the extracted blocks at the corner's own supply and temperature. The two-port runs from the board's port 1 (the 50 ohm input of the off-chip DC block and Lg) to RFOUT, with the package model, VDET on the tester's load and DET_EN high. Each file holds the S-parameters from 0.1 to 10 GHz in 397 points (version 1, RI, 50 ohm) and then the noise parameters from 1.4 to 1.8 GHz in 50 MHz steps: NFmin, the optimum source reflection and Rn over 50 ohm. The noise parameters come from .noise runs at seven noiseless source impedances (the 50 ohm match and six at a reflection of 0.5 around it, at 1.6 GHz), each giving F, fitted at each frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2 by least squares, and a file is written only if every source's F lies within 0.1% of the fit. `scripts/views.py` does the fit and writes the files, and `tests/test_views.py` checks it on a matched 3 dB resistive pad behind a series inductor at 290 K, whose Fmin (2), Zopt (50 ohm less the inductor's reactance) and Rn (18.75 ohm times 1 + (wL/50)^2) are known by hand, and reads the written file back with scikit-rf.
+`make views` writes a Touchstone file for each corner, `build/views/gnss_lna_CORNER.s2p` with HL low and `gnss_lna_CORNER_hl.s2p` with HL high, at the corner's trimmed codes, from the extracted macro at the corner's own supply and temperature. The two-port runs from the board's port 1 (the 50 ohm input of the off-chip DC block and Lg) to RFOUT, with the package model, VDET on the tester's load and DET_EN high. Each file holds the S-parameters from 0.1 to 10 GHz in 397 points (version 1, RI, 50 ohm) and then the noise parameters from 1.4 to 1.8 GHz in 50 MHz steps: NFmin, the optimum source reflection and Rn over 50 ohm. The noise parameters come from .noise runs at seven noiseless source impedances (the 50 ohm match and six at a reflection of 0.5 around it, at 1.6 GHz), each giving F, fitted at each frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2 by least squares, and a file is written only if every source's F lies within 0.1% of the fit. `scripts/views.py` does the fit and writes the files, and `tests/test_views.py` checks it on a matched 3 dB resistive pad behind a series inductor at 290 K, whose Fmin (2), Zopt (50 ohm less the inductor's reactance) and Rn (18.75 ohm times 1 + (wL/50)^2) are known by hand, and reads the written file back with scikit-rf.
 
-At 1.6 GHz, from `make views` at commit 43a40e6 (extracted):
+At 1.6 GHz, from `make views` (run by `make plots`) on the macro as in the sign-off run (extracted):
 
 | Corner | CAP | BIAS | HL | S21 (dB) | NF in 50 ohm (dB) | NFmin (dB) | Gamma_opt | Rn (ohm) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 5 | 4 | low | 15.40 | 1.76 | 1.75 | 0.089 at -29.4 deg | 10.4 |
-| typ | 5 | 4 | high | 16.08 | 1.75 | 1.73 | 0.091 at -28.3 deg | 10.4 |
-| slow_hot | 4 | 3 | low | 14.21 | 2.12 | 2.11 | 0.067 at -22.4 deg | 12.4 |
-| slow_hot | 4 | 3 | high | 14.87 | 2.07 | 2.06 | 0.070 at -19.0 deg | 12.2 |
-| slow_cold | 4 | 3 | low | 15.32 | 1.55 | 1.53 | 0.098 at -24.8 deg | 9.0 |
-| slow_cold | 4 | 3 | high | 15.94 | 1.51 | 1.49 | 0.100 at -22.5 deg | 8.9 |
-| fast_cold | 6 | 3 | low | 15.97 | 1.53 | 1.51 | 0.105 at -39.2 deg | 8.9 |
-| fast_cold | 6 | 3 | high | 16.75 | 1.53 | 1.51 | 0.107 at -39.0 deg | 8.9 |
+| typ | 4 | 1 | low | 15.27 | 1.88 | 1.87 | 0.072 at -23.1 deg | 10.9 |
+| typ | 4 | 1 | high | 15.85 | 1.86 | 1.85 | 0.074 at -22.3 deg | 10.9 |
+| slow_hot | 4 | 0 | low | 14.35 | 2.35 | 2.34 | 0.050 at -9.6 deg | 13.5 |
+| slow_hot | 4 | 0 | high | 15.02 | 2.30 | 2.29 | 0.053 at -5.9 deg | 13.3 |
+| slow_cold | 4 | 0 | low | 15.58 | 1.71 | 1.70 | 0.080 at -19.0 deg | 9.7 |
+| slow_cold | 4 | 0 | high | 16.21 | 1.67 | 1.66 | 0.082 at -16.4 deg | 9.6 |
+| fast_cold | 6 | 0 | low | 16.46 | 1.68 | 1.67 | 0.084 at -37.9 deg | 9.5 |
+| fast_cold | 6 | 0 | high | 17.34 | 1.68 | 1.67 | 0.086 at -37.4 deg | 9.5 |
 
-At 1.6 GHz the input network is matched for noise as well as for power: the optimum source lies within a reflection of 0.11 of 50 ohm, so NF in 50 ohm is within 0.02 dB of NFmin. Toward the band's edges they part by up to about 0.2 dB (the noise plot under Curves). S21 and NF in 50 ohm equal the rf bench's at the same codes.
+At 1.6 GHz the input network is matched for noise as well as for power: the optimum source lies within a reflection of 0.09 of 50 ohm, so NF in 50 ohm is within 0.01 dB of NFmin. Toward the band's edges they part by up to about 0.25 dB (the noise plot under Curves). S21 and NF in 50 ohm equal the rf bench's at the same codes.
 
 ## Untrimmed spread
 
@@ -129,15 +155,15 @@ With the codes held at CAP 4 and BIAS 4 at every corner (`doc/untrimmed.md`, ext
 
 ## Model
 
-`models/gnss_lna.va` has the macro's ports and reads like its equations: a pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate wiring, and reads 1.2 to 1.5), the tank's coil with its Q and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, fitted for each HL state with the second tail's current, and the detector on RFOUT. EN low takes the core's transconductance, the follower's drive, the supply current and the detector's current to zero and opens the detector's load. The detector follows the EKV interpolation I = I_q F(x0 + v/law)/F(x0), with F(x) = ln²(1 + e^(x/2)), which is e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there and less where the bias point x0 nears moderate inversion. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code.
+`models/gnss_lna.va` has the macro's ports and reads like its equations: the SoC's pad capacitance and the gate bias resistor at RFIN, Cgs and gm for each BIAS code with the source coil and its lead in series, a factor on gm's current into the tank (fitted from the short-circuit current at OUT, it takes up what the two-element input leaves out, such as Cgd and the extracted gate route, and reads 1.2 to 1.5), the tank's coil with its leads and the routes' inductance, with the coil's loss as its Q, and a capacitance and loss for each CAP code, the rail's feed and decoupling, a follower with a third-order term on its open-circuit voltage, fitted for each HL state with the second tail's current, and the detector on RFOUT. EN low takes the core's transconductance, the follower's drive, the supply current and the detector's current to zero and opens the detector's load. The detector follows the EKV interpolation I = I_q F(x0 + v/law)/F(x0), with F(x) = ln²(1 + e^(x/2)), which is e^x in weak inversion, so a tone of amplitude a gives I_q I0(a/law) there and less where the bias point x0 nears moderate inversion. Noise enters as the gate bias resistor's and the coils' thermal noise and an input-referred channel noise 4kT gamma/gm for each BIAS code.
 
-Every bench that needs the model fits it itself from block runs on the extracted netlists at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance at OUT at every CAP code, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output with HL low and high, the supply current with HL high, the noise at every BIAS code, S21 at BIAS 0 and the tank code nearest 1.6 GHz, and the drawn detector's reading in a trapezoidal transient at 20 ps steps. That transient drives the detector alone at RFOUT, through the buffer's fitted output resistance into 50 ohm, first with the tone that S21 puts on RFOUT and then 3 dB above it, and the two readings fix law and x0. At the tester condition they come out as law 37.0 mV and x0 -4.2 at ss, 38.9 mV and -3.3 at tt, and 39.1 mV and -2.9 at ff. Only the trim reads the detector, so the fit for a corner's own rows leaves these runs out.
+Every bench that needs the model fits it itself from runs of the extracted macro on its board, and of the drawn detector alone, at its own corner and sample (`benches/model_fit.tcl`): the tank's admittance between the OUT and RAIL pins at every CAP code, less the coil with its leads and the routes' inductance, the input admittance and the short-circuit current at OUT at every BIAS code, the follower's output with HL low and high, the supply current with HL high, the noise at every BIAS code, S21 at BIAS 0 and the tank code nearest 1.6 GHz, and the drawn detector's reading in a trapezoidal transient at 20 ps steps. That transient drives the detector alone at RFOUT, through the buffer's fitted output resistance into 50 ohm, first with the tone that S21 puts on RFOUT and then 3 dB above it, and the two readings fix law and x0. At the tester condition they come out as law 37.0 mV and x0 -4.1 at ss, 39.3 mV and -3.5 at tt, and 39.4 mV and -3.0 at ff. Only the trim reads the detector, so the fit for a corner's own rows leaves these runs out.
 
 | Gain peak (GHz), model against extracted | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| CAP 0 | 1.905 / 1.911 | 1.849 / 1.854 | 1.852 / 1.856 | 1.967 / 1.974 |
-| Picked code | 1.594 / 1.593 | 1.585 / 1.583 | 1.586 / 1.584 | 1.614 / 1.613 |
-| CAP 15 | 1.283 / 1.280 | 1.230 / 1.226 | 1.230 / 1.226 | 1.343 / 1.340 |
+| CAP 0 | 1.928 / 1.934 | 1.876 / 1.880 | 1.878 / 1.883 | 1.985 / 1.991 |
+| Picked code | 1.638 / 1.637 | 1.583 / 1.581 | 1.584 / 1.582 | 1.602 / 1.600 |
+| CAP 15 | 1.260 / 1.257 | 1.208 / 1.205 | 1.208 / 1.205 | 1.319 / 1.316 |
 
 ## Curves
 
@@ -146,6 +172,8 @@ These plots come from `make plots`, which runs the rf bench once at each corner 
 ![S-parameters](s_parameters.png) ![Noise figure](noise_figure.png) ![Tank](tank.png)
 
 ![Detector](detector.png) ![Supply current](supply.png)
+
+![gnss_lna](gnss_lna_layout.png)
 
 ![lna_core](lna_core_layout.png) ![trim_bank](trim_bank_layout.png) ![bias_dac](bias_dac_layout.png) ![out_buffer](out_buffer_layout.png) ![env_detector](env_detector_layout.png)
 
