@@ -163,4 +163,4 @@ Fix: the detector's VSS strap is 8 um high, under the width that the rule concer
 
 ## The compression runs scattered once the leads were on the board
 Cause: at 40 trapezoidal steps a cycle, the leads' 50 pH and 10 fF (near 7 GHz) read the gain 1.2% high at typ with HL high and scattered the four levels by 267 ppm about the fit, beyond the 2% of the top level's compression that the fit allows, so the iip3 bench stopped.
-Fix: the compression runs take 80 steps a cycle; the compression at -30 dBm agrees with 160 steps within 3e-5. The iip3 bench takes about 7 minutes a corner where it took 5.
+Fix: the compression runs take 80 steps a cycle; the compression at -30 dBm agrees with 160 steps within 3e-5. In the clean-clone CI run the iip3 bench took 546 to 608 s a corner with eight runs at once, where it took 271 to 305 s.
