@@ -531,12 +531,17 @@ proc fit::write {path text} {
 proc fit::schematic_board {path} {
     variable root
     set channel [open [file join $root benches board.inc]]
-    set text [read $channel]
+    set text [schematic_names [read $channel]]
     close $channel
-    regsub -all {xdut\.(xcore|xbank|xbias|xbuffer|xdetector)_} $text {xdut.\1.} text
     regsub -all -line {^\.include (\S+)$} $text ".include [file join $root {\1}]" text
     write $path $text
     return $path
+}
+
+# the board's flat names of the blocks' inner nodes, made hierarchical
+proc fit::schematic_names {text} {
+    regsub -all {xdut\.(xcore|xbank|xbias|xbuffer|xdetector)_} $text {xdut.\1.} text
+    return $text
 }
 
 # .model card of the fitted parameters

@@ -118,7 +118,7 @@ rect m7 24.0 17.0 32.0 31.5
 rect m7 24.0 24.0 89.0 31.0
 rect m7 84.0 31.0 89.0 44.0
 stack 2 7 84.5 39.0 88.5 43.5
-lassign [at out_buffer -6.88 0.29] inx inytop
+lassign [at out_buffer -6.88 0.29] - inytop
 lassign [at out_buffer -6.88 -0.8] - inybottom
 rect m2 88.0 $inytop 91.5 $inybottom
 
@@ -214,8 +214,8 @@ stack 3 6 $biasvddx1 $biasvddy1 $biasvddx2 $biasvddy2
 rect m6 $biasvddx1 22.0 $biasvddx2 $biasvddy2
 rect m6 79.0 18.0 81.5 161.4
 stack 4 6 79.0 158.4 81.5 161.4
-lassign [at trim_bank 129.9 0.5] bankvddx bankvddy
-rect m4 74.6 159.4 81.5 160.4
+lassign [at trim_bank 129.9 0.5] - bankvddy
+rect m4 74.6 [expr {$bankvddy - 0.5}] 81.5 [expr {$bankvddy + 0.5}]
 
 # ---------------------------------------------------------------------------
 # VDD: TopMetal2 spine from the core's VDD strip to the detector and the pin
@@ -229,9 +229,10 @@ rect m7 [expr {$dvddx - 1.5}] [expr {$dvddy - 1.5}] 185.0 [expr {$dvddy + 1.5}]
 # ---------------------------------------------------------------------------
 # EN: bank, detector and bias DAC
 # ---------------------------------------------------------------------------
-rect m4 71.5 155.35 85.5 156.35
-rect m4 85.0 155.35 85.5 $north
-lassign [at env_detector 123.8 94.05] denx deny
+lassign [at trim_bank 125.85 0.5] - bankeny
+rect m4 71.5 [expr {$bankeny - 0.5}] 85.5 [expr {$bankeny + 0.5}]
+rect m4 85.0 [expr {$bankeny - 0.5}] 85.5 $north
+lassign [at env_detector 123.8 94.05] - deny
 rect m4 183.6 [expr {$deny - 0.25}] 188.5 [expr {$deny + 0.25}]
 rect m4 188.0 150.0 188.5 311.0
 rect m4 85.0 310.5 188.5 311.0

@@ -182,9 +182,12 @@ proc sequence::board {} {
         set $name [read [set channel [open [file join $root $path]]]]
         close $channel
     }
+    # on the schematics, the board's starting guesses take hierarchical names
+    set board [fit::schematic_names $board]
     if {![regexp {(?w)^\.subckt pins .*?^\.ends pins$} $pins pins]
+            || ![regexp {(?w)^\.subckt lead .*?^\.ends lead$} $board lead]
             || ![regexp {(?w)^\.subckt board .*?^\.ends board$} $board board]} {
-        error "sequence: benches/board.inc or benches/pins.inc has no board or pins subcircuit"
+        error "sequence: benches/board.inc or benches/pins.inc has no board, lead or pins subcircuit"
     }
     set lines {}
     set removed 0
@@ -210,7 +213,7 @@ proc sequence::board {} {
     if {$removed != 7 || $replaced != 7 || $count != 5} {
         error "sequence: the board's code pins are not as expected ($removed pull-ups, $replaced pull-downs, $count edits)"
     }
-    return "$top\n$pins\n\n$board\n"
+    return "$top\n$pins\n\n$lead\n\n$board\n"
 }
 
 proc sequence::deck_head {title header netlist} {

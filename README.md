@@ -121,7 +121,7 @@ make signoff     # the layouts, then signoff run on every configuration in signo
 
 Both make their own Python environment under `build/venv` (numpy, scikit-rf, pytest and klayout from PyPI) and put it first on PATH, and compile the model with OpenVAF into `build/models`. `make test` runs the pytests, the tcltests of the trim procedure and of the fit register, our layout rule script and every configuration. `.ci/run` installs make, tcl and patch from Debian where missing, runs `make test`, and prints `signoff/pending`.
 
-These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step`, `power-down`, and `plots` (which also installs matplotlib into the venv and runs `views` first). `make views` writes the Touchstone views with noise parameters under `build/views/`. `make route-capacitance` writes `doc/route_capacitance.md`. `make whole-step`, `make plots` (with `make views`) and `make package` were run again on the macro. The records of `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open` and `power-down` were not: they were written before the macro, on the blocks extracted one by one and joined by the former top netlist with its wiring estimates, which each names as "every block extracted". `mirror-gradient` runs on lna_core alone. `trim-sequence` and the tone run of `power-down` take the board on the schematics, whose starting guesses now name the extracted macro's flat nodes; before they run again their decks need the board's schematic copy, as the iip3 bench's compression runs take it (`fit::schematic_board`). `trim-sequence` runs on the schematics of all five blocks: on the extracted macro its 13.4 us of tone would take about 3.7 CPU hours and its settled runs about 5.8 more. Each record names the netlists it used.
+These make targets write the records in `doc/` and run outside CI: `package`, `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias`, `rfout-open`, `trim-sequence`, `mirror-gradient`, `whole-step`, `power-down`, and `plots` (which also installs matplotlib into the venv and runs `views` first). `make views` writes the Touchstone views with noise parameters under `build/views/`. `make route-capacitance` writes `doc/route_capacitance.md`. `make whole-step`, `make plots` (with `make views`) and `make package` were run again on the macro. The records of `bias-sweep`, `crossings`, `detector-law`, `untrimmed`, `s11-bias` and `rfout-open` were not: they were written before the macro, on the blocks extracted one by one and joined by the former top netlist with its wiring estimates, which each names as "every block extracted". `mirror-gradient` runs on lna_core alone. `power-down` was run again on the macro; its tone run and `trim-sequence` take the board on the schematics, with the copy that names the blocks' nodes hierarchically (`fit::schematic_board`), as the iip3 bench's compression runs do. `trim-sequence` was not run again: a start on the new board stopped in its third segment with ngspice's "timestep too small" at the input port, which we have not pursued, so its record stands at its earlier commit. `trim-sequence` runs on the schematics of all five blocks: on the extracted macro its 13.4 us of tone would take about 3.7 CPU hours and its settled runs about 5.8 more. Each record names the netlists it used.
 
 ## Layout of the repository
 
