@@ -220,8 +220,10 @@ reason for none), and the test or run that covers it.
    * - 26
      - The pad and M1's body still return to VSS, closing a loop near 8.8 GHz.
      - high
-     - Not needed: with two ground pins and the extracted blocks, the least mu over 0.1 to 10 GHz
-       and every code is 1.08, and 1.08 over the package range. The third pin stays unused.
+     - Not needed for the codes that the trim picks: with two ground pins mu stays above 1 at each
+       of them from 0.1 to 10 GHz, and over the package range with HL low. Over every code it
+       stays above 1 at the codes bench's 40 points a decade, but between them it falls below 1
+       at CAP 0 and BIAS 7 with HL high at fast_cold. The third pin stays unused.
      - ``stability_all_codes``; ``make package``.
    * - 27
      - A bound between any two terminals fails by construction on OUT.

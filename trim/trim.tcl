@@ -360,8 +360,8 @@ proc trim::measure {state_name cap bias} {
         fail GARBLED "garbled reading '$off' at CAP $cap BIAS $bias tone off:\
             at or above VDD $vdd V" [dict get $state readings]
     }
-    # The tone step settles with the detector's time constant as well, and no
-    # wait is issued for it, so the reader must allow that long after switching.
+    # The tone step settles with the detector's time constant, and no wait is
+    # issued for it here: the tester waits the detector wait after each switch.
     set on [reading state $cap $bias on]
     set r [expr {($off - $on) / ($vdd - $off)}]
     if {$r < -$negative_tolerance} {

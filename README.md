@@ -44,7 +44,7 @@ The macro is 410 by 600 um. Places are in um from its lower-left corner, as in i
 
 The coils and Lg stay outside the macro. Ls runs from SRC to VSSIN, a package pin that returns Ls alone, and Ltank from OUT to RAIL. An integrator's leads from SRC, OUT and RAIL to their coils must each stay within 50 pH and 10 fF, the budget that the benches carry. The benches also carry the inductance of the macro's own routes, which extraction leaves out: 50 pH from the OUT pin to the bank, 50 pH from the RAIL pin to the decap and 30 pH of the bank's VSS return to the decap, all in the tank's loop (`doc/datasheet.md` gives the estimate). The SoC's pad with its ESD, 150 fF on RFIN, is the SoC's and sits on the benches' board.
 
-The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin (VSS and VSSIN) to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted macro, fixed codes CAP 4 and BIAS 7) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.042 or more over 0.1 to 10 GHz everywhere, so the macro is stable with a supply bond of 0.5 to 2 nH and each ground pin at up to 0.6 nH. With 0.3 nH on each ground, the supply bond moves the gain peak by 0.3% at most; over the whole sweep it moves by up to 1.9%.
+The benches carry a package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin (VSS and VSSIN) to the board's ground, which the ports reference. The tank's RF current returns through the 98 pF decap, whose resonance with the supply bond wire (near 0.5 GHz) is damped by the 2 ohm feed outside the tank's loop. `make package` (`doc/package.md`, extracted macro, fixed codes CAP 4 and BIAS 7 with HL low) swept the supply bond over 0.5, 1 and 2 nH and each ground over 0, 0.3 and 0.6 nH at typ and fast_cold. mu stays at 1.042 or more over 0.1 to 10 GHz at CAP 4 and BIAS 7 with HL low, so we state that range for the codes that the trim picks, with HL low. At a 2 nH bond with 0.6 nH on each ground, low CAP codes and HL high make the macro potentially unstable. With 0.3 nH on each ground, the supply bond moves the gain peak by 0.3% at most; over the whole sweep it moves by up to 1.9%.
 
 ## Trim
 
@@ -84,7 +84,7 @@ Our own rows, from the same run:
 | detector_reading, r = (VDET off - VDET on)/(VDD - VDET off) at the -35 dBm tone, on the drawn detector driven as the macro drives it | at least 0.1 | 0.130 | slow_hot |
 | switch_voltage, largest gate-source, gate-drain or drain-source voltage of a trim switch with the tone on | at most 1.32 V | 1.319 V | fast_cold |
 | switch_junction, lowest drain voltage of an off trim switch | at least 0 V | 0.40 V | slow_cold |
-| stability_all_codes, least mu over all 128 codes with the package, HL low and high | above 1 | 1.026 (CAP 0, BIAS 7, HL high) | fast_cold |
+| stability_all_codes, least mu over all 128 codes with the package, HL low and high, at the codes bench's 40 points a decade from 0.1 to 10 GHz | above 1 | 1.026 (CAP 0, BIAS 7, HL high); between those points mu falls below 1 at that code at fast_cold, and every code that the trim picks stays above 1 | fast_cold |
 | mirror_spread, I(M1)/I(REF) over the eight codes from 1.08 to 1.32 V | at most 3% | 2.71% | fast_cold |
 | off_current, the VDD pin's current with EN low, from a transient that starts on (off_current_typ, the same at typ alone, for the planted fault) | at most 1 uA | 0.267 uA | slow_hot |
 | wake_up, from EN rising until the VDD pin's current and VCAS stay within 1% | at most 5 us | 2.23 us | slow_cold |

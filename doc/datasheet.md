@@ -25,7 +25,7 @@ The macro is one cell, gnss_lna, 410 by 600 um. README gives each pin's layer an
 
 ## Application circuit and package
 
-RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30), through the SoC's pad with its ESD, taken as 150 fF. RFOUT drives 50 ohm. The source inductor (2.2 nH) from SRC to VSSIN, a package pin that returns it alone, and the tank coil (2.8 nH) from OUT to RAIL are lumped models outside the macro (Q 10). Each lead from SRC, OUT or RAIL to its coil is 50 pH and 10 fF in the benches, and an integrator's leads must stay within that. Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin (VSS and VSSIN) to the board's ground. `make package` (`doc/package.md`, extracted macro, fixed codes) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold, and mu stays at 1.042 or more over 0.1 to 10 GHz across that range, so that is the package range we state.
+RFIN is driven from 50 ohm through a 22 pF DC block and an off-chip 11.6 nH inductor (Q 30), through the SoC's pad with its ESD, taken as 150 fF. RFOUT drives 50 ohm. The source inductor (2.2 nH) from SRC to VSSIN, a package pin that returns it alone, and the tank coil (2.8 nH) from OUT to RAIL are lumped models outside the macro (Q 10). Each lead from SRC, OUT or RAIL to its coil is 50 pH and 10 fF in the benches, and an integrator's leads must stay within that. Every figure below includes the package model: 1 nH and 0.2 ohm on VDD, and 0.3 nH and 0.1 ohm from each ground pin (VSS and VSSIN) to the board's ground. `make package` (`doc/package.md`, extracted macro, fixed codes CAP 4 and BIAS 7 with HL low) sweeps the supply bond over 0.5 to 2 nH and each ground over 0 to 0.6 nH at typ and fast_cold. mu stays at 1.042 or more over 0.1 to 10 GHz at CAP 4 and BIAS 7 with HL low, so we state that range for the codes that the trim picks, with HL low. At a 2 nH bond with 0.6 nH on each ground, low CAP codes and HL high make the macro potentially unstable.
 
 Extraction gives the macro's routes their capacitance but no inductance, so the benches carry an estimate of the tank loop's own routes in series with the OUT and RAIL leads. Each estimate takes a straight bar of the route's drawn length l, width w and thickness t (Grover): L = (mu0 l / 2 pi) (ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l), with mu0 / 2 pi = 0.2 pH/um.
 
@@ -53,20 +53,21 @@ The tester holds the part at 70 C and 1.08 V with RFOUT in 50 ohm, where gain is
 |---|---|---|
 | 1 | Once per lot, on one part: power up, run the CAP step below, and with a network analyser measure S21 at 1.6 GHz at the picked CAP and BIAS 0. The lot's constant is the RFOUT amplitude that S21 implies over I0⁻¹(1 + r) of the reading taken there. A constant more than 15% from the characterised 0.04474 V fails the lot. | `trim::calibrate` |
 | 2 | On every part: power up with EN and HL low and DET_EN high, take EN high and wait 5 us, the wake-up's limit, then read VDET with the tone off (the quiescent reading). | `trim::run` |
-| 3 | Step CAP from 0 to 15 at BIAS 0, waiting 0.64 us after each step, read VDET with the tone off and on, and keep the code of the largest r. | `trim::run` |
-| 4 | Step BIAS up from 0, waiting 1.9 us after each step, and keep the first code whose gain, inferred from r with the lot's constant, reaches 14 dB. | `trim::run`, `-law_volts` |
+| 3 | Step CAP from 0 to 15 at BIAS 0, waiting 0.64 us after each step, read VDET with the tone off and on, waiting 0.64 us after each switch of the tone, as after a CAP step, and keep the code of the largest r. | `trim::run` |
+| 4 | Step BIAS up from 0, waiting 1.9 us after each step, read VDET with the tone off and on as in step 3, and keep the first code whose gain, inferred from r with the lot's constant, reaches 14 dB. | `trim::run`, `-law_volts` |
 | 5 | Write the CAP and BIAS codes into the SoC's register file for life. | |
 
 The procedure fails on a missing or garbled reading, a CAP maximum at code 0 or 15, no BIAS code reaching 14 dB, and a tone-off reading that departs from the quiescent one by more than 5% of its headroom; the calibration fails on a missing or garbled reading or S21, a reading that shows no tone, and a constant outside its window. RFOUT must be terminated: with RFOUT open the reading infers about 4.2 dB too much gain (`doc/rfout_open.md`).
 
 In CI the procedure runs on the Verilog-A model, fitted at the tester condition for each corner's process and mismatch sample. Each nominal corner part is its own lot's calibration part, and each mismatch sample is trimmed with the constant of the nominal part of its process, measured at the sample's own CAP. The picked codes are applied to the extracted macro at that corner's own supply and temperature, and the drawn detector's transient reading at the picked codes is held to extracted S21 (tester_trim_error).
 
-| Corner | Process, passives | Lot constant (V) | Picked CAP | Picked BIAS | Gain inferred on the model (dB) | Gain inferred from the drawn detector (dB) | Extracted S21 at the tester condition (dB) |
-|---|---|---|---|---|---|---|---|
-| typ | tt, typical | 0.04475 | 5 | 4 | 14.33 | 14.33 | 14.34 |
-| slow_hot, slow_cold | ss, wcs | 0.04131 | 4 | 3 | 14.11 | 14.21 | 14.21 |
-| fast_cold | ff, bcs | 0.04585 | 6 | 3 | 14.22 | 14.21 | 14.21 |
-| typ, ten mismatch samples | tt, typical | 0.04475 | 5 | 3 to 5 | | | |
+The lots' constants in the sign-off run of the next section are below. The codes that the procedure picked in that run are given under the trimmed results.
+
+| Corner | Process, passives | Lot constant (V) |
+|---|---|---|
+| typ, and its ten mismatch samples | tt, typical | 0.04477 |
+| slow_hot, slow_cold | ss, wcs | 0.04133 |
+| fast_cold | ff, bcs | 0.04588 |
 
 ## Trimmed results
 
@@ -79,7 +80,7 @@ All figures in this section and the next come from `signoff run signoff/gnss_lna
 | NF at BIAS 0 (dB) | at most 3.0 | 1.98 | 2.35 | 1.71 | 1.68 | extracted, .noise |
 | Worst S11, 1.5 to 1.7 GHz (dB) | at most -9 | -12.31 | -13.60 | -14.67 | -13.17 | extracted, .sp |
 | Least mu, 0.1 to 10 GHz | above 1 | 1.135 | 1.168 | 1.160 | 1.109 | extracted, .sp |
-| Least mu over all 128 codes, HL low and high | above 1 | 1.094 | 1.105 | 1.100 | 1.026 | extracted, .sp |
+| Least mu over all 128 codes, HL low and high, at the codes bench's 40 points a decade (between those points mu falls below 1 at CAP 0 and BIAS 7 with HL high at fast_cold, and every code that the trim picks stays above 1) | our row, above 1 | 1.094 | 1.105 | 1.100 | 1.026 | extracted, .sp |
 | Gain peak offset from 1.6 GHz (%) | within 3 | +2.32 | -1.20 | -1.13 | +0.00 | extracted, .sp |
 | Tank resonance at CAP 0 (GHz) | at least 1.84 | 1.933 | 1.883 | 1.884 | 1.988 | extracted, AC |
 | Tank resonance at CAP 15 (GHz) | at most 1.36 | 1.261 | 1.208 | 1.208 | 1.322 | extracted, AC |
@@ -128,7 +129,7 @@ With HL high, at each corner's picked codes:
 | Supply current, HL low (mA) | 3.11 | 2.76 | 2.66 | 3.22 | extracted, operating point |
 | Supply current, HL high (mA) | 4.55 | 4.03 | 3.89 | 4.83 | extracted, operating point |
 
-HL adds 1.44 mA at typ, 2.0 to 3.5 dB of IIP3 and 0.6 to 0.9 dB of S21, short of the stretch row's -10 dBm. With HL high the IIP3 is 0.5 to 0.9 dB lower on the macro, with its leads and routes and the slow corners' new BIAS 0, than on the blocks alone; we have not traced how much each part takes. A second tail of 60 fingers (2.9 mA at typ) reached -9.95 dBm at typ and -10.38 dBm at slow_cold on the schematics, but made the macro potentially unstable at CAP 0 and BIAS 7 with HL high (mu 0.879 at fast_cold), where the tank looks inductive from the follower's gate just below its resonance; 36 fingers gave mu 0.991 there, and 30 fingers 1.034 on the blocks, 1.026 on the macro (`doc/failures.md`).
+HL adds 1.44 mA at typ, 2.0 to 3.5 dB of IIP3 and 0.6 to 0.9 dB of S21, short of the stretch row's -10 dBm. With HL high the IIP3 is 0.5 to 0.9 dB lower on the macro, with its leads and routes and the slow corners' new BIAS 0, than on the blocks alone; we have not traced how much each part takes. A second tail of 60 fingers (2.9 mA at typ) reached -9.95 dBm at typ and -10.38 dBm at slow_cold on the schematics, but made the macro potentially unstable at CAP 0 and BIAS 7 with HL high (mu 0.879 at fast_cold), where the tank looks inductive from the follower's gate just below its resonance; 36 fingers gave mu 0.991 there, and 30 fingers 1.034 on the blocks, and on the macro mu falls below 1 there between the codes bench's frequency points (`doc/failures.md`).
 
 ## Views
 
