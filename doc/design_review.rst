@@ -312,9 +312,9 @@ reason for none), and the test or run that covers it.
        coupling fault reruns one corner; the codes bench drops each code's plot; and runs of one
        bench share a fit of the same inputs, which benches do not.
      - The run-time section of ``doc/datasheet.md``: each bench's seconds per corner, and the wall
-       and CPU minutes of each clean-clone ``.ci/run`` on the same machine, from 021da46 to the
-       macro, beside the budget of 30 minutes and half of the first run's CPU time;
-       ``tests/shared.test`` for the shared fits.
+       and CPU minutes of each clean-clone ``.ci/run`` on one machine from 021da46 to the macro,
+       beside the budget of 30 minutes and half of the first run's CPU time, where the macro's
+       run on a slower machine exceeds both; ``tests/shared.test`` for the shared fits.
    * - 36
      - Planted faults would never reach the macro: they rebuilt only the changed block's GDS, so a
        bank whose MSB has 4 units would still read tune_low from the old macro.

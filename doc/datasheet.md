@@ -180,7 +180,7 @@ These plots come from `make plots`, which runs the rf bench once at each corner 
 
 ## Run time
 
-We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .ci/run` on a clean clone with an empty HOME, on one machine with 8 cores. CPU time is user plus system time of the run and all its children. The run at commit 021da46 is the design before the sign-off's cost was cut, and the runs at commits 42677f2 and 0f730b3 the design after it, before the modes; in the run at 42677f2 a record ran beside it on one core. The runs at commits bbe1013 and 1a15fb5 carry the modes, the power bench and its fault. The run at commit ee8b4ab signs off the hard macro: every bench on the macro's flat extraction, the macro's own configuration with its DRC, LVS, extraction, LEF, row and planted fault, and the compression runs at 80 steps a cycle; the figures in this datasheet come from it, and `make signoff` at commit 51313ea, before the last layout and fault changes, whose spec group gave the same values to every digit that the sign-off prints (its coupling fault then could not run, which the change to that fault's patch mended).
+We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .ci/run` on a clean clone with an empty HOME, on a machine with 8 cores: one machine up to the run at ee8b4ab, and another, whose processor reports 2.0 GHz, for the run at 45531ef. CPU time is user plus system time of the run and all its children. The run at commit 021da46 is the design before the sign-off's cost was cut, and the runs at commits 42677f2 and 0f730b3 the design after it, before the modes; in the run at 42677f2 a record ran beside it on one core. The runs at commits bbe1013 and 1a15fb5 carry the modes, the power bench and its fault. The run at commit ee8b4ab signs off the hard macro: every bench on the macro's flat extraction, the macro's own configuration with its DRC, LVS, extraction, LEF, row and planted fault, and the compression runs at 80 steps a cycle; the figures in this datasheet come from it, and `make signoff` at commit 51313ea, before the last layout and fault changes, whose spec group gave the same values to every digit that the sign-off prints (its coupling fault then could not run, which the change to that fault's patch mended).
 
 | Run | Wall (min) | CPU (min) |
 |---|---|---|
@@ -190,8 +190,11 @@ We measure the sign-off as CI runs it, with `/usr/bin/time -f "%e %U %S" bash .c
 | `.ci/run` at commit bbe1013, nothing beside it | 17.7 | 105.2 |
 | `.ci/run` at commit 1a15fb5, nothing beside it | 13.9 | 81.1 |
 | `.ci/run` at commit ee8b4ab, the hard macro, nothing beside it | 21.1 | 121.6 |
+| `.ci/run` at commit 45531ef, the same design on the other machine, nothing beside it | 32.9 | 185.0 |
 
-The macro's run stays within the 30 minutes on 8 cores and under half of the first run's 310 CPU minutes, the budget of the fourth revision; a 2-core machine needs about 61 minutes. It costs 40 CPU minutes more than the run at 1a15fb5. Seconds per run at ee8b4ab, read from the first and last files that each run wrote, with up to eight runs at once: rf 277, 186, 199 and 197 at typ, slow_hot, slow_cold and fast_cold, and 124 to 260 for the samples; whole 262, 188, 188 and 191; iip3 608, 557, 546 and 548; codes 269, 157, 196 and 185; power 94, 87, 88 and 83; tune 20 to 22; mirror 16 to 21; the coupling fault 225, the load-switch fault 83 and the MSB fault 24. The spec group took 973 s and the faults 227 s. The iip3 bench takes half of the rise: its compression runs went from 40 to 80 steps a cycle once the leads were on the board (`doc/failures.md`). The rest is spread over the benches that run the whole macro, by 20 to 50% each; we have not split it between the macro's flat extraction, its routes and leads, and the eight runs that share the machine.
+At ee8b4ab the macro's run stays within the 30 minutes on 8 cores and under half of the first run's 310 CPU minutes, the budget of the fourth revision; a 2-core machine needs about 61 minutes. It costs 40 CPU minutes more than the run at 1a15fb5. Seconds per run at ee8b4ab, read from the first and last files that each run wrote, with up to eight runs at once: rf 277, 186, 199 and 197 at typ, slow_hot, slow_cold and fast_cold, and 124 to 260 for the samples; whole 262, 188, 188 and 191; iip3 608, 557, 546 and 548; codes 269, 157, 196 and 185; power 94, 87, 88 and 83; tune 20 to 22; mirror 16 to 21; the coupling fault 225, the load-switch fault 83 and the MSB fault 24. The spec group took 973 s and the faults 227 s. The iip3 bench takes half of the rise: its compression runs went from 40 to 80 steps a cycle once the leads were on the board (`doc/failures.md`). The rest is spread over the benches that run the whole macro, by 20 to 50% each; we have not split it between the macro's flat extraction, its routes and leads, and the eight runs that share the machine.
+
+The run at 45531ef adds to ee8b4ab the layout script's and the fit's changes of b0eb5da, and otherwise documents and a comment, and its spec group gave the same worst figures. On its machine it took 32.9 minutes and 185 CPU minutes, over both the 30 minutes and the budget, and a 2-core machine of that speed would need about 93 minutes. Every bench took about 1.5 times as long as at ee8b4ab, read the same way: iip3 954, 861, 873 and 825 s at typ, slow_hot, slow_cold and fast_cold; rf 426, 316, 316 and 322; whole 372, 287, 304 and 288; codes 349, 225, 272 and 270; power 142, 124, 133 and 124. The spec group took 1528 s and the faults 326 s.
 
 Between bbe1013 and 1a15fb5 the load-switch fault went from four corners of the power bench to one (off_current_typ), the model fit reads the follower with HL high at one CAP code instead of sixteen, and the rf bench's HL-high sweep went from 161 points to three; by our estimate these account for about 13 of the 24 CPU minutes, and we have not traced the rest. Seconds per run at 1a15fb5, read from the first and last files that each run wrote, with up to eight runs at once: rf 193, 156, 161 and 169 at typ, slow_hot, slow_cold and fast_cold, and 94 to 176 for the samples; whole 177, 153, 151 and 149; iip3 305, 271, 273 and 272, since its compression runs and two-tone run in both HL states; codes 186, 119, 148 and 137 over 256 code and HL settings; power 66, 59, 63 and 64; the coupling fault 162 and the load-switch fault 66. The spec group took 610 s and the faults 167 s.
 
